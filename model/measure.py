@@ -1,0 +1,203 @@
+import numpy as np
+
+BAND = (10e3, 62.5e6)
+MIN_EDGES = 8
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _samples(values, name, minimum):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasureError(f"{name} has {array.size} points, at least {minimum} needed")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a non-finite value at index {np.flatnonzero(~np.isfinite(array))[0]}")
+    return array
+
+
+def _increasing(array, name):
+    steps = np.diff(array)
+    if np.any(steps <= 0):
+        raise MeasureError(f"{name} is not strictly increasing at index {np.flatnonzero(steps <= 0)[0] + 1}")
+    return array
+
+
+def _edges(edges, minimum=MIN_EDGES):
+    return _increasing(_samples(edges, "edges", minimum), "edges")
+
+
+def _positive(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number) or number <= 0:
+        raise MeasureError(f"{name} must be positive and finite, got {value!r}")
+    return number
+
+
+def crossings(time, value, level, edge="rising"):
+    """Times at which value crosses level in the given direction, linearly interpolated."""
+    time = _increasing(_samples(time, "time", 2), "time")
+    value = _samples(value, "value", 2)
+    if value.size != time.size:
+        raise MeasureError(f"time has {time.size} points and value {value.size}")
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise MeasureError(f"level is not a number: {level!r}") from None
+    if not np.isfinite(level):
+        raise MeasureError("level is not finite")
+
+    before, after = value[:-1], value[1:]
+    if edge == "rising":
+        found = (before < level) & (after >= level)
+    elif edge == "falling":
+        found = (before > level) & (after <= level)
+    else:
+        raise MeasureError(f"edge must be 'rising' or 'falling', got {edge!r}")
+    index = np.flatnonzero(found)
+    if index.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level}")
+
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def _fit(edges):
+    index = np.arange(edges.size, dtype=float)
+    relative = edges - edges[0]
+    slope, intercept = np.polyfit(index, relative, 1)
+    return slope, relative - (intercept + slope * index)
+
+
+def mean_period(edges):
+    """Least-squares period of a clock from its edge times."""
+    return _fit(_edges(edges))[0]
+
+
+def phase_error(edges):
+    """Time error of every edge against an ideal clock of the mean period, trend removed; positive is late."""
+    return _fit(_edges(edges))[1]
+
+
+def rms_jitter(edges):
+    """Rms of the detrended time error of the edges."""
+    return float(np.sqrt(np.mean(phase_error(edges) ** 2)))
+
+
+def lag(edges, reference):
+    """Time from each reference edge to the nearest clock edge; positive when the clock lags."""
+    edges = _edges(edges, 2)
+    reference = _edges(reference, 1)
+    half = 0.5 * (edges[-1] - edges[0]) / (edges.size - 1)
+    if reference[0] < edges[0] - half or reference[-1] > edges[-1] + half:
+        raise MeasureError("reference edges reach beyond the clock record")
+
+    after = np.clip(np.searchsorted(edges, reference), 1, edges.size - 1)
+    late = edges[after] - reference
+    early = edges[after - 1] - reference
+    return np.where(np.abs(early) <= np.abs(late), early, late)
+
+
+def reference_offsets(f_ref, harmonics=4):
+    """The first harmonics of f_ref/2 and of f_ref, each offset once."""
+    f_ref = _positive(f_ref, "f_ref")
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise MeasureError(f"harmonics must be a positive integer, got {harmonics!r}")
+    orders = np.arange(1, int(harmonics) + 1)
+    return np.unique(np.concatenate((orders * f_ref / 2, orders * f_ref)))
+
+
+def spurs(edges, offsets, f_out=None):
+    """Sideband of a clock at each offset in dBc, from the Fourier sum of its detrended time error."""
+    edges = _edges(edges)
+    offsets = _samples(offsets, "offsets", 1)
+    if np.any(offsets <= 0):
+        raise MeasureError("offsets must be positive")
+
+    period, _ = _fit(edges)
+    measured = 1.0 / period
+    if f_out is None:
+        f_out = measured
+    else:
+        f_out = _positive(f_out, "f_out")
+        if abs(measured - f_out) > 0.01 * f_out:
+            raise MeasureError(f"edges run at {measured:.6g} Hz, not at f_out = {f_out:.6g} Hz")
+    if np.any(offsets >= f_out / 2):
+        raise MeasureError(f"offsets must lie below half the edge rate ({f_out / 2:.6g} Hz)")
+
+    # cut to whole periods of the lowest offset so that each harmonic of it falls on a bin;
+    # the latest edges are kept because they are the most settled
+    lowest = offsets.min()
+    periods = np.floor(edges.size * period * lowest + 1e-3)
+    if periods < 1:
+        raise MeasureError(f"edges span {edges.size * period:.4g} s, less than one period of {lowest:.6g} Hz")
+    keep = min(edges.size, int(round(periods / (lowest * period))))
+    if keep < MIN_EDGES:
+        raise MeasureError(f"only {keep} edges in whole periods of {lowest:.6g} Hz")
+    period, error = _fit(edges[-keep:])
+
+    time = np.arange(keep) * period
+    amplitude = 2.0 / keep * np.abs(np.exp(-2j * np.pi * np.outer(offsets, time)) @ error)
+    if np.any(amplitude <= 0):
+        raise MeasureError("time error has no component at an offset")
+    return 20 * np.log10(np.pi * f_out * amplitude)
+
+
+def worst_spur(edges, offsets, f_out=None):
+    """Largest sideband in dBc and the offset at which it lies."""
+    offsets = _samples(offsets, "offsets", 1)
+    levels = spurs(edges, offsets, f_out)
+    worst = int(np.argmax(levels))
+    return float(levels[worst]), float(offsets[worst])
+
+
+def reference_spur(edges, f_ref, f_out=None):
+    """Worst sideband over the first four harmonics of f_ref and of f_ref/2."""
+    return worst_spur(edges, reference_offsets(f_ref), f_out)
+
+
+def _log_level(frequency, level, at):
+    return np.interp(np.log(at), np.log(frequency), level)
+
+
+def _power_law_area(f_low, f_high, s_low, s_high):
+    span = np.log(f_high / f_low)
+    exponent = np.log(s_high / s_low) / span + 1.0
+    growth = exponent * span
+    factor = np.where(growth == 0, 1.0, np.expm1(growth) / np.where(growth == 0, 1.0, growth))
+    return s_low * f_low * span * factor
+
+
+def integrated_jitter(frequency, noise_dbc, f_out, band=BAND):
+    """Rms jitter in seconds from a single-sideband phase noise curve L(f) in dBc/Hz over band."""
+    frequency = _samples(frequency, "frequency", 2)
+    noise_dbc = _samples(noise_dbc, "noise_dbc", 2)
+    if noise_dbc.size != frequency.size:
+        raise MeasureError(f"frequency has {frequency.size} points and noise_dbc {noise_dbc.size}")
+    _increasing(frequency, "frequency")
+    if frequency[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    f_out = _positive(f_out, "f_out")
+    low, high = (_positive(edge, "band edge") for edge in band)
+    if low >= high:
+        raise MeasureError(f"band {band} is empty")
+    if low < frequency[0] or high > frequency[-1]:
+        raise MeasureError(f"curve covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, not the band {low:.4g} to {high:.4g} Hz")
+
+    # L(f) is taken as straight between points on a log axis, so each segment is a power law
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    density = 10 ** (_log_level(frequency, noise_dbc, grid) / 10)
+    area = np.sum(_power_law_area(grid[:-1], grid[1:], density[:-1], density[1:]))
+    return float(np.sqrt(2 * area) / (2 * np.pi * f_out))

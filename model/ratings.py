@@ -1,0 +1,145 @@
+import re
+from dataclasses import dataclass
+
+# largest voltage between the named terminals, from the kit's device ratings
+RATINGS = {
+    "lv": 1.6,
+    "hv": 3.6,
+    "npn_vce": 1.6,
+    "npn_veb": 1.6,
+}
+MOS = {"sg13_lv_nmos": "lv", "sg13_lv_pmos": "lv", "sg13_hv_nmos": "hv", "sg13_hv_pmos": "hv"}
+NPN = {"npn13g2"}
+GROUND = {"0", "gnd", "vss!"}
+
+
+class RatingError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    path: str
+    model: str
+    nodes: list
+
+    @property
+    def kind(self):
+        return MOS.get(self.model.lower(), "npn" if self.model.lower() in NPN else None)
+
+    def pairs(self):
+        """(label, plus, minus, limit, absolute) for every rated terminal pair."""
+        if self.kind in ("lv", "hv"):
+            names = ["d", "g", "s", "b"]
+            found = []
+            for first in range(4):
+                for second in range(first + 1, 4):
+                    found.append((f"v{names[first]}{names[second]}", self.nodes[first], self.nodes[second],
+                                  RATINGS[self.kind], True))
+            return found
+        if self.kind == "npn":
+            collector, base, emitter = self.nodes[:3]
+            return [("vce", collector, emitter, RATINGS["npn_vce"], False),
+                    ("veb", emitter, base, RATINGS["npn_veb"], False)]
+        return []
+
+
+def subcircuits(text):
+    """Subcircuit definitions: name -> (ports, element lines), with continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    current = None
+    for line in joined.split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            current = found.setdefault(words[1].lower(), (ports, []))
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def _instance(words):
+    """Nodes and subcircuit name of an X line, parameters dropped."""
+    plain = [word for word in words[1:] if "=" not in word]
+    if len(plain) < 2:
+        raise RatingError(f"unreadable instance: {' '.join(words)}")
+    return plain[:-1], plain[-1].lower()
+
+
+def flatten(top_lines, library):
+    """Rated kit devices under the given instance lines, with ngspice's hierarchical node names."""
+    devices = []
+
+    def walk(words, prefix, mapping):
+        name = words[0].lower()
+        nodes, model = _instance(words)
+        nodes = [mapping.get(node.lower(), node.lower() if node.lower() in GROUND else prefix + node.lower()) for node in nodes]
+        path = prefix + name
+        if model in MOS or model in NPN:
+            devices.append(Device(path, model, nodes))
+            return
+        if model not in library:
+            return
+        ports, elements = library[model]
+        if len(ports) != len(nodes):
+            raise RatingError(f"{path}: {len(nodes)} nodes for {model}, which has {len(ports)} ports")
+        inner = {port.lower(): node for port, node in zip(ports, nodes)}
+        for element in elements:
+            if element[0].lower().startswith("x"):
+                walk(element, path + ".", inner)
+
+    for line in top_lines:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            walk(words, "", {})
+    return devices
+
+
+def _term(node):
+    return "0" if node in GROUND else f"v({node})"
+
+
+def control_lines(devices):
+    """ngspice lines that print the largest voltage of every rated pair after a transient."""
+    lines = []
+    for index, device in enumerate(devices):
+        for pair, (label, plus, minus, _, absolute) in enumerate(device.pairs()):
+            difference = f"{_term(plus)}-{_term(minus)}"
+            expression = f"abs({difference})" if absolute else difference
+            lines.append(f"let rt_{index}_{pair} = vecmax({expression})")
+    names = [f"rt_{index}_{pair}" for index, device in enumerate(devices) for pair in range(len(device.pairs()))]
+    for start in range(0, len(names), 12):
+        lines.append("print " + " ".join(names[start:start + 12]))
+    return lines
+
+
+def read(log, devices):
+    """Rows (device, group, pair, volts, limit) from the printed maxima; a missing value fails."""
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(rt_\d+_\d+)\s*=\s*([-+0-9.eE]+)", log)}
+    rows = []
+    for index, device in enumerate(devices):
+        for pair, (label, _, _, limit, _) in enumerate(device.pairs()):
+            name = f"rt_{index}_{pair}"
+            if name not in values:
+                raise RatingError(f"no maximum printed for {device.path} {label}")
+            group = f"npn_{label}" if device.kind == "npn" else device.kind
+            rows.append((device.path, group, label, values[name], limit))
+    if not rows:
+        raise RatingError("no rated device found")
+    return rows
+
+
+def worst(rows):
+    """Largest voltage and its row for each kind of limit, and the rows over their limit."""
+    summary = {}
+    for row in rows:
+        if row[1] not in summary or row[3] > summary[row[1]][3]:
+            summary[row[1]] = row
+    over = [row for row in rows if row[3] > row[4]]
+    return summary, over
