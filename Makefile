@@ -25,10 +25,10 @@ signoff:
 test: pytest signoff
 
 loop32-full:
-	$(PYTHON) benches/loop_full.py --divide 32 --record runs/loop32-full.txt
+	$(PYTHON) benches/loop_full.py --divide 32 --cycles 30 --record runs/loop32-full.txt
 
 loop16-full:
-	$(PYTHON) benches/loop_full.py --divide 16 --record runs/loop16-full.txt
+	$(PYTHON) benches/loop_full.py --divide 16 --cycles 30 --record runs/loop16-full.txt
 
 clean:
 	rm -rf build

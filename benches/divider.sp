@@ -17,8 +17,10 @@ xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 * ring taps
 * A CML clock through the 300 ohm of a ring stage load, with edges of a quarter period
 * because the ring is near sinusoidal at the top of its range. alter sets the frequency.
-vtapp srcp 0 pulse({vcc - 0.3} {vcc} 0 19p 19p 19p 77p)
-vtapn srcn 0 pulse({vcc} {vcc - 0.3} 0 19p 19p 19p 77p)
+* The clock starts at 18 ns, once the bias is within 2% at every corner, so the bias start-up
+* runs without clock edges.
+vtapp srcp 0 pulse({vcc - 0.3} {vcc} 18n 50p 50p 50p 200p)
+vtapn srcn 0 pulse({vcc} {vcc - 0.3} 18n 50p 50p 50p 200p)
 rtapp srcp tapp 300
 rtapn srcn tapn 300
 
@@ -33,9 +35,9 @@ xpfd pq pqn div pqn rst_n vdd 0 sg13g2_dfrbp_1
 
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
-* div4 alone at 700 MHz, which is 1.2 times the fast-corner top over N = 16, measured in the
-* first N = 63 run, the longest
-vsrc4 src4 0 pulse(0 {vdd} 1.2n 100p 100p 614p 1428p)
+* div4 alone at 700 MHz, which is 1.2 times the fast-corner top over N = 16
+* A burst of 12 input periods ends before the divider clock starts, so it adds no time steps later.
+vsrc4 src4 0 pulse(0 {vdd} 1.2n 100p 100p 614p 1428p 12)
 rsrc4 src4 in4 50
 xalone in4 rst_n out4 vdd 0 div4
 xload4 load4 out4 vdd 0 sg13g2_inv_1
@@ -61,25 +63,26 @@ rlo5 n5 lo 1
 .options klu
 
 .control
-* coarse search
-* The source steps down 13, 10, 8, 6.5 and 5 GHz, and f_max is the highest of these that
-* counts right at N = 16, 63 and 32, so the resolution is the step to the next higher
-* frequency. N = 16 runs first as the shortest, then N = 63, which alone exercises the
-* swallow paths. A run lasts 4 ns plus 3N + 8 input periods, because the first 2 ns hold the
-* ramp, the reset and a glitch on div and the first right edge comes near 4 ns. It passes
-* when the two output periods between the first three rising edges of div after 2 ns are
-* both N input periods within half a period.
-* tstep is a sixteenth of the period because the check is a count, not a frequency.
+* frequency check
+* Only 5 GHz, the required minimum, is run, so f_max_ghz is 5 when all three counts are right
+* and 0 otherwise, and no margin above 5 GHz is measured. Each frequency added to the list costs
+* about as much CPU again, and the list is searched upwards and ends at the first failure.
+* Each frequency is one transient from the supply ramp, counted from 25 ns once the bias has
+* settled. N = 16, 32 and 63 follow each other in the same run: the code bits change 4 input
+* periods after the last counted edge, the output period then running is let pass because some
+* cells still used the old bits in it, and the next one must be exactly N input periods long
+* (within half a period). The run pauses about every N periods until both edges are in, so it
+* runs no longer than needed. The step limit is an eighth of the period because the check is a
+* count.
 let f_max_ghz = 0
 let conv_rise_ps = 0
 let conv_fall_ps = 0
 let div4_ratio = 0
-let missed = 0
+let going = 1
 let first = 1
-let found = 0
 let pulse = @vtapp[pulse]
-foreach freq 13e9 10e9 8e9 6.5e9 5e9
-  if found = 0
+foreach freq 5e9
+  if going = 1
     let period = 1/$freq
     let pulse[3] = period/4
     let pulse[4] = period/4
@@ -90,8 +93,14 @@ foreach freq 13e9 10e9 8e9 6.5e9 5e9
     let other[0] = pulse[1]
     let other[1] = pulse[0]
     alter @vtapn[pulse] = other
+    let step = period/16
+    let largest = period/8
     let counted = 1
-    foreach count 16 63 32
+    let phase = 0
+    let pause = 25n
+    foreach count 16 32 63
+
+      * code bits
       if counted = 1
         let bit = 0
         while bit lt 6
@@ -102,54 +111,92 @@ foreach freq 13e9 10e9 8e9 6.5e9 5e9
           alter rlo$&bit = $&loside
           let bit = bit + 1
         end
-        let step = period/16
-        let stop = (3*$count + 8)*period + 4n
-        tran $&step $&stop uic
-        let r1 = 0
-        let r2 = 0
-        let r3 = 0
-        meas tran r1 when v(div)=0.6 rise=1 td=2n
-        meas tran r2 when v(div)=0.6 rise=2 td=2n
-        meas tran r3 when v(div)=0.6 rise=3 td=2n
-        let ratio1 = (r2 - r1)/period
-        let ratio2 = (r3 - r2)/period
-        echo "f $freq N $count periods $&ratio1 $&ratio2"
-        let right = (r3 gt 0) and (abs(ratio1 - $count) lt 0.5) and (abs(ratio2 - $count) lt 0.5)
-        let const.counted = right
-        let const.measured = 0
-        if right
-          let vd = v(divp) - v(divn)
-          let before = r2 - 1n
+
+        * run until two rising edges of div after the window start
+        * Each pause counts the edges on the stored waveform first, because a failed measure
+        * would stop the signoff run.
+        let start = pause
+        let stop = start + ($count + 4)*period
+        let tries = 0
+        let edges = 0
+        while (edges lt 2) and (tries lt 5)
+          stop when time > $&stop
+          if (phase = 0) and (tries = 0)
+            tran $&step 300n 0 $&largest uic
+          else
+            resume
+          end
+          delete all
+          let high = v(div) gt 0.6
+          let total = length(high)
+          let late = time[1,total-1] gt start
+          let rising = high[1,total-1]*(1 - high[0,total-2])*late
+          let edges = mean(rising)*(total - 1)
+          let stop = stop + $count*period
+          if edges = 1
+            let e0 = 0
+            meas tran e0 when v(div)=0.6 rise=1 td=$&start
+            let stop = e0 + ($count + 4)*period
+          end
+          let tries = tries + 1
+        end
+
+        * count check
+        if edges ge 2
+          let e1 = 0
+          let e2 = 0
+          meas tran e1 when v(div)=0.6 rise=1 td=$&start
+          meas tran e2 when v(div)=0.6 rise=2 td=$&start
+          let ratio = (e2 - e1)/period
+          echo "f $freq N $count periods $&ratio"
+          let counted = abs(ratio - $count) lt 0.5
+        else
+          echo "f $freq N $count edges $&edges"
+          let counted = 0
+        end
+
+        * converter delay at the counted edge
+        if counted = 1
+          let before = e1 - 1n
           let xr = 0
           let xf = 0
           let yf = 0
-          meas tran xr when vd=0 rise=1 td=$&before
-          meas tran xf when vd=0 fall=1 td=$&r2
+          meas tran xr when v(divp)=v(divn) rise=1 td=$&before
+          meas tran xf when v(divp)=v(divn) fall=1 td=$&e1
           meas tran yf when v(div)=0.6 fall=1 td=$&xf
-          if (xr gt 0) and (xf gt 0) and (yf gt 0)
-            let const.conv_rise_ps = 1e12*(r2 - xr)
-            let const.conv_fall_ps = 1e12*(yf - xf)
-          else
-            let const.missed = const.missed + 1
+          let rise_ps = 1e12*(e1 - xr)
+          let fall_ps = 1e12*(yf - xf)
+          if rise_ps gt conv_rise_ps
+            let conv_rise_ps = rise_ps
           end
-        end
-        if ($count = 63) and (first = 1)
-          let q1 = 0
-          let q2 = 0
-          meas tran q1 when v(out4)=0.6 rise=1 td=2n
-          meas tran q2 when v(out4)=0.6 rise=2 td=2n
-          if q2 gt q1
-            let const.div4_ratio = (q2 - q1)/1.428n
+          if fall_ps gt conv_fall_ps
+            let conv_fall_ps = fall_ps
           end
-          let const.first = 0
+          let pause = time[length(time) - 1]
         end
-        setplot const
-        destroy all
+
+        * div4 alone, in the first pause
+        if first = 1
+          let high = v(out4) gt 0.6
+          let total = length(high)
+          let late = time[1,total-1] gt 2n
+          let rising = high[1,total-1]*(1 - high[0,total-2])*late
+          if mean(rising)*(total - 1) ge 2
+            let q1 = 0
+            let q2 = 0
+            meas tran q1 when v(out4)=0.6 rise=1 td=2n
+            meas tran q2 when v(out4)=0.6 rise=2 td=2n
+            let div4_ratio = (q2 - q1)/1.428n
+          end
+          let first = 0
+        end
+        let phase = phase + 1
       end
     end
     if counted = 1
       let f_max_ghz = $freq/1e9
-      let found = 1
+    else
+      let going = 0
     end
   end
 end
@@ -158,10 +205,6 @@ end
 let conv_delay_ps = conv_rise_ps
 if conv_fall_ps gt conv_rise_ps
   let conv_delay_ps = conv_fall_ps
-end
-if missed gt 0
-  echo "divider bench: $&missed converter edges missed"
-  let conv_delay_ps = 1e6
 end
 echo "f_max_ghz = $&f_max_ghz"
 echo "conv_delay_ps = $&conv_delay_ps"

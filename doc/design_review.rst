@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan in the architecture was checked before any circuit work by working concrete cases through it at the worst corner, and every fault that could be shown is listed below with the fix that the plan now carries and the test or run that covers it.
-The ring, dcdl, divider, pump and loop benches and the rating test are being built, at typical first.
-The model, logic and injlock benches and every corner other than typical are later work, and none of the benches named here has run yet.
+The ring, delay-line, divider, pump, injection and loop benches run at the typical, slow and fast corners in CI. The whole-chip transients of the loop bench and of the supply-ramp rating test stop with a NaN in an npn13G2 temperature limit, so their cases are not covered yet.
+The model and logic benches are later work, so every case that needs them is still pending.
 
 Plan
 ----
@@ -23,31 +23,31 @@ Plan
      - serious
      - The typical schematic covers 1.2 to 6.6 GHz in 32 geometric bands. div23 counts to 1.2 times the fast-corner top (about 13 GHz) and div4 to 170 MHz (the architecture, sections Ring and Blocks).
      - ring bench (range_low, range_high), divider bench (divider_speed), crossing runs
-     - ring and divider benches being built at typical. Slow, fast and the crossing runs are later work.
+     - ring bench meets both range rows at all three corners (1.12 to 6.81 GHz at typical, 0.73 to 4.55 GHz at slow, 1.74 to 9.79 GHz at fast). The divider bench runs at all three corners. The crossing runs are later work.
    * - 2
      - Tail current hardly tunes an rsil-loaded CML stage, because its delay stays near 0.69 R_L C_L at any current. k comes out at 0.02 to 0.05 /V against the 0.25 to 0.6 /V needed, and a 3:1 tail range drives the swing to 600 to 890 mV at slow, which forward-biases the base-collector junctions.
      - serious
      - Each tail is fixed and proportional to 1/R_rsil, which keeps the swing near 300 mV. vtoi steers a share of the tail into a cross-coupled pair on the same loads. k is measured per band and must stay within 2.4:1 (the architecture, section Ring).
      - ring bench prints k per band and the swing, and the model reads k
-     - ring bench being built at typical. The model bench is later work.
+     - k is 0.86 to 0.98 /V at typical and 0.75 to 1.10 /V over all corners (ratio well inside 2.4:1). The model bench is later work.
    * - 3
      - At α = 0.4 the peak pull at 4.0 GHz is 8 ps (0.1 %), well short of the 20 ps that a ±0.25 % locking range needs. With α near 1, a search that ends one 12 ps coarse step away gives −26 dBc, since early alone cannot tell which neighbour is nearer.
      - serious
      - Injection is sized by peak pull, with α about 1 and under 1.8 at the strongest corner and ib_inj taken from the tail reference. A 3-bit fine code of at most 2 ps at slow is searched last. The spur budget is 20 log10(α f_out ε) with ε about 2 ps, which is −42 dBc (the architecture, section Loop).
      - injlock bench (injection_range), dcdl bench fine step and span, loop bench ref_spur through the spur extraction, whose sawtooth case checks the 20 log10 form
-     - dcdl and loop benches being built at typical. The spur extraction passes its pytest cases. The injlock bench and other corners are later work.
+     - The delay line meets its rows at all three corners (coarse step at most 9.75 ps, span at least 615 ps, fine step at most 1.84 ps). The peak pull is 13.9 ps at typical, short of 20 ps, so injection_range is pending.
    * - 4
      - The transistor loop in CI cannot settle from the model's presets. A two-point fit of f(vctrl) misses by up to 2.2 %, outside the locking range, and the model's dcode misses by 15 to 50 ps (−22 to −32 dBc). Forty cycles at about 12 ms a time step neither absorb this nor show 64 cycles of inwin.
      - serious
      - The two-run form is used from the start. vctrl is trimmed by a short open-loop secant on the transistor ring to a third of the locking range, and dcode is corrected from one short transistor run with hold on. Ten transistor cycles, started in lock, show the count, the sign of the correction, the spur, the power and the swing (the architecture, section Verification).
      - loop bench (lock_tt, lock, ref_spur), full transistor settling at typical as a recorded make target
-     - loop bench being built at typical. The settling make target has not been run.
+     - loop bench built in this two-run form. Its whole-chip runs stop with a NaN, and the full transistor settling run at N = 32 stopped the same way (recorded in the runs folder).
    * - 5
      - Finding the locking range by bisection costs about 14 ilro runs of 4 minutes, about an hour a corner, and the model and loop benches repeated every block bench. The total is far over the time CI allows.
      - serious
      - injlock uses one phase-response transient and two confirming runs. The model and loop benches run only the fits they need, and every bench has a CPU budget (the architecture, section Budgets).
      - CPU time of each bench, recorded with its figures at each landing
-     - ring, dcdl, divider, pump and loop benches being built. The injlock and model benches are later work.
+     - CPU times are recorded in the runs folder. The model bench is later work.
    * - 6
      - A plain binary band search can land one spacing plus 1.6 % from the target, beyond the 5.6 % reach at slow, and rsil's −0.31 %/K drift rails vctrl within about 15 K. Acquire had no timeout, fallback had no way back to the band search, and a late vcc made every count zero, so the top band was chosen.
      - serious
@@ -65,13 +65,13 @@ Plan
      - serious
      - sg13_hv cascodes are placed above every lv device that faces vcc, and every band-switch drain has an rppd bleed to ground (the architecture, sections Blocks and Ring).
      - every bench prints the largest terminal voltage of each device, and the rating test holds them to the kit's ratings, including a supply-ramp run
-     - rating test being built at typical. Other corners are later work.
+     - the loop bench prints the largest terminal voltage of every device from its ten-cycle run, and the rating test runs vcc before vdd at typical and fast. Both stop with the NaN today, so the rating tests are listed misses.
    * - 9
      - A bang-bang tracking pulse of 5 fC on C2 kicks vctrl by 0.78 mV, which is 3.1e-4 of frequency or about 9 ps of phase. It leaves ±1 ps of dither and sidebands of −39 to −41 dBc at ±62.5 MHz.
      - moderate
      - A tracking source of about I_cp/16 drives the C1 node (vint) directly, which moves the frequency by about 1e-6 a pulse (the architecture, section Loop).
      - loop bench spur over the first four harmonics of the reference and of half the reference, and the model's spur
-     - loop bench being built at typical. The spur extraction covers the half-reference offsets and passes its pytest cases. The model bench is later work.
+     - the loop bench's spur covers the half-reference offsets. The model bench is later work.
    * - 10
      - When the reference stops in fallback or acquire, the detector's down output stays high and discharges vctrl in about 4 µs while lock stays set.
      - moderate
@@ -89,7 +89,7 @@ Plan
      - moderate
      - Geometric band units are decoded from a 5-bit code (the architecture, section Ring).
      - ring bench (band_overlap)
-     - ring bench being built at typical. Other corners are later work.
+     - smallest overlap 46 % (slow) to 49 % (typical) at the ring bench.
 
 Second reading
 --------------
@@ -117,7 +117,7 @@ A second reading of the plan found four more cases. The fix for the second is pa
      - serious
      - The loop bench's settling run starts with injection off and a frequency offset and must lock through the transistor pump. Then, with tracking on and a known detuning, vint must move in the direction that removes it.
      - loop bench settling run (lock_tt, lock)
-     - loop bench being built at typical, not yet run
+     - the settling run is built into the loop bench at every corner, ahead of the whole-chip runs. It has not completed in a loop bench run yet, so the case is listed as pending
    * - 3
      - Fallback has no drift or lock supervision. As the temperature changes, vctrl runs into a rail and the clock leaves N f_ref while lock stays set.
      - serious

@@ -50,7 +50,7 @@ def subcircuits(text):
     found = {}
     current = None
     for line in joined.split("\n"):
-        words = line.split()
+        words = _strip(line).split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
@@ -62,6 +62,11 @@ def subcircuits(text):
         elif current is not None:
             current[1].append(words)
     return found
+
+
+def _strip(line):
+    """A netlist line without its inline comment ($ or ;)."""
+    return re.sub(r"(\s\$|;).*", "", line)
 
 
 def _instance(words):
@@ -95,7 +100,7 @@ def flatten(top_lines, library):
                 walk(element, path + ".", inner)
 
     for line in top_lines:
-        words = line.split()
+        words = _strip(line).split()
         if words and words[0].lower().startswith("x"):
             walk(words, "", {})
     return devices

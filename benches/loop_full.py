@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import loopsim
+from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, START, LoopBench, reference_edges
+from benches.loopsim import T_REF, Codes, SimulationFailed
+from model import measure
+
+
+def settle(bench, cycles):
+    """The whole transistor deck from the same presets as the loop bench, injection and tracking on, run
+    until the ring's phase against the injections has settled; no behavioural block takes part."""
+    band = bench.search_band()
+    vctrl, _ = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
+    codes = Codes(band=band, dcode=PRESET_DCODE, divide=bench.divide, inj_en=1, track=1)
+    edges = reference_edges(START, cycles + 1)
+    tstop = edges[-1] - 0.4 * T_REF
+    vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(xdut.vint)"]
+    folder, _ = bench.sim.run("full", bench.transistor_deck("full", codes, tstop, vctrl, edges, vectors), minutes=600)
+    timeline, data = bench.sim.table(folder)
+    ring = measure.crossings(timeline, data[:, 2], 0.0)
+    dly = measure.crossings(timeline, data[:, 3], bench.vdd / 2)
+    dly = dly[dly > START]
+    before = np.searchsorted(ring, dly) - 1
+    offsets = dly[before >= 0] - ring[before[before >= 0]]
+    half = bench.period / 2
+    error = (offsets - offsets[-1] + half / 2) % half - half / 2
+    settled = np.flatnonzero(np.abs(error) > 1e-12)
+    counts = [int(np.sum((ring >= dly[j]) & (ring < dly[j + 1]))) for j in range(1, dly.size - 1)]
+    figures = {
+        "band": band,
+        "vctrl_trim_v": vctrl,
+        "cycles": cycles,
+        "settled_after_cycles": int(settled[-1] + 1) if settled.size else 0,
+        "ring_cycles_min": min(counts),
+        "ring_cycles_max": max(counts),
+        "final_phase_step_ps": float(abs(error[-2])) * 1e12,
+        "locked": int(min(counts) == max(counts) == bench.divide and settled.size < len(error) - 3),
+    }
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--divide", type=int, required=True)
+    parser.add_argument("--cycles", type=int, default=40)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--record", type=Path, required=True)
+    args = parser.parse_args()
+    folder = loopsim.ROOT / "build" / f"loop{args.divide}-full"
+    bench = LoopBench(loopsim.standalone(args.corner, folder), args.divide)
+    started = time.monotonic()
+    lines = [f"corner = {args.corner}", "source = schematic", f"command = make loop{args.divide}-full"]
+    try:
+        figures = settle(bench, args.cycles)
+        lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
+    except (SimulationFailed, measure.MeasureError) as failure:
+        lines.append(f"failed = {failure}")
+    lines.append(f"cpu_seconds = {sum(bench.sim.cpu.values()):.0f}")
+    steps = bench.sim.steps.get("full", 0)
+    if steps:
+        lines.append(f"time_steps = {steps}")
+        lines.append(f"cpu_ms_per_step = {bench.sim.cpu['full'] / steps * 1e3:.1f}")
+    lines.append(f"wall_seconds = {time.monotonic() - started:.0f}")
+    args.record.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

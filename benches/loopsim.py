@@ -1,0 +1,195 @@
+import math
+import os
+import re
+import time
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 125e6
+T_REF = 1 / F_REF
+EDGE = 100e-12
+PARENTS = ["ip/divider.sp", "ip/jamclk.sp"]
+BEHAVIOURAL = ROOT / "benches" / "loop" / "behavioural.sp"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                 "sg13g2_stdcell.spice")
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def tie(value):
+    return "hi" if value else "lo"
+
+
+class Codes:
+    """Static codes of the transistor deck, each bit on a kit tie cell."""
+
+    def __init__(self, band, dcode, divide, inj_en=0, track=0, hold=0, preset=0, en=1, rst_n=1):
+        self.band, self.dcode, self.divide = band, dcode, divide
+        self.inj_en, self.track, self.hold, self.preset, self.en, self.rst_n = inj_en, track, hold, preset, en, rst_n
+
+    def replace(self, **changes):
+        fields = dict(band=self.band, dcode=self.dcode, divide=self.divide, inj_en=self.inj_en, track=self.track,
+                      hold=self.hold, preset=self.preset, en=self.en, rst_n=self.rst_n)
+        return Codes(**(fields | changes))
+
+    def ports(self):
+        names = {f"band{bit}": tie(value) for bit, value in enumerate(bits(self.band, 5))}
+        names |= {f"dc{bit}": tie(value) for bit, value in enumerate(bits(self.dcode, 10))}
+        names |= {f"n{bit}": tie(value) for bit, value in enumerate(bits(self.divide, 6))}
+        names |= {name: tie(getattr(self, name)) for name in ("inj_en", "track", "hold", "preset", "en", "rst_n")}
+        return names
+
+
+class Simulator:
+    """Writes and runs the bench's decks in its own folder, with the corner's header and the cells' netlist."""
+
+    def __init__(self, folder, header, netlist, vdd, vcc):
+        self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
+        self.vdd, self.vcc = vdd, vcc
+        self.cpu = {}
+        self.steps = {}
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
+        except KeyError as missing:
+            raise SystemExit(f"loop bench: {missing} is not set; run it through signoff (make loop)")
+
+    def deck(self, title, body, parents=True, behavioural=False, fit=None):
+        # the kit's whole cell library after the netlist, for the tie cells and buffers of the bench;
+        # ngspice keeps the first definition of a cell, so the netlist's own copies are simulated
+        lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{KIT_CELLS}"']
+        if parents:
+            lines += [f'.include "{ROOT / path}"' for path in PARENTS]
+        if behavioural:
+            text = BEHAVIOURAL.read_text().replace("@FIT@", fit)
+            (self.folder / "behavioural.sp").write_text(text)
+            lines.append('.include "behavioural.sp"')
+        return "\n".join(lines + [body, ".end", ""])
+
+    def run(self, name, deck, minutes=30):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck.replace('.include "behavioural.sp"', f'.include "{self.folder}/behavioural.sp"'))
+        # each run is waited for on its own, so that its CPU time is its own when runs overlap
+        with open(folder / "run.log", "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                       env=os.environ | {"OMP_NUM_THREADS": "1"})
+            deadline = time.monotonic() + minutes * 60
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if time.monotonic() > deadline:
+                    process.kill()
+                    os.wait4(process.pid, 0)
+                    raise SimulationFailed(f"{name}: ngspice ran over {minutes} minutes")
+                time.sleep(0.2)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        log = (folder / "run.log").read_text(errors="replace")
+        if os.waitstatus_to_exitcode(status) or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                                                         r"no such vector|failed!", log):
+            raise SimulationFailed(f"{name}: ngspice failed, see {folder / 'run.log'}")
+        rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", log)
+        self.steps[name] = int(rows[1]) if rows else 0
+        return folder, log
+
+    def table(self, folder, name="wave.txt"):
+        path = Path(folder) / name
+        if not path.exists():
+            raise SimulationFailed(f"{path} was not written")
+        data = np.loadtxt(path, ndmin=2)
+        if data.size == 0:
+            raise SimulationFailed(f"{path} is empty")
+        # wrdata writes a time column before every vector
+        return data[:, 0], data[:, 1::2]
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationFailed(f"{name} was not printed")
+    return float(match[1])
+
+
+def snapshot(log):
+    """Node voltages printed as 'v(node)[n] = value' at the last time point."""
+    found = {}
+    for node, value in re.findall(r"(?m)^v\(([^)]+)\)\[n\]\s*=\s*([-+0-9.eE]+)", log):
+        found[node] = float(value)
+    if not found:
+        raise SimulationFailed("the snapshot printed no node")
+    return found
+
+
+def node_names(raw):
+    """Voltage nodes listed in an ASCII raw file."""
+    text = Path(raw).read_text()
+    names = re.findall(r"(?m)^\s*\d+\s+v\(([^)]+)\)\s+voltage", text)
+    if not names:
+        names = [name for name in re.findall(r"(?m)^\s*\d+\s+(\S+)\s+voltage", text) if "#" not in name]
+    if not names:
+        raise SimulationFailed(f"{raw} lists no node")
+    return names
+
+
+def raw_last(path):
+    """Node voltages at the last point of an ASCII raw file; device-internal nodes are left out."""
+    text = Path(path).read_text()
+    header, _, values = text.partition("Values:")
+    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[-1])
+    count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+    numbers = values.split()
+    if len(names) != count or len(numbers) < count + 1:
+        raise SimulationFailed(f"{path} is not a whole raw file")
+    # each point is an index followed by one value a variable
+    last = numbers[-count:]
+    found = {}
+    for name, value in zip(names, last):
+        match = re.fullmatch(r"v\(([^)#]+)\)", name)
+        if match and not match[1].startswith("n."):
+            found[match[1]] = float(value)
+    if not found:
+        raise SimulationFailed(f"{path} holds no node voltage")
+    return found
+
+
+def reference_source(vdd, delay, name="vref", node="ref_in"):
+    """125 MHz reference through 50 ohm with 100 ps edges."""
+    high = T_REF / 2 - EDGE
+    return (f"{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {T_REF:.6e})\n"
+            f"r{name} {name}_src {node} 50\n")
+
+
+def standalone(corner, folder):
+    """A simulator outside signoff: the kit header of a corner and the cells read from ip/."""
+    sys.path.insert(0, str(ROOT))
+    from sizing import kit
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    entry = kit.corner(corner)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner))
+    config = tomllib.loads((ROOT / "signoff" / "jamclk.toml").read_text())
+    cells = config["library"]["cells"]
+    netlist = folder / "cells.spice"
+    parts = [f'.include "{kit.CELLS}"'] + [(ROOT / "ip" / f"{cell}.sp").read_text() for cell in cells]
+    netlist.write_text("\n".join(parts) + "\n")
+    kit.spiceinit(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    return Simulator(folder, header, netlist, entry["vdd"], entry["params"]["vcc"])
