@@ -23,7 +23,7 @@ Plan
      - serious
      - The typical schematic covers 1.2 to 6.6 GHz in 32 geometric bands. div23 counts to 1.2 times the fast-corner top (about 13 GHz) and div4 to 170 MHz (the architecture, sections Ring and Blocks).
      - ring bench (range_low, range_high), divider bench (divider_speed), crossing runs
-     - ring bench meets both range rows at all three corners (1.12 to 6.81 GHz at typical, 0.73 to 4.55 GHz at slow, 1.74 to 9.79 GHz at fast). The divider bench runs at all three corners. The crossing runs are later work.
+     - ring bench meets both range rows at all three corners (1.12 to 6.81 GHz at typical, 0.73 to 4.55 GHz at slow, 1.73 to 9.71 GHz at fast). The divider bench runs at all three corners. The crossing runs are later work.
    * - 2
      - Tail current hardly tunes an rsil-loaded CML stage, because its delay stays near 0.69 R_L C_L at any current. k comes out at 0.02 to 0.05 /V against the 0.25 to 0.6 /V needed, and a 3:1 tail range drives the swing to 600 to 890 mV at slow, which forward-biases the base-collector junctions.
      - serious
