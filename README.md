@@ -21,12 +21,12 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | highest band at the high end of vctrl | 6.79 GHz | 4.54 GHz | 9.71 GHz | at least 4.0 GHz | ring bench |
 | smallest overlap of adjacent bands | 49 % | 46 % | 48 % | at least 3 % | ring bench |
 | fractional tuning k, over bands | 0.86 to 0.98 /V | 0.93 to 1.10 /V | 0.75 to 0.84 /V | within 2.4:1 | ring bench |
-| peak pull of the injection at 4.0 GHz | 14.6 ps (0.18 %) | not run | not run | 20 ps (0.25 %) | injlock bench, not met |
+| peak pull of the injection at 4.0 GHz | 14.2 ps (0.18 %) | 9.6 ps (0.12 %) | 10.0 ps (0.12 %) | 20 ps (0.25 %) | injlock bench, not met |
 | coarse delay step, largest | 7.3 ps | 9.8 ps | 5.9 ps | at most 12 ps | dcdl bench |
 | coarse delay span | 788 ps | 1106 ps | 615 ps | at least 500 ps | dcdl bench |
 | coarse delay step, smallest | 5.0 ps | 8.3 ps | 3.7 ps | above 0 | dcdl bench |
 | fine delay step, largest | 1.39 ps | 1.84 ps | 1.08 ps | at most 2 ps at slow | dcdl bench |
-| divider counting right at N = 16, 32, 63 | 5 GHz | run stops | not run | at least 5 GHz | divider bench |
+| divider counting right at N = 16, 32, 63 | 5 GHz | run stops | 5 GHz | at least 5 GHz | divider bench |
 | static phase error of detector and pump | 15.2 ps | 15.2 ps | 22.3 ps | at most 40 ps | pump bench |
 | the same over 20 mismatch samples | 29.9 ps worst | | | at most 40 ps | pump bench |
 | bias unit current times R_rsil | 0.248 V | 0.251 V | 0.252 V | within 10 % | private bias check |
