@@ -33,7 +33,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | bias start-up from a 0.5 ns supply ramp | 16 ns | 17 ns | 13 ns | within 1 us | private bias check |
 | transistor loop, lock at N = 32 | not measured | not measured | not measured | locked | loop bench, stops with a NaN |
 
-All figures come from the schematic with estimated wire loads. The ring, delay-line, divider and pump figures are from `signoff sim` runs of the committed benches, with CPU times in `runs/`. The bias figures come from a check script that was not committed, as `runs/bias.tt.txt` says. The loop bench trims the open-loop ring to 3.9974 GHz at band 22 and vctrl = 0.59 V (k = 0.94 /V) at typical, and then its first whole-chip transient stops, as described in `doc/notes/divider-converter-saturation.md`. Nothing in the table comes from the model or from an extracted layout, since neither exists yet.
+All figures come from the schematic with estimated wire loads. The ring, delay-line, divider, pump and injection figures are from `signoff sim` and `signoff run` runs of the committed benches, with CPU times in `runs/`. The bias figures come from a check script that was not committed, as `runs/bias.tt.txt` says. The loop bench trims the open-loop ring to 3.9974 GHz at band 22 and vctrl = 0.59 V (k = 0.94 /V) at typical, and then its first whole-chip transient stops, as described in `doc/notes/divider-converter-saturation.md`. Nothing in the table comes from the model or from an extracted layout, since neither exists yet.
 
 Every row of the specification that is not met, and every part not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
