@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import time
@@ -123,55 +122,6 @@ def printed(log, name):
     if not match:
         raise SimulationFailed(f"{name} was not printed")
     return float(match[1])
-
-
-def snapshot(log):
-    """Node voltages printed as 'v(node)[n] = value' at the last time point."""
-    found = {}
-    for node, value in re.findall(r"(?m)^v\(([^)]+)\)\[n\]\s*=\s*([-+0-9.eE]+)", log):
-        found[node] = float(value)
-    if not found:
-        raise SimulationFailed("the snapshot printed no node")
-    return found
-
-
-def node_names(raw):
-    """Voltage nodes listed in an ASCII raw file."""
-    text = Path(raw).read_text()
-    names = re.findall(r"(?m)^\s*\d+\s+v\(([^)]+)\)\s+voltage", text)
-    if not names:
-        names = [name for name in re.findall(r"(?m)^\s*\d+\s+(\S+)\s+voltage", text) if "#" not in name]
-    if not names:
-        raise SimulationFailed(f"{raw} lists no node")
-    return names
-
-
-def raw_last(path):
-    """Node voltages at the last point of an ASCII raw file; device-internal nodes are left out."""
-    text = Path(path).read_text()
-    header, _, values = text.partition("Values:")
-    names = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[-1])
-    count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
-    numbers = values.split()
-    if len(names) != count or len(numbers) < count + 1:
-        raise SimulationFailed(f"{path} is not a whole raw file")
-    # each point is an index followed by one value a variable
-    last = numbers[-count:]
-    found = {}
-    for name, value in zip(names, last):
-        match = re.fullmatch(r"v\(([^)#]+)\)", name)
-        if match and not match[1].startswith("n."):
-            found[match[1]] = float(value)
-    if not found:
-        raise SimulationFailed(f"{path} holds no node voltage")
-    return found
-
-
-def reference_source(vdd, delay, name="vref", node="ref_in"):
-    """125 MHz reference through 50 ohm with 100 ps edges."""
-    high = T_REF / 2 - EDGE
-    return (f"{name} {name}_src 0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {T_REF:.6e})\n"
-            f"r{name} {name}_src {node} 50\n")
 
 
 def standalone(corner, folder):
