@@ -224,7 +224,7 @@ class LoopBench:
                       f"xpulse{index} dly{index} load{index} vdd 0 sg13g2_inv_2",
                       f"xnext{index} load{index} next{index} vdd 0 sg13g2_inv_1"]
             vectors += [f"v(ref{index})", f"v(dly{index})"]
-        lines += [".tran 0.5p 14n 0 5p uic", ".control", "run", "wrdata wave.txt " + " ".join(vectors), ".endc"]
+        lines += [".tran 0.5p 18n 0 5p uic", ".control", "run", "wrdata wave.txt " + " ".join(vectors), ".endc"]
         folder, _ = self.sim.run("fit_dcdl", self.sim.deck("* loop bench dcdl fit", "\n".join(lines), parents=False))
         time, data = self.sim.table(folder)
         delays = []
