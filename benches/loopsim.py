@@ -14,8 +14,8 @@ T_REF = 1 / F_REF
 EDGE = 100e-12
 PARENTS = ["ip/divider.sp", "ip/jamclk.sp"]
 BEHAVIOURAL = ROOT / "benches" / "loop" / "behavioural.sp"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                 "sg13g2_stdcell.spice")
+sys.path.insert(0, str(ROOT))
+from sizing.kit import CELLS as KIT_CELLS  # noqa: E402
 
 
 class SimulationFailed(RuntimeError):
@@ -126,7 +126,6 @@ def printed(log, name):
 
 def standalone(corner, folder):
     """A simulator outside signoff: the kit header of a corner and the cells read from ip/."""
-    sys.path.insert(0, str(ROOT))
     from sizing import kit
 
     folder = Path(folder)
@@ -137,7 +136,7 @@ def standalone(corner, folder):
     config = tomllib.loads((ROOT / "signoff" / "jamclk.toml").read_text())
     cells = config["library"]["cells"]
     netlist = folder / "cells.spice"
-    parts = [f'.include "{kit.CELLS}"'] + [(ROOT / "ip" / f"{cell}.sp").read_text() for cell in cells]
+    parts = [(ROOT / "ip" / f"{cell}.sp").read_text() for cell in cells]
     netlist.write_text("\n".join(parts) + "\n")
     kit.spiceinit(folder)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
