@@ -70,7 +70,7 @@ let seen = 0
 let miss = 0
 
 * reference edge and code 0 with 5 ps steps
-tran 5p 3n
+tran 5p 3n 0 5p
 let half = 0.5*v(vdd)[0]
 meas tran edge when v(ref)=$&half rise=1
 meas tran first when v(dly)=$&half rise=1
@@ -114,7 +114,7 @@ while run lt 136
   let points = (guess - 20p + 5p*floor(index/2))*(1 - odd)
   alter @vgrid[pwl] = points
   let stop = guess + 150p
-  tran $&step $&stop
+  tran $&step $&stop 0 $&step
   let half = 0.5*v(vdd)[0]
   let cross = 0
   meas tran cross when v(dly)=$&half rise=1
@@ -172,7 +172,7 @@ while pass lt 2
     alter rlo$&bit = $&loside
     let bit = bit + 1
   end
-  tran 20p 8.4n
+  tran 20p 8.4n 0 20p
   let half = 0.5*v(vdd)[0]
   let drop = 0
   meas tran drop trig v(ref) val=$&half fall=1 targ v(dly) val=$&half fall=1

@@ -72,8 +72,10 @@ rlo5 n5 lo 1
 * periods after the last counted edge, the output period then running is let pass because some
 * cells still used the old bits in it, and the next one must be exactly N input periods long
 * (within half a period). The run pauses about every N periods until both edges are in, so it
-* runs no longer than needed. The step limit is an eighth of the period because the check is a
-* count.
+* runs no longer than needed.
+* The largest step is a fiftieth of the input period. Longer steps let Newton on the npn13G2
+* self-heating nodes diverge at the clock edges, and the run stops with a NaN in the temperature
+* limiting and then a time step too small (at slow with an eighth of the period).
 let f_max_ghz = 0
 let conv_rise_ps = 0
 let conv_fall_ps = 0
@@ -93,8 +95,7 @@ foreach freq 5e9
     let other[0] = pulse[1]
     let other[1] = pulse[0]
     alter @vtapn[pulse] = other
-    let step = period/16
-    let largest = period/8
+    let largest = period/50
     let counted = 1
     let phase = 0
     let pause = 25n
@@ -122,7 +123,7 @@ foreach freq 5e9
         while (edges lt 2) and (tries lt 5)
           stop when time > $&stop
           if (phase = 0) and (tries = 0)
-            tran $&step 300n 0 $&largest uic
+            tran $&largest 300n 0 $&largest uic
           else
             resume
           end

@@ -75,7 +75,7 @@ xloadh3 vhi_l3 vhi3 vdd vss sg13g2_inv_1
 .ic v(vctrl3)={vdd-0.35} v(vint3)={vdd-0.35} v(out3)={vdd-0.35}
 
 .control
-tran 20p 40n
+tran 20p 40n 0 20p
 let vh = v(vdd)[0] / 2
 let first = 1
 let last = 4

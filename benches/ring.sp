@@ -85,12 +85,13 @@ let fg = vector(2)
 let worst = vector(2)
 let worst[1] = -1
 
-* frequency probe with a coarse step
-tran 16p 10n 0 16p
+* frequency probe, band 0 at the low end
+* Its 10 ps step is a fiftieth of a 2 GHz period, which band 0 stays under at every corner.
+tran 10p 10n 0 10p
 let vd = v(ringp) - v(ringn)
 meas tran ta when vd=0 rise=3
 meas tran tb when vd=0 rise=6
-let fg[0] = 3/(tb - ta)
+let fg[0] = 1.05*3/(tb - ta)
 destroy all
 
 let j = 0
@@ -139,18 +140,41 @@ while j < nb
   end
   let side = 0
   while side < 2
+
+    * step and length from an upper and a lower guess of the frequency
+    * The largest step must stay under a fiftieth of the period, because with longer steps
+    * Newton on the npn13G2 self-heating nodes diverges near the edges and the run stops with
+    * a NaN in the temperature limiting. The high end runs 1.53 to 1.63 times the low end at tt.
     if side = 0
       alter vvc dc = $&vlow
+      let fg[1] = fg[0]
     else
       alter vvc dc = $&vhigh
-      let fg[0] = flo[j]*1.3
+      let fg[0] = flo[j]*1.7
+      let fg[1] = flo[j]*1.3
     end
-    let tstep = 1/(50*fg[0])
-    let tstop = 10/fg[0]
-    tran $&tstep $&tstop 0 $&tstep
-    let vd = v(ringp) - v(ringn)
-    meas tran ta when vd=0 rise=3
-    meas tran tb when vd=0 rise=8
+    let tstop = 10/fg[1]
+
+    * one run, and a second one if the ring came out faster than the step allows
+    let pass = 0
+    while pass < 2
+      let tstep = 1/(50*fg[0])
+      tran $&tstep $&tstop 0 $&tstep
+      let vd = v(ringp) - v(ringn)
+      meas tran ta when vd=0 rise=3
+      meas tran tb when vd=0 rise=8
+      let fm = 5/(tb - ta)
+      let step_ps = 1e12*tstep
+      let fm_ghz = fm/1e9
+      echo "band $&code side $&side step $&step_ps ps at $&fm_ghz GHz"
+      if (fm > fg[0]) and (pass = 0)
+        let fg[0] = 1.05*fm
+        destroy all
+        let pass = 1
+      else
+        let pass = 2
+      end
+    end
     meas tran vmax max v(ringp) from=$&ta
     meas tran vmin min v(ringp) from=$&ta
     let vce = vecmax(v(xring.ts1) - v(xring.et1))

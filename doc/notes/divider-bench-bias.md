@@ -4,11 +4,11 @@ The bench now takes every unit current from the bias cell, so each run starts fr
 
 | corner | f_max_ghz | conv_delay_ps | div4_ratio | CPU |
 |---|---|---|---|---|
-| tt | 5 | 222.85 | 4 | 197 s |
-| slow | 5 (clock from 0 ns) | 313.37 | 4.0001 | 221 s |
-| fast | 5 (clock from 0 ns) | 164.2 | 4.0004 | 339 s |
+| tt | 5 | 222.29 | 4 | 338 s |
+| slow | 5 | 313.71 | 4 | 317 s |
+| fast | 5 | 164.5 | 4 | 345 s |
 
-The slow and fast figures are from the same deck with the clock running from 0 ns. That variant stopped at tt (see below).
+The largest step is 1/50 of the input period (4 ps at 5 GHz).
 
 ## Failure: the first runs
 
@@ -16,12 +16,6 @@ With the real bias cell in place of the ideal stand-in, the first bench counted 
 
 ## Failure: time step too small in cml2cmos
 
-Several runs stopped with a time step too small at xconv.xqb, after the message that the VBIC temperature limiting function received NaN. The stop came 20 to 600 ps after the first clock edge when the clock started late (18 ns at slow, 21 ns at tt), and at 13.5 ns at tt with the clock running from 0 ns. Removing KLU, using gear integration or a different time-step limit did not help. The same runs with other start times or step limits passed, so the failure depends on the time-step sequence.
+Several runs stopped with a time step too small at xconv.xqb, after the message that the VBIC temperature limiting function received NaN. The stop moved with the clock start time and the corner, and gear integration, removing KLU and the step limits tried then did not help. xqb was suspected because its base-collector junction is forward biased.
 
-## Cause
-
-Not confirmed. xconv.xqb, the unit copy that biases the comparator tail in ip/cml2cmos.sp, has its base on ib_cml (0.89 V at tt) and its collector on the pmos diode pb (0.53 V at tt). Its base-collector junction is forward biased by about 0.36 V, so the device sits in saturation. This is the most likely place for the model to produce NaN.
-
-## Open
-
-The bench has no time-step limit or clock start that passes at all three corners. The cell needs a collector for xqb above its base, for example a cascode between xqb and pb. That change is in ip/cml2cmos.sp.
+The cause is the time step. Newton on the npn13G2 self-heating node diverges when a step is long against the clock edges (see time-step-self-heating.md). With the largest step at 1/50 of the period the bench counts 16, 32 and 63 at every corner, with self-heating on and cml2cmos unchanged.
