@@ -34,18 +34,15 @@ rbl4 lo band4 1
 reh hi inj_en 1e12
 rel lo inj_en 1
 
-* reference through refbuf and the delay line at coarse 64, fine 0
-vsrc src 0 pulse(0 {vdd} 3.5n 100p 100p 1n 2.1n)
+* reference edge into the pulser
+* The delay line ends in an inv_1 that drives dly, and this stand-in keeps that
+* stage. The idle delay line, refbuf and the pfd flops took 60% of every time
+* step, which the 8 ns pulse spacing cannot afford.
+vsrc src 0 pulse(0 {vdd} 100n 100p 100p 4n 8n)
 rsrc src ref_in 50
-xrefbuf ref_in ref vdd vss refbuf
-xdh dhi vdd vss sg13g2_tiehi
-xdl dlo vdd vss sg13g2_tielo
-xdcdl ref dlo dlo dlo dlo dlo dlo dlo dlo dlo dhi dly vdd vss dcdl
-* the other loads on ref: three flop clocks of the pfd and its wiring
-xf1 q1 q1n ref dlo dhi vdd vss sg13g2_dfrbp_1
-xf2 q2 q2n ref dlo dhi vdd vss sg13g2_dfrbp_1
-xf3 q3 q3n ref dlo dhi vdd vss sg13g2_dfrbp_1
-cref ref 0 30f
+xr1 refn ref_in vdd vss sg13g2_inv_2
+xr2 dly refn vdd vss sg13g2_inv_1
+cw1 dly 0 2f
 
 xring tsw tcc band0 band1 band2 band3 band4 dly inj_en ib_inj ringp ringn tapp tapn vddr vccr vss ilro
 xspine ringp ringn clkp clkn ib_cml vcc vss spine
@@ -77,19 +74,25 @@ ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)
 .control
 * Everything that outlives a transient lives in these const vectors (see
 * doc/notes/ring-bench-control.md). st holds the scalars:
-* 0 band, 1 vctrl, 2 f, 3 T0, 4 pulse delay from vsrc, 5 ring crossing before
-* the first pulse, 6 centre of the response, 7 half-range, 8 alpha, 9 pulse
-* width, 10 vdd, 11 icc off, 12 idd off, 13 icc on, 14 idd on, 15 vce max,
-* 16 previous f, 17 previous vctrl, 18 lv max
-let st = vector(20)
+* 0 band, 1 vctrl, 2 f, 3 T0, 4 pulse latency from vsrc, 5 ring crossing before
+* the primer, 6 centre, 7 half-range, 8 alpha, 9 pulse width, 10 vdd,
+* 11 icc off, 12 idd off, 13 icc on, 14 idd on, 15 vce max, 16 previous f,
+* 17 previous vctrl, 18 lv max, 19 alpha_slope, 21 mid-range
+let st = vector(24)
 let th = vector(16)
 let pl = vector(16)
-let xk = vector(6)
+let tc = vector(17)
+let bk = vector(17)
+let cw = vector(12)
+let tpl = vector(16)
+let xk = vector(8)
+let dk = vector(8)
 let lock = vector(2)
 let walk = vector(2)
 let drift = vector(2)
 let ftarget = 4e9
 let nref = 32
+let npulse = 5
 let st[0] = 22
 let st[1] = 0.6
 let st[16] = 0
@@ -141,12 +144,15 @@ while it < 3
   end
   let vcv = st[1]
   alter vvc dc = $&vcv
+  * band 22 runs near 5.7 GHz at fast, so the first step limit is 3 ps
   if it = 0
     let tstop = 6e-9
+    let tstep = 3e-12
   else
     let tstop = 1.2e-9 + 11/(0.9*ftarget)
+    let tstep = 4e-12
   end
-  tran 5p $&tstop 0 5p
+  tran $&tstep $&tstop 0 $&tstep
   let vd = v(ringp) - v(ringn)
   let ta = -1
   let tb = -1
@@ -213,104 +219,167 @@ alter vvc dc = $&vcv
 alter reh = 1
 alter rel = 1e12
 
-* phase response: pulses every 8.37 free-running periods, so the 16 pulses
-* land at stepped phases across the ring period. Pulses this close add to one
-* another and overstate the pull at 125 MHz (doc/notes/injection-bench.md).
-let tguess = 1/st[2]
-let tr = 8.37*tguess
-let pw = tr/2 - 100e-12
+* phase response from pulses 8 ns apart at stepped phases
+* Every pull moves the ring, so each pulse is placed during the run: the
+* transient stops ahead of it, a line through the last twelve ring crossings
+* gives the ring's phase, and the source edge is moved to land the pulse 1/16
+* of a period later in the ring than the one before. A primer pulse leads the
+* sixteen, so each measured pulse follows one 8 ns earlier as in lock.
+let t0 = 1/st[2]
+let lat = 150e-12
 let vddv = st[10]
-alter @vsrc[pulse] = [ 0 $&vddv 3.5e-9 100e-12 100e-12 $&pw $&tr ]
-let tstop = 6.5e-9 + 15*tr + 8*tguess
-let tstep = tguess/40
+let ts = 5e-9
+let tstop = ts + 17*(8e-9 + t0)
+let tstep = t0/50
+alter @vsrc[pulse] = [ 0 $&vddv 1 100e-12 100e-12 2e-9 2 ]
+stop when time = $&ts
 tran $&tstep $&tstop 0 $&tstep
-let vd = v(ringp) - v(ringn)
-let vp = v(xring.pulse)
-let half = st[10]/2
-let tp = -1
-let tq = -1
-meas tran tp when vp=$&half rise=1
-meas tran tq when vp=$&half fall=1
-let st[9] = tq - tp
-let st[4] = tp - 3.5e-9
-* free-running period from 1.5 ns to the first pulse
-let c0 = -1
-meas tran c0 when vd=0 rise=1 td=2e-9
-let nfree = floor((tp - c0)/tguess - 0.5)
-let cn = -1
-meas tran cn when vd=0 rise=$&nfree td=2e-9
-let t0 = (cn - c0)/(nfree - 1)
-let st[3] = t0
-let st[5] = cn
 let k = 0
-while k < 16
-  let rk = k + 1
-  let tpk = -1
-  meas tran tpk when vp=$&half rise=$&rk
-  let tdb = tpk - 5.5*t0
-  let b1 = -1
-  let b5 = -1
-  meas tran b1 when vd=0 rise=1 td=$&tdb
-  meas tran b5 when vd=0 rise=5 td=$&tdb
-  let tb = (b5 - b1)/4
-  let tda = tpk + 3*t0
-  let shift = 0
-  let ja = 1
-  while ja < 5
-    let aj = -1
-    meas tran aj when vd=0 rise=$&ja td=$&tda
-    let n = floor((aj - b5)/tb + 0.5)
-    let shift = shift + (aj - b5 - n*tb)/4
-    let ja = ja + 1
+while k < 18
+  let vd = v(ringp) - v(ringn)
+  let tdw = ts - 12.6*t0
+  let j = 0
+  while j < 12
+    let rj = j + 1
+    let cj = -1
+    meas tran cj when vd=0 rise=$&rj td=$&tdw
+    let cw[j] = cj
+    let j = j + 1
   end
-  let ph = (tpk - b5)/tb
-  let th[k] = ph - floor(ph)
-  let pl[k] = shift
+  let cm = mean(cw)
+  let sxy = 0
+  let j = 0
+  while j < 12
+    let sxy = sxy + (j - 5.5)*(cw[j] - cm)
+    let j = j + 1
+  end
+  let b = sxy/143
+  let clast = cm + 5.5*b
+  if k = 0
+    let st[5] = clast
+  else
+    let kp = k - 1
+    let bk[kp] = b
+    let tc[kp] = clast
+  end
+  * the primer's latency from source edge to switch gate sets the later edges
+  if k = 1
+    let vp = v(xring.pulse)
+    let half = st[10]/2
+    let tp = -1
+    let tq = -1
+    meas tran tp when vp=$&half rise=1
+    meas tran tq when vp=$&half fall=1
+    let st[9] = tq - tp
+    let lat = tp - tdn
+    let st[4] = lat
+  end
+  if k < 17
+    let want = (k - 1)/16 + 1/32
+    if k = 0
+      let want = 31/32
+    end
+    let tpn = clast + want*b
+    let tmin = ts + lat + 0.1e-9
+    let tpn = tpn + b*(floor((tmin - tpn)/b) + 1)
+    let tdn = tpn - lat
+    alter @vsrc[pulse] = [ 0 $&vddv $&tdn 100e-12 100e-12 2e-9 2 ]
+    if k > 0
+      let km = k - 1
+      let tpl[km] = tpn
+    end
+    let ts = tpn + 8e-9 - 0.5*b - lat - 0.1e-9
+    stop when time = $&ts
+    resume
+  end
   let k = k + 1
 end
-let st[6] = (vecmax(pl) + vecmin(pl))/2
-let st[7] = (vecmax(pl) - vecmin(pl))/2
-* alpha is the largest slope of the response over chords of 0.04 to 0.2
-* ring periods; a positive slope is the stable side
-let alpha = 0
+let st[3] = mean(bk)
+
+* pull of a pulse: shift of the next line against this one, whole periods
+* removed; phase: pulse time after the last crossing, in periods
+let k = 0
+while k < 16
+  let kn = k + 1
+  let bb = (bk[k] + bk[kn])/2
+  let dt = tc[kn] - tc[k]
+  let n = floor(dt/bb + 0.5)
+  let pl[k] = dt - n*bb
+  let ph = (tpl[k] - tc[k])/bk[k]
+  let th[k] = ph - floor(ph)
+  let k = k + 1
+end
+
+* centre: mean pull over the ring period, trapezoids between neighbouring
+* phases. alpha_slope: largest slope over chords of 0.04 to 0.2 periods, on
+* the stable (rising) side.
+let t0 = st[3]
+let area = 0
+let aslope = 0
 let ia = 0
 while ia < 16
+  let dmin = 2
+  let jn = ia
   let ja = 0
   while ja < 16
     let d = th[ja] - th[ia]
-    if d < 0
+    if d <= 0
       let d = d + 1
     end
-    if d >= 0.04
-      if d <= 0.2
-        let s = (pl[ja] - pl[ia])/(d*t0)
-        if s > alpha
-          let alpha = s
+    if ja <> ia
+      if d < dmin
+        let dmin = d
+        let jn = ja
+      end
+      if d >= 0.04
+        if d <= 0.2
+          let s = (pl[ja] - pl[ia])/(d*t0)
+          if s > aslope
+            let aslope = s
+          end
         end
       end
     end
     let ja = ja + 1
   end
+  let area = area + dmin*(pl[ia] + pl[jn])/2
   let ia = ia + 1
 end
-let st[8] = alpha
+let st[6] = area
+let st[7] = (vecmax(pl) - vecmin(pl))/2
+let st[21] = (vecmax(pl) + vecmin(pl))/2
+let st[8] = 2*pi*st[7]/t0
+let st[19] = aslope
+
 * largest npn vce and lv voltage in the injection path
 let vce = vecmax(v(xring.ci) - v(xring.ei))
-let vce2 = vecmax(v(xring.ec1) - v(xring.ci))
+let vce2 = vecmax(v(xring.op1) - v(xring.ci))
+if vce2 > vce
+  let vce = vce2
+end
+let vce2 = vecmax(v(xring.on1) - v(xring.cin))
+if vce2 > vce
+  let vce = vce2
+end
+let vce2 = vecmax(v(xring.kr) - v(xring.ek))
 if vce2 > vce
   let vce = vce2
 end
 let st[15] = vce
 let st[18] = vecmax(v(xring.si))
 destroy all
+delete all
 
-* confirming runs at +-0.25% about the centre of the response. Each starts
-* with its first pulse at the lock point that the response predicts, so a
-* locked ring holds its phase and an unlocked one walks 20 ps a period.
+* confirming runs at +-0.25% about the middle of the pull range
+* The lock range runs from the smallest pull to the largest, so the runs are
+* centred between the two and not on the mean pull. Each starts with its first
+* pulse at the lock point that the response predicts. Near the edge of the
+* range the slope is small and a locked ring settles slowly, so lock is judged
+* by a phase move that shrinks over the last three periods.
 let side = 0
 while side < 2
   let t0 = st[3]
-  let tcen = nref*t0 + st[6]
+  let tcen = nref*t0 + st[21]
   if side = 0
     let tr = tcen/1.0025
   else
@@ -343,29 +412,35 @@ while side < 2
     end
     let ia = ia + 1
   end
+  * out of range: start where the pull comes closest
   if xlock < 0
-    let xlock = th[0]*t0
+    let dbest = 1
+    let ia = 0
+    while ia < 16
+      if abs(want - pl[ia]) < dbest
+        let dbest = abs(want - pl[ia])
+        let xlock = th[ia]*t0
+      end
+      let ia = ia + 1
+    end
   end
   let tfirst = st[5] + xlock
-  let tfirst = tfirst - t0*floor((tfirst - 3.2e-9)/t0)
+  let tfirst = tfirst - t0*floor((tfirst - 4e-9)/t0)
   let td = tfirst - st[4]
-  if td < 2e-10
-    let td = td + t0*(floor((2e-10 - td)/t0) + 1)
-  end
   let pw = tr/2
   let vddv = st[10]
   alter @vsrc[pulse] = [ 0 $&vddv $&td 100e-12 100e-12 $&pw $&tr ]
-  let tstop = td + st[4] + 3*tr + 2*t0
-  let tstep = t0/40
+  let tstop = tfirst + (npulse - 1)*tr + t0
+  let tstep = t0/50
   tran $&tstep $&tstop 0 $&tstep
   let vd = v(ringp) - v(ringn)
   let vp = v(xring.pulse)
   let half = st[10]/2
+  let tp = -1
+  meas tran tp when vp=$&half rise=1
   let k = 0
-  while k < 4
-    let rk = k + 1
-    let tpk = -1
-    meas tran tpk when vp=$&half rise=$&rk
+  while k < npulse
+    let tpk = tp + k*tr
     let tdc = tpk - t0
     let ck = -1
     meas tran ck when vd=0 rise=1 td=$&tdc
@@ -376,42 +451,59 @@ while side < 2
     let k = k + 1
   end
   let w = 0
+  let dk[0] = 0
   let k = 1
-  while k < 4
+  while k < npulse
     let d = xk[k] - xk[0]
     let d = d - t0*floor(d/t0 + 0.5)
     if abs(d) > w
       let w = abs(d)
     end
+    let kp = k - 1
+    let d = xk[k] - xk[kp]
+    let dk[k] = d - t0*floor(d/t0 + 0.5)
     let k = k + 1
   end
-  let d = xk[3] - xk[2]
-  let d = d - t0*floor(d/t0 + 0.5)
+  let kl = npulse - 1
+  let kp = npulse - 2
+  let kq = npulse - 3
   let walk[side] = w
-  let drift[side] = abs(d)
-  if abs(d) < 2e-12
-    let lock[side] = 1
-  else
-    let lock[side] = 0
+  let drift[side] = abs(dk[kl])
+  let lock[side] = 0
+  if abs(dk[kl]) < 2e-12
+    if abs(dk[kl]) < abs(dk[kp])
+      if abs(dk[kp]) < abs(dk[kq])
+        let lock[side] = 1
+      end
+    end
   end
   if side = 0
     let st[13] = -mean(i(vccr))
     let st[14] = -mean(i(vddr))
+  end
+  let k = 0
+  while k < npulse
+    let xkk = 1e12*xk[k]
+    let dkk = 1e12*dk[k]
+    echo "side $&side pulse $&k phase_ps $&xkk move_ps $&dkk"
+    let k = k + 1
   end
   destroy all
   let side = side + 1
 end
 
 * figures
-let tref = nref*st[3] + st[6]
+let tref = nref*st[3] + st[21]
 let peak_pull_ps = 1e12*st[7]
 let range_pct = 100*st[7]/tref
 let alpha = st[8]
+let alpha_slope = st[19]
 let pulse_width_ps = 1e12*st[9]
 let band = st[0]
 let vctrl_v = st[1]
 let f_free_ghz = 1e-9/st[3]
 let centre_ps = 1e12*st[6]
+let mid_ps = 1e12*st[21]
 let lock_plus = lock[0]
 let lock_minus = lock[1]
 let walk_plus_ps = 1e12*walk[0]
@@ -424,9 +516,11 @@ let vce_max_v = st[15]
 let lv_max_v = st[18]
 echo "range_pct = $&range_pct"
 echo "peak_pull_ps = $&peak_pull_ps"
-echo "alpha = $&alpha"
-echo "pulse_width_ps = $&pulse_width_ps"
 echo "centre_ps = $&centre_ps"
+echo "mid_ps = $&mid_ps"
+echo "alpha = $&alpha"
+echo "alpha_slope = $&alpha_slope"
+echo "pulse_width_ps = $&pulse_width_ps"
 echo "band = $&band"
 echo "vctrl_v = $&vctrl_v"
 echo "f_free_ghz = $&f_free_ghz"
@@ -444,7 +538,8 @@ let k = 0
 while k < 16
   let thk = th[k]
   let plk = 1e12*pl[k]
-  echo "phase $&thk pull_ps $&plk"
+  let bkk = 1e12*bk[k]
+  echo "phase $&thk pull_ps $&plk period_ps $&bkk"
   let k = k + 1
 end
 .endc

@@ -412,13 +412,17 @@ xu41 p1 pn vdd vss sg13g2_inv_1 $ the nand3 cannot drive the switch directly
 xu42 p2 p1 vdd vss sg13g2_inv_2
 xu43 pulse p2 vdd vss sg13g2_inv_4
 
-* injection into the stage 1 cross-coupled tail
-* Current added to the switching tail barely moves an rsil-loaded stage, while the
-* cross-coupled share sets its delay, so the pulse is steered into ec1.
+* injection into op1
+* A current pulse on one output moves the stage 1 crossing itself, earlier when
+* op1 falls and later when it rises, so the pull changes sign over the ring
+* period with one lock point a period (doc/notes/injection-attempts.md).
 xq50 ci ib_inj ei vss npn13G2 Nx=1 m=20 $ 20 ib_inj units, 2 mA at tt
 xr50 ei si vss rppd w=1e-6 l=3.62e-6 m=20
 xm50 si pulse vss vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1 $ 20 ohm, small beside the 50 ohm of the units
-xq51 ec1 kb ci vss npn13G2 Nx=1 m=4 $ cascode, keeps xq50 under 1 V vce
+xq51 op1 kv ci vss npn13G2 Nx=1 m=2 $ cascode, 1 mA a device in the pulse, near the 300 GHz fT peak (table npn13g2)
+xr51 ci vss vss rppd w=0.5e-6 l=140e-6 $ 20 uA keeps the cascode on between pulses, so ci is back at its conducting level before the next one
+xq51n on1 kv cin vss npn13G2 Nx=1 m=2 $ idle copy of xq51, so on1 carries the same load and current as op1
+xr51n cin vss vss rppd w=0.5e-6 l=140e-6
 
 * cascode bias at vcc - vbe
 xq52 vcc vcc kb vss npn13G2 Nx=1
@@ -427,4 +431,10 @@ xq53 kr ib_inj ek vss npn13G2 Nx=1
 xr53 ek vss vss rppd w=1e-6 l=3.62e-6
 xc50 vcc kb cap_cmim w=15e-6 l=15e-6
 xc51 ib_inj vss cap_cmim w=15e-6 l=15e-6 $ supplies the base charge of the injection units
+* kv sits a third of vcc - kb, about 0.26 V, below vcc. With its base at vcc
+* the cascode's base-collector junction conducted on the op1 swing
+* (doc/notes/injection-cascode-bias.md); lower down, the cascode takes more vce.
+xr54 vcc kv vss rppd w=1e-6 l=36e-6 $ 9.3 kohm, 28 uA at tt
+xr55 kv kb vss rppd w=1e-6 l=72e-6 $ 18.5 kohm
+xc52 vcc kv cap_cmim w=20e-6 l=20e-6 $ 0.6 pF holds kv through the pulse
 .ends ilro

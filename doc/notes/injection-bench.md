@@ -1,24 +1,50 @@
 # Injection locking bench
 
-The injlock bench (benches/injlock.sp) runs bias, vtoi and ilro with the spine and its load, cmlbuf and its load, and the reference through 50 ohm with 100 ps edges, refbuf and the delay line at coarse code 64, fine 0, from tie cells. refbuf also drives three flop clocks and 30 fF for the pfd. Every code is a tie cell, chosen by 1 ohm and 1 Tohm selectors that the control block swaps, as in the ring bench.
+The injlock bench (benches/injlock.sp) runs bias, vtoi and ilro with the spine and its load, cmlbuf and its load, and a reference edge from a 50 ohm source with 100 ps edges through an sg13g2_inv_2 and the sg13g2_inv_1 that drives dly at the end of the delay line. Every code is a tie cell, chosen by 1 ohm and 1 Tohm selectors that the control block swaps, as in the ring bench.
+
+The delay line, refbuf and the three pfd flop clocks are left out. They only shape the dly edge, ahead of the pulser's own delay chain, but a 4 ns transient at tt took 27 s of CPU with them and 10.5 s without (two runs of a copy of the bench on the schematic, attempt 1), and the 8 ns pulse spacing needs about 230 ns of transient a corner.
 
 ## Method
 
 1. With injection off, three short runs find the band and vctrl for 4.0 GHz: a band jump from band 22 at vctrl = 0.6 V, a second band step if the frequency is still more than 3% off, then secant steps on vctrl.
-2. With injection on, one transient of 16 pulses, one every 8.37 ring periods, puts the pulses at stepped phases of the ring. The free-running period comes from the crossings before the first pulse. The pull of a pulse is the mean shift of the four ring crossings 3 to 7 periods after it against the line through the five crossings before it, positive when the ring is delayed.
-3. Two runs at 125 MHz detune the reference by +0.25% and -0.25% about the centre of the response (the free-running 32 periods plus the mean of the largest and smallest pull). Each starts with its first pulse at the lock point that the response predicts and runs four pulses.
+2. With injection on, one transient places a primer and 16 pulses 8 ns apart, each 1/16 of a ring period later in the ring's phase than the one before. Each pull moves the ring, so the pulses are placed during the run: the transient stops about half a period plus the pulse latency ahead of each pulse, a line through the twelve ring crossings before the stop gives the ring's phase, and the source edge is moved to put the pulse at the next phase. The primer gives the first measured pulse a predecessor 8 ns earlier, as in lock.
+3. The pull of a pulse is the shift of the line before the next pulse against the line before this one, less whole periods, positive when the ring is delayed. Its phase is the pulse time at the switch gate after the last ring crossing, in ring periods.
+4. Two runs at 125 MHz detune the reference by +0.25% and -0.25% about the middle of the pull range (32 free-running periods plus mid_ps). Each starts with its first pulse at the lock point that the response predicts and runs five pulses.
+
+The lock range runs from the smallest pull to the largest, so the confirming runs are not centred on the mean pull. In a copy of the bench whose runs were centred on the mean pull (fast, schematic), the +0.25% run lost lock: the mean pull (3.0 ps) lies 2.6 ps below the middle of the range, and the pull that run needed, -17.0 ps, lies below the smallest pull, -16.9 ps.
+
+Near the edge of the range the slope of the response is small, and a locked ring settles slowly. At fast the +0.25% run still moved 2.1, 1.7 and 1.3 ps in its last three periods (the run behind runs/injlock.fast.txt, schematic). An unlocked ring near the edge moves further each period as its phase slides off the peak of the response, so lock is judged by a move that shrinks.
+
+The largest time step is 3 ps in the first search run, where band 22 runs near 5.7 GHz at fast, 4 ps in the other two and 1/50 of the ring period (5 ps) after them.
 
 | figure | meaning |
 |---|---|
 | peak_pull_ps | half-range (max - min)/2 of the 16 pulls |
-| range_pct | peak pull over the reference period (32 free-running periods plus the centre), in % |
-| alpha | largest slope of the response over chords of 0.04 to 0.2 ring periods, on the stable (rising) side |
-| pulse_width_ps | width of the first pulse at the switch gate, at vdd/2 |
-| lock_plus, lock_minus | 1 when the phase of the ring at the pulse moved less than 2 ps over the last period |
+| range_pct | peak pull over the reference period (32 free-running periods plus mid_ps), in % |
+| centre_ps | mean pull over the ring period (trapezoids between neighbouring phases), positive when a pulse delays the ring |
+| mid_ps | middle of the pull range, (max + min)/2 |
+| alpha | 2 pi peak_pull_ps / T0, the injection strength of a sine response with that peak |
+| alpha_slope | largest slope of the response over chords of 0.04 to 0.2 ring periods, on the stable (rising) side |
+| pulse_width_ps | width of the primer at the switch gate, at vdd/2 |
+| lock_plus, lock_minus | 1 when the phase of the ring at the pulse moved less than 2 ps over the last period and the move shrank over the last three periods |
 | walk_plus_ps, walk_minus_ps | largest phase excursion from the first pulse |
+| drift_plus_ps, drift_minus_ps | phase move over the last period |
 | icc_added_ua, idd_added_ua | ilro supply current in the +0.25% run less that with injection off |
-| vce_max_v | largest vce of the injection unit and its cascode |
+| vce_max_v | largest vce of the injection units, the two cascodes and the cascode bias npn |
+| lv_max_v | largest voltage on the switch drain |
 
-## Caveat
+The free-running frequency that puts the lock point in the middle of the range is N f_ref (1 + mid_ps/T_ref), and N f_ref (1 + centre_ps/T_ref) for the mean pull.
 
-The stepped run places pulses 2.1 ns apart to keep the bench near its CPU budget. For the cut that pulls on op1 (doc/notes/injection-attempts.md), pulses this close added to one another, and the stepped response overstated the pull at 125 MHz. The confirming runs are the deciding figures until a stepped run with pulses 8 ns apart has been compared with this one.
+## Pulse placement
+
+A fixed reference period cannot step the phase evenly. A period of 32 + 1/16 ring periods moves the phase by 16 ps a pulse, so a pull above 16 ps locks the ring to the train. A period of 32 + 7/16 ring periods left the sixteen pulses on only eight phases at tt with the attempt 6 cut (a copy of the bench, schematic), because each pull moves the phase of the next pulse, and no pulse fell between 0.76 and 1.04 of a period.
+
+ngspice reports the first stop of the phase-response transient as "Too many iterations without convergence" and the later ones as "pause requested". The transient goes on from the stop, and the twelve crossings before it are evenly spaced.
+
+## Pulses 2.1 ns apart
+
+The bench before this one placed 16 pulses 8.37 ring periods (2.1 ns) apart. Each pulse left a state that decayed over nanoseconds and added to the next one, so the pulls were overstated: attempt 6 gave a peak pull of 43.7 ps at tt there (a copy of that bench, schematic) and gives 37.7 ps with pulses 8 ns apart (runs/injlock.tt.txt, schematic). In the confirming runs the first pulse, which follows a free run, moves the phase 4 to 6 ps away from the predicted lock point, and the later pulses bring it back (runs/injlock.*.txt, schematic). The phase response therefore starts with a primer.
+
+## CPU
+
+One run took 489 s of one thread at tt, 458 s at slow and 618 s at fast (runs/injlock.*.txt). The same fast run took 820 s while the machine was busier.
