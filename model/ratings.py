@@ -1,6 +1,8 @@
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 # largest voltage between the named terminals, from the kit's device ratings
 RATINGS = {
     "lv": 1.6,
@@ -55,8 +57,10 @@ def subcircuits(text):
             continue
         head = words[0].lower()
         if head == ".subckt":
+            # ngspice keeps the first definition of a subcircuit and ignores the later ones, and the
+            # netlists carry a copy of a kit cell for every block that uses it
             ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            current = found.setdefault(words[1].lower(), (ports, []))
+            current = None if words[1].lower() in found else found.setdefault(words[1].lower(), (ports, []))
         elif head == ".ends":
             current = None
         elif current is not None:
@@ -133,8 +137,40 @@ def read(log, devices):
             name = f"rt_{index}_{pair}"
             if name not in values:
                 raise RatingError(f"no maximum printed for {device.path} {label}")
-            group = f"npn_{label}" if device.kind == "npn" else device.kind
-            rows.append((device.path, group, label, values[name], limit))
+            rows.append((device.path, _group(device, label), label, values[name], limit))
+    if not rows:
+        raise RatingError("no rated device found")
+    return rows
+
+
+def _group(device, label):
+    return f"npn_{label}" if device.kind == "npn" else device.kind
+
+
+def nodes(devices):
+    """Every node that a rated pair reads, ground left out."""
+    return sorted({node for device in devices for _, plus, minus, _, _ in device.pairs() for node in (plus, minus)} - GROUND)
+
+
+def from_waveforms(devices, time, waves):
+    """Rows (device, group, pair, volts, limit, time of the maximum) from node waveforms keyed by node name."""
+    zero = np.zeros_like(time)
+
+    def wave(node):
+        if node in GROUND:
+            return zero
+        if node not in waves:
+            raise RatingError(f"no waveform for node {node}")
+        return waves[node]
+
+    rows = []
+    for device in devices:
+        for label, plus, minus, limit, absolute in device.pairs():
+            difference = wave(plus) - wave(minus)
+            if absolute:
+                difference = np.abs(difference)
+            at = int(np.argmax(difference))
+            rows.append((device.path, _group(device, label), label, float(difference[at]), limit, float(time[at])))
     if not rows:
         raise RatingError("no rated device found")
     return rows

@@ -1,10 +1,7 @@
-from pathlib import Path
-
+import numpy as np
 import pytest
 
 from model import ratings
-
-ROOT = Path(__file__).resolve().parent.parent
 
 LIBRARY = """
 .subckt pair inp inn outp outn tail vcc vss
@@ -29,6 +26,12 @@ def test_flatten_names_nodes_as_ngspice_does():
         "xdut.xm2": ["xdut.n2", "in2", "vcc", "vcc"],
     }
     assert [device.kind for device in devices] == ["npn", "npn", "lv", "hv"]
+
+
+def test_a_repeated_subcircuit_keeps_its_first_definition():
+    text = LIBRARY + ".subckt pair inp inn outp outn tail vcc vss\nxq9 outn inp tail vss npn13G2 Nx=1\n.ends\n"
+    devices = ratings.flatten(["xdut in1 in2 vcc vdd 0 top"], ratings.subcircuits(text))
+    assert sorted(device.path for device in devices) == ["xdut.xm1", "xdut.xm2", "xdut.xp.xq1", "xdut.xp.xq2"]
 
 
 def test_pairs_and_limits():
@@ -80,41 +83,24 @@ def test_missing_or_garbled_values_fail():
         ratings.flatten(["xdut a top"], ratings.subcircuits(LIBRARY))
 
 
-def _supply_ramp(corner, folder):
-    from benches import loopsim
-    from benches.loop import LoopBench, SPINE_LOAD, reference_edges
-    from benches.loopsim import Codes
-
-    sim = loopsim.standalone(corner, folder)
-    bench = LoopBench(sim, 32)
-    codes = Codes(band=16, dcode=64 << 3, divide=32, inj_en=1)
-    deck = bench.transistor_deck("ramp", codes, 60e-9, 0.0, reference_edges(44e-9, 2), ["v(div)"], tstep="20p")
-    supplies = f"vcc vcc 0 pwl(0 0 20n {sim.vcc})\nvdd vdd 0 pwl(0 0 30n 0 40n {sim.vdd})\n"
-    deck = "\n".join(line for line in deck.split("\n") if not line.startswith(("vdd vdd", "vcc vcc")))
-    deck = deck.replace(".control\nrun", supplies + ".control\nrun")
-    top = [line for line in deck.split("\n") if line.startswith(("xdut ", "xrx "))]
-    texts = [Path(sim.netlist).read_text()] + [(ROOT / path).read_text() for path in loopsim.PARENTS]
-    devices = ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
-    deck = deck.replace(".endc", "\n".join(ratings.control_lines(devices)) + "\n.endc")
-    _, log = sim.run("ramp", deck, minutes=20)
-    return ratings.read(log, devices)
+def test_maxima_from_waveforms_with_their_times():
+    npn = ratings.Device("q", "npn13G2", ["c", "b", "e", "0"])
+    mos = ratings.Device("m", "sg13_lv_nmos", ["d", "g", "0", "0"])
+    time = np.array([0.0, 1e-9, 2e-9])
+    waves = {"c": np.array([0.0, 2.0, 1.0]), "b": np.array([0.0, 0.8, 0.9]), "e": np.array([0.0, 0.1, 0.2]),
+             "d": np.array([0.0, -1.7, 0.5]), "g": np.zeros(3)}
+    assert ratings.nodes([npn, mos]) == ["b", "c", "d", "e", "g"]
+    rows = {(row[0], row[2]): row for row in ratings.from_waveforms([npn, mos], time, waves)}
+    assert rows["q", "vce"][3] == pytest.approx(1.9)
+    assert rows["q", "vce"][5] == pytest.approx(1e-9)
+    assert rows["q", "veb"][3] == pytest.approx(0.0)
+    assert rows["m", "vds"][3] == pytest.approx(1.7)
+    summary, over = ratings.worst(list(rows.values()))
+    assert summary["npn_vce"][0] == "q"
+    assert {(row[0], row[2]) for row in over} == {("q", "vce"), ("m", "vdg"), ("m", "vds"), ("m", "vdb")}
 
 
-def _check_ramp(corner, folder):
-    rows = _supply_ramp(corner, folder)
-    summary, over = ratings.worst(rows)
-    report = "\n".join(f"{group}: {row[0]} {row[2]} = {row[3]:.3f} V (limit {row[4]})" for group, row in summary.items())
-    print(report)
-    assert not over, "over rating:\n" + "\n".join(f"{row[0]} {row[2]} = {row[3]:.3f} V" for row in over[:20])
-
-
-@pytest.mark.xfail(reason="listed miss: the whole deck stops with a NaN in an npn13G2 temperature limit while the "
-                          "bias cell starts (doc/notes/divider-converter-saturation.md)", strict=False)
-def test_no_device_over_its_rating_while_vcc_ramps_before_vdd_typical(tmp_path):
-    _check_ramp("tt", tmp_path)
-
-
-@pytest.mark.xfail(reason="listed miss: the whole deck stops with a NaN in an npn13G2 temperature limit while the "
-                          "bias cell starts (doc/notes/divider-converter-saturation.md)", strict=False)
-def test_no_device_over_its_rating_while_vcc_ramps_before_vdd_fast(tmp_path):
-    _check_ramp("fast", tmp_path)
+def test_missing_waveform_fails():
+    device = ratings.Device("x", "sg13_lv_nmos", ["d", "g", "s", "0"])
+    with pytest.raises(ratings.RatingError):
+        ratings.from_waveforms([device], np.zeros(2), {"d": np.zeros(2), "g": np.zeros(2)})
