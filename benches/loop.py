@@ -14,15 +14,32 @@ from model import measure, ratings
 PRESET_DCODE = 64 << 3
 PHASE_STEP = 20e-12
 TEN_CYCLES = 10
-LOCK_CYCLES = 3
+LOCK_CYCLES = 8
 LOCK_RANGE = 0.0025
 LOCK_RANGE_SHARE = 1 / 3
 
 # the whole deck has no operating point that Newton finds (doc/notes/loop-operating-point.md), so
 # every whole-deck run starts from zero: vdd ramps fast so that the filter keeps its preset charge,
 # vcc ramps in 0.5 ns, and the first reference edge waits for the bias cell to start
-START = 20e-9
-STEP = "10p"
+START = 30e-9
+STEPS_PER_CYCLE = 50
+PULL_PULSES = 9
+PULL_STRIDE = 3 / 8
+PRESET_TOLERANCE = 5e-3
+
+
+def largest_step(frequency):
+    """Largest time step for a deck whose fastest clock runs at frequency: 50 steps a cycle, because the
+    npn13G2 thermal node diverges at larger steps and stops the run with a NaN."""
+    return 1 / (STEPS_PER_CYCLE * frequency)
+
+
+def filter_preset(prefix, vctrl, vint=None):
+    """Initial voltages of the loop filter on its capacitors' own nodes: the kit's cap_cmim holds its
+    capacitor behind a plate resistor, so an .ic on the port alone is lost under uic."""
+    vint = vctrl if vint is None else vint
+    return (f".ic v({prefix}vctrl)={vctrl:.6f} v({prefix}vint)={vint:.6f} "
+            f"v({prefix}xfilter.xc1.1)={vint:.6f} v({prefix}xfilter.xc2.1)={vctrl:.6f}")
 
 SPINE_LOAD = """
 * spine wire: pi of 100 fF, 50 ohm, 100 fF on each side, then a spine buffer input
@@ -69,9 +86,16 @@ def reference_pwl(vdd, edges, node="ref_in"):
     return f"vref vref_src 0 pwl({text})\nrvref vref_src {node} 50\n"
 
 
-def cycle_counts(ring, injections):
-    """Ring edges between every two injections, from the second on."""
-    return [int(np.sum((ring >= injections[j]) & (ring < injections[j + 1]))) for j in range(1, injections.size - 1)]
+def cycle_counts(ring, injections, period):
+    """Ring edges in every reference cycle from the second on, counted between instants half a ring period
+    away from where the edges settle against the injections, so that a pull-in is not taken for a slip."""
+    last = ring[(ring > injections[-2]) & (ring < injections[-1])]
+    if last.size == 0:
+        raise SimulationFailed("no ring edge in the last reference cycle")
+    boundary = (float(np.median((last - injections[-2]) % period)) + period / 2) % period
+    starts = injections + boundary
+    covered = [j for j in range(1, injections.size - 1) if starts[j + 1] <= ring[-1]]
+    return [int(np.sum((ring >= starts[j]) & (ring < starts[j + 1]))) for j in covered]
 
 
 def corrections(ring, injections, step_at, period, stop):
@@ -92,11 +116,13 @@ def corrections(ring, injections, step_at, period, stop):
     return np.array(moves)
 
 
-def locked(counts, moves, divide, step):
-    """N ring cycles in every reference cycle, and a first correction and a settled shift toward the step."""
+def locked(counts, moves, divide, step, drift=0.0):
+    """N ring cycles in every reference cycle, a ring settled before the step, and a first correction and a
+    settled shift toward the step."""
     counted = bool(counts) and min(counts) == max(counts) == divide
+    settled = abs(drift) < 0.25 * abs(step)
     toward = moves[0] * step > 0 and 0.5 * abs(step) < np.mean(moves[-2:]) * np.sign(step) < 1.5 * abs(step)
-    return bool(counted and toward)
+    return bool(counted and settled and toward)
 
 
 class DelayFit:
@@ -126,8 +152,9 @@ class LoopBench:
         self.target = divide * F_REF
         self.period = T_REF / divide
         self.figures = {}
+        self.lock_spacing = self.period
+        self.pull = None
         self.devices = []
-        self.rating_lines = []
 
     def supplies(self, ramp):
         if not ramp:
@@ -136,32 +163,60 @@ class LoopBench:
 
     # open-loop ring: bias, vtoi and ilro with their loads, vctrl held on the filter
 
-    def ring_frequency(self, band, vctrl, name):
-        """Open-loop ring frequency; the small deck has an operating point, and a start from zero is the fallback."""
-        try:
-            return self._ring_frequency(band, vctrl, name, from_zero=False)
-        except SimulationFailed:
-            return self._ring_frequency(band, vctrl, name + "_zero", from_zero=True)
-
-    def _ring_frequency(self, band, vctrl, name, from_zero):
-        settle = START if from_zero else 3e-9
+    def ring_deck(self, name, band, vctrl, tstop, step, from_zero=False, reference=None):
+        """The ring with its loads; with reference edges, they reach the pulser through refbuf and the
+        delay line at the preset code, and injection is on."""
+        inject = reference is not None
+        ties = " ".join(loopsim.tie(bit) for bit in loopsim.bits(PRESET_DCODE, 10))
         lines = self.supplies(from_zero) + [
             "xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
             "xbias hi ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias",
             "xvtoi vctrl ib_vtoi ib_ring tsw tcc vdd vcc 0 vtoi",
             "xring tsw tcc " + " ".join(loopsim.tie(bit) for bit in loopsim.bits(band, 5))
-            + " lo lo ib_inj ringp ringn tapp tapn vdd vcc 0 ilro",
+            + (" dly hi" if inject else " lo lo") + " ib_inj ringp ringn tapp tapn vdd vcc 0 ilro",
             "xspine ringp ringn clkp clkn ib_cml vcc 0 spine",
             SPINE_LOAD,
             "xcmlbuf tapp tapn ckp ckn ib_cml vcc 0 cmlbuf",
             "* the first divider cell's clock input stands as 20 fF a side",
             "cwckp ckp 0 20f", "cwckn ckn 0 20f",
             "xfilter vctrl vint 0 filter",
-            f".ic v(vctrl)={vctrl:.6f} v(vint)={vctrl:.6f}" + (" v(ringp)=0.1" if from_zero else ""),
-            f".tran 0.5p {settle + 6e-9:.6e} 0 {STEP}" + (" uic" if from_zero else ""), ".control", "run",
-            "wrdata wave.txt v(ringp,ringn) v(tsw) v(tcc)", ".endc",
+            filter_preset("", vctrl) + (" v(ringp)=0.1" if from_zero else ""),
         ]
-        folder, _ = self.sim.run(name, self.sim.deck(f"* loop bench {name}", "\n".join(lines), parents=False))
+        vectors = "v(ringp,ringn) v(tsw) v(tcc)"
+        if inject:
+            lines += [reference_pwl(self.vdd, reference), "xrefbuf ref_in ref vdd 0 refbuf",
+                      f"xdcdl ref {ties} dly vdd 0 dcdl", "cwdly dly 0 10f"]
+            vectors += " v(dly)"
+        lines += [f".tran 0.5p {tstop:.6e} 0 {step:.4e}" + (" uic" if from_zero else ""), ".control", "run",
+                  f"meas tran vctrl_start find v(vctrl) at={min(2e-9, tstop / 2):.3e}",
+                  f"wrdata wave.txt {vectors}", ".endc"]
+        folder, log = self.sim.run(name, self.sim.deck(f"* loop bench {name}", "\n".join(lines), parents=False))
+        self.check_preset(name, log, vctrl)
+        return folder
+
+    def check_preset(self, name, log, vctrl):
+        start = printed(log, "vctrl_start")
+        if abs(start - vctrl) > PRESET_TOLERANCE:
+            raise SimulationFailed(f"{name}: vctrl started at {start:.4f} V, not at its preset {vctrl:.4f} V")
+
+    def ring_frequency(self, band, vctrl, name):
+        """Open-loop ring frequency; the small deck has an operating point, and a start from zero is the fallback.
+        A run whose ring came out faster than its step allows is made again with a finer step."""
+        bound = 1.5 * self.target
+        for attempt in range(3):
+            try:
+                result = self._ring_frequency(band, vctrl, name, False, bound)
+            except SimulationFailed:
+                result = self._ring_frequency(band, vctrl, name + "_zero", True, bound)
+            if result[0] <= bound:
+                return result
+            bound = 1.1 * result[0]
+            name += "_fine"
+        raise SimulationFailed(f"{name}: the ring ran faster than each step bound")
+
+    def _ring_frequency(self, band, vctrl, name, from_zero, bound):
+        settle = START if from_zero else 3e-9
+        folder = self.ring_deck(name, band, vctrl, settle + 6e-9, largest_step(bound), from_zero)
         time, data = self.sim.table(folder)
         edges = measure.crossings(time, data[:, 0], 0.0)
         edges = edges[edges > settle]
@@ -187,27 +242,60 @@ class LoopBench:
         self.figures["band_search_runs"] = len(tried)
         return best
 
-    def trim_vctrl(self, band, tolerance):
-        """Secant search of vctrl until the open-loop ring is within tolerance of N f_ref."""
-        points = []
-        for vctrl in (0.45 * self.vdd, 0.55 * self.vdd):
+    def trim_vctrl(self, band, tolerance, target=None, points=None):
+        """Secant search of vctrl until the open-loop ring is within tolerance of the target, by default N f_ref."""
+        target = self.target if target is None else target
+        points = list(points or [])
+        for vctrl in (0.45 * self.vdd, 0.55 * self.vdd)[len(points):]:
             points.append((vctrl, *self.ring_frequency(band, vctrl, f"trim{len(points)}")))
         for _ in range(6):
             (v0, f0, *_), (v1, f1, *_) = points[-2], points[-1]
-            if abs(f1 / self.target - 1) <= tolerance:
+            if abs(f1 / target - 1) <= tolerance:
                 break
             if f1 == f0:
                 raise SimulationFailed("trim: the ring frequency does not move with vctrl")
-            vctrl = min(max(v1 + (self.target - f1) * (v1 - v0) / (f1 - f0), 0.3), self.vdd - 0.3)
+            vctrl = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), 0.3), self.vdd - 0.3)
             points.append((vctrl, *self.ring_frequency(band, vctrl, f"trim{len(points)}")))
         vctrl, frequency = points[-1][:2]
         self.figures["trim_runs"] = len(points)
-        self.figures["trim_error_pct"] = abs(frequency / self.target - 1) * 100
+        self.figures["trim_target_ghz"] = target / 1e9
+        self.figures["trim_error_pct"] = abs(frequency / target - 1) * 100
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         self.figures["ring_k_per_v"] = slope / frequency
-        if abs(frequency / self.target - 1) > tolerance:
+        if abs(frequency / target - 1) > tolerance:
             raise SimulationFailed(f"trim: {frequency / 1e9:.4f} GHz after {len(points)} runs")
         return vctrl, points
+
+    def _pull_map_run(self, name, band, vctrl, frequency, spacing, from_zero):
+        settle = START + 4e-9 if from_zero else 2.5e-9
+        edges = settle + 12 / frequency + spacing * np.arange(PULL_PULSES)
+        tstop = edges[-1] + 0.9 * spacing
+        return settle, self.ring_deck(name, band, vctrl, tstop, largest_step(1.05 * frequency), from_zero, edges)
+
+    def fit_pull_map(self, band, vctrl, frequency):
+        """Pull of single injections on the free-running ring, one every reference period, each 3/8 of a ring
+        period later than the last, so that eight pulses map one ring period. The stride must exceed the
+        peak pull, or the ring locks to the pulses and the sweep stalls."""
+        period = 1 / frequency
+        spacing = self.divide * period + PULL_STRIDE * period
+        try:
+            settle, folder = self._pull_map_run("pull_map", band, vctrl, frequency, spacing, False)
+        except SimulationFailed:
+            settle, folder = self._pull_map_run("pull_map_zero", band, vctrl, frequency, spacing, True)
+        time, data = self.sim.table(folder)
+        ring = measure.crossings(time, data[:, 0], 0.0)
+        dly = measure.crossings(time, data[:, 3], self.vdd / 2)
+        phases, pulls = measure.injection_pulls(ring[ring > settle], np.append(dly, time[-1]))
+        fit = measure.pull_map(phases, pulls, period)
+        first, second = np.hypot(*fit["coefficients"][[1, 3]]), np.hypot(*fit["coefficients"][[2, 4]])
+        self.figures["pull_centre_ps"] = fit["centre"] * 1e12
+        self.figures["pull_half_range_ps"] = fit["half_range"] * 1e12
+        self.figures["pull_range_pct"] = fit["half_range"] / T_REF * 100
+        self.figures["alpha_map"] = fit["alpha"]
+        # lock points repeat every ring period when one output is pulled, every half period from the tail
+        self.lock_spacing = period if first >= second else period / 2
+        self.pull = fit
+        return fit
 
     # delay line fit
 
@@ -221,16 +309,18 @@ class LoopBench:
             ties = " ".join(loopsim.tie(bit) for bit in loopsim.bits(code, 10))
             lines += [f"xbuf{index} ref_in ref{index} vdd 0 refbuf",
                       f"xline{index} ref{index} {ties} dly{index} vdd 0 dcdl",
-                      f"xpulse{index} dly{index} load{index} vdd 0 sg13g2_inv_2",
-                      f"xnext{index} load{index} next{index} vdd 0 sg13g2_inv_1"]
+                      f"xpulse{index} load{index} dly{index} vdd 0 sg13g2_inv_2",
+                      f"xnext{index} next{index} load{index} vdd 0 sg13g2_inv_1"]
             vectors += [f"v(ref{index})", f"v(dly{index})"]
         lines += [".tran 0.5p 18n 0 5p uic", ".control", "run", "wrdata wave.txt " + " ".join(vectors), ".endc"]
         folder, _ = self.sim.run("fit_dcdl", self.sim.deck("* loop bench dcdl fit", "\n".join(lines), parents=False))
         time, data = self.sim.table(folder)
         delays = []
+        # from the source edge of the second reference edge, so that refbuf is inside the fitted delay
+        start = 12e-9
+        buffered = measure.crossings(time, data[:, 0], self.vdd / 2)
+        self.refbuf_delay = float(buffered[buffered > start][0] - start)
         for index in range(len(codes)):
-            starts = measure.crossings(time, data[:, 2 * index], self.vdd / 2)
-            start = starts[starts > 11e-9][0]
             ends = measure.crossings(time, data[:, 2 * index + 1], self.vdd / 2)
             delays.append(float(ends[ends > start][0] - start))
         fit = DelayFit(delays[1], (delays[2] - delays[0]) / 64, (delays[3] - delays[1]) / 7)
@@ -240,7 +330,7 @@ class LoopBench:
 
     # whole transistor deck, from zero
 
-    def transistor_deck(self, name, codes, tstop, vctrl, edges, vectors, tstep=STEP):
+    def transistor_deck(self, name, codes, tstop, vctrl, edges, vectors):
         ports = codes.ports()
         order = (["ref_in", "en", "rst_n"] + [f"band{bit}" for bit in range(5)] + [f"dc{bit}" for bit in range(10)]
                  + [f"n{bit}" for bit in range(6)] + ["inj_en", "track", "hold", "preset"])
@@ -251,10 +341,12 @@ class LoopBench:
             reference_pwl(self.vdd, edges),
             "xdut " + " ".join(nodes) + " clkp clkn div div4 early inwin vlo vhi vdd vcc 0 jamclk",
             SPINE_LOAD,
-            f".ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vint)={vctrl:.6f}",
-            f".tran 0.5p {tstop:.6e} 0 {tstep} uic",
+            filter_preset("xdut.", vctrl),
+            f".tran 0.5p {tstop:.6e} 0 {largest_step(1.04 * self.target):.4e} uic",
             ".control", "run",
             "wrdata wave.txt " + " ".join(vectors),
+            "meas tran vctrl_start find v(xdut.vctrl) at=2e-9",
+            f"meas tran vctrl_first_edge find v(xdut.vctrl) at={edges[0]:.6e}",
         ]
         start = max(0.0, tstop - 4 * T_REF)
         body += ["let clkd = v(clkp_far) - v(clkn_far)",
@@ -265,87 +357,125 @@ class LoopBench:
         deck = self.sim.deck(f"* loop bench {name}", "\n".join(body + [".endc"]))
         return deck
 
-    def hold_run(self, codes, vctrl, cycles=3):
-        """Injection on, pump on hold: the locked offset of div from ref, and the pull-in of the ring."""
-        codes = codes.replace(hold=1, inj_en=1, track=0)
-        edges = reference_edges(START, cycles + 1)
-        tstop = START + (cycles + 0.6) * T_REF
-        vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)"]
-        folder, _ = self.sim.run("hold", self.transistor_deck("hold", codes, tstop, vctrl, edges, vectors))
+    def free_run(self, codes, vctrl, name):
+        """Pump on hold and injection off: the ring's and the divider's free-running edges on the whole deck,
+        and the delay from a reference edge to dly as the whole deck loads the line."""
+        codes = codes.replace(hold=1, inj_en=0, track=0)
+        tstop = START + 2.2 * T_REF
+        edges = reference_edges(START, 2)
+        vectors = ["v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)"]
+        folder, log = self.sim.run(name, self.transistor_deck(name, codes, tstop, vctrl, edges, vectors))
+        self.check_preset(name, log, vctrl)
+        self.figures["vctrl_start_free_v"] = printed(log, "vctrl_start")
         time, data = self.sim.table(folder)
-        ref = measure.crossings(time, data[:, 0], self.vdd / 2)
-        div = measure.crossings(time, data[:, 1], self.vdd / 2)
-        ring = measure.crossings(time, data[:, 2], 0.0)
-        dly = measure.crossings(time, data[:, 3], self.vdd / 2)
-        ref = ref[ref > START]
-        dly = dly[dly > START]
-        offset = float(np.mean(measure.lag(div, ref[-2:])))
-        offset = (offset + T_REF / 2) % T_REF - T_REF / 2
-        self.figures["hold_offset_ps"] = offset * 1e12
-        before = np.searchsorted(ring, dly) - 1
-        if np.any(before < 0):
-            raise SimulationFailed("hold: an injection came before the first ring edge")
-        self.figures["alpha_pull_in"] = self.fit_alpha(dly - ring[before])
-        return offset
+        div = measure.crossings(time, data[:, 0], self.vdd / 2)
+        ring = measure.crossings(time, data[:, 1], 0.0)
+        dly = measure.crossings(time, data[:, 2], self.vdd / 2)
+        ring = ring[ring > START - 5e-9]
+        div = div[div > START - 5e-9]
+        dly = dly[dly > edges[-1]]
+        if div.size == 0 or dly.size == 0:
+            raise SimulationFailed("free: no div or dly edge once the ring had started")
+        period = measure.mean_period(ring)
+        self.figures["free_ghz"] = 1e-9 / period
+        self.figures["free_error_pct"] = (self.period / period - 1) * 100
+        self.figures["free_runs"] = self.figures.get("free_runs", 0) + 1
+        self.figures["dcdl_delay_ps"] = (dly[0] - edges[-1]) * 1e12
+        return ring[-1], period, div[-1], dly[0] - edges[-1]
 
-    def fit_alpha(self, offsets):
-        """Share of a small phase error removed per injection, from a settling sequence of offsets."""
-        half = self.period / 2
-        error = (offsets - np.mean(offsets[-2:]) + half / 2) % half - half / 2
-        first, second = error[:-1], error[1:]
-        keep = np.abs(first) > 0.5e-12
-        if np.sum(keep) < 2:
-            return float("nan")
-        return float(1 - np.dot(first[keep], second[keep]) / np.dot(first[keep], first[keep]))
+    def lock_phase(self, period):
+        """Ring phase at the injection where the pull map gives the delay that the free ring needs each
+        reference period, on the map's rising side."""
+        needed = T_REF - self.divide * period
+        grid = np.linspace(0.0, 1.0, 2000, endpoint=False)
+        order = np.arange(1, (self.pull["coefficients"].size - 1) // 2 + 1)
+        angle = 2 * np.pi * np.outer(grid, order)
+        curve = np.column_stack((np.ones(grid.size), np.cos(angle), np.sin(angle))) @ self.pull["coefficients"]
+        rising = np.flatnonzero((curve < needed) & (np.roll(curve, -1) >= needed))
+        self.figures["needed_pull_ps"] = needed * 1e12
+        if rising.size == 0:
+            raise SimulationFailed(f"the free ring needs {needed * 1e12:.1f} ps a period, outside the pull map")
+        slope = np.roll(curve, -1)[rising] - np.roll(curve, 1)[rising]
+        phase = float(grid[rising[np.argmax(slope)]])
+        self.figures["lock_phase"] = phase
+        return phase
 
-    def plan(self, offset, delays, dcode):
-        """Corrected dcode and reference shift that align div with ref, as a finished calibration would."""
-        half = round(offset / (self.period / 2))
-        residue = offset - half * self.period / 2
-        code, left = delays.code_for(delays.delay(dcode) - residue)
+    def plan(self, free, delays, dcode):
+        """dcode and first reference edge that put the first injection on the ring's lock point, with a div edge
+        on the reference edge, as a finished calibration would leave them. Runs from zero differ in the ring's
+        start-up phase, so the first injection only lands near the lock point, and the run pulls in before
+        its phase step."""
+        edge, period, div, delay = free
+        delays = DelayFit(delay, delays.coarse_step, delays.fine_step, dcode >> 3)
+        phase = self.lock_phase(period)
+        div_period = self.divide * period
+        target_div = div + div_period * math.ceil((START + 1e-9 - div) / div_period)
+        inject = edge + period * (phase + round((target_div + delays.delay(dcode) - edge) / period - phase))
+        code, left = delays.code_for(inject - target_div)
         self.figures["dcode"] = code
         self.figures["dcode_residue_ps"] = abs(left) * 1e12
-        return code, half * self.period / 2
+        return code, inject - delays.delay(code)
 
-    def ten_cycles(self, codes, vctrl, shift):
+    def ten_cycles(self, codes, vctrl, first):
         """Track on, started in lock; the reference steps by 20 ps, and ten cycles follow."""
         codes = codes.replace(hold=0, inj_en=1, track=1)
         cycles = LOCK_CYCLES + TEN_CYCLES
-        edges = reference_edges(START + shift, cycles + 1, LOCK_CYCLES, PHASE_STEP)
+        edges = reference_edges(first, cycles + 1, LOCK_CYCLES, PHASE_STEP)
         tstop = edges[-1] - 0.4 * T_REF
         vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(clkp_far,clkn_far)",
                    "v(xdut.vint)"]
         deck = self.transistor_deck("ten", codes, tstop, vctrl, edges, vectors)
-        self.prepare_ratings(deck)
-        deck = deck.replace(".endc", "\n".join(self.rating_lines) + "\n.endc")
-        folder, log = self.sim.run("ten", deck)
-        time, data = self.sim.table(folder)
-        return log, time, data, tstop
+        self.devices = self.rated_devices(deck)
 
-    def judge(self, log, time, data, tstop):
+        # the rated nodes go to a raw file, because a let and a print line for each pair cost ngspice
+        # far more than the transient itself
+        nodes = {f"v({node})" for node in ratings.nodes(self.devices)}
+        nodes |= {"v(xdut.ref)", "v(div)", "v(xdut.ringp)", "v(xdut.ringn)", "v(xdut.dly)", "v(clkp_far)",
+                  "v(clkn_far)", "v(xdut.vint)", "v(xdut.vctrl)", "i(vdd)", "i(vcc)"}
+        nodes = sorted(nodes)
+        saves = [".save " + " ".join(nodes[start:start + 10]) for start in range(0, len(nodes), 10)]
+        deck = deck.replace(".control\nrun", "\n".join(saves) + "\n.control\nrun\nwrite ten.raw", 1)
+        folder, log = self.sim.run("ten", deck)
+        self.check_preset("ten", log, vctrl)
+        self.figures["vctrl_start_ten_v"] = printed(log, "vctrl_start")
+        self.figures["vctrl_first_edge_v"] = printed(log, "vctrl_first_edge")
+        time, data = self.sim.table(folder)
+        raw_time, waves = loopsim.read_raw(folder / "ten.raw")
+        (folder / "ten.raw").unlink()
+        self.report_ratings(raw_time, waves, edges[0])
+        return log, time, data, tstop, edges[0]
+
+    def judge(self, log, time, data, tstop, first_edge):
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         ring = measure.crossings(time, data[:, 2], 0.0)
         dly = measure.crossings(time, data[:, 3], self.vdd / 2)
         clock = measure.crossings(time, data[:, 4], 0.0)
-        dly = dly[dly > START]
+        dly = dly[dly > first_edge]
         if dly.size < LOCK_CYCLES + TEN_CYCLES:
             raise SimulationFailed(f"ten: {dly.size} injections")
 
-        counts = cycle_counts(ring, dly)
+        counts = cycle_counts(ring, dly, self.period)
         self.figures["ring_cycles_min"] = min(counts)
         self.figures["ring_cycles_max"] = max(counts)
         step = LOCK_CYCLES
+        drift = corrections(ring, dly, step - 1, self.period, tstop)[0]
         moves = corrections(ring, dly, step, self.period, tstop)
+        self.figures["pre_step_drift_ps"] = drift * 1e12
         self.figures["first_correction_ps"] = moves[0] * 1e12
         self.figures["settled_correction_ps"] = float(np.mean(moves[-2:])) * 1e12
         self.figures["alpha_step"] = moves[0] / PHASE_STEP
-        self.figures["locked"] = int(locked(counts, moves, self.divide, PHASE_STEP))
+        self.figures["locked"] = int(locked(counts, moves, self.divide, PHASE_STEP, drift))
 
+        # a ring off N f_ref has no reference spur to speak of, so the figure is left out and its row fails
         settled = clock[clock > dly[step + 3]]
-        spur, offset = measure.reference_spur(settled, F_REF, self.target)
-        self.figures["ref_spur_dbc"] = spur
-        self.figures["ref_spur_offset_mhz"] = offset / 1e6
+        try:
+            spur, offset = measure.reference_spur(settled, F_REF, self.target)
+            self.figures["ref_spur_dbc"] = spur
+            self.figures["ref_spur_offset_mhz"] = offset / 1e6
+        except measure.MeasureError as error:
+            print(f"ten: no reference spur: {error}", file=sys.stderr)
+            self.figures["clock_ghz"] = 1e-9 / measure.mean_period(settled)
         late = ref[ref > dly[-3] - T_REF]
         self.figures["static_offset_ps"] = float(np.mean(measure.lag(div, late[:2]))) * 1e12
 
@@ -353,22 +483,24 @@ class LoopBench:
         self.figures["power_mw"] = (abs(idd) * self.vdd + abs(icc) * self.vcc) * 1e3
         self.figures["spine_swing_mv"] = (printed(log, "clk_max") - printed(log, "clk_min")) * 1e3
 
-    # device ratings over the whole run, from zero
+    # device ratings in operation, from the first reference edge on; the supply ramps have a bench of their own
 
-    def prepare_ratings(self, deck_text):
+    def rated_devices(self, deck_text):
         top = [line for line in deck_text.split("\n") if line.startswith(("xdut ", "xrx "))]
         texts = [Path(self.sim.netlist).read_text()] + [(loopsim.ROOT / path).read_text() for path in loopsim.PARENTS]
-        self.devices = ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
-        self.rating_lines = ratings.control_lines(self.devices)
+        return ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
 
-    def report_ratings(self, log):
-        rows = ratings.read(log, self.devices)
+    def report_ratings(self, time, waves, start):
+        inside = time >= start
+        rows = ratings.from_waveforms(self.devices, time[inside], {name: wave[inside] for name, wave in waves.items()})
         summary, over = ratings.worst(rows)
-        table = ["device pair volts limit"] + [f"{row[0]} {row[2]} {row[3]:.4f} {row[4]}" for row in rows]
+        table = ["device pair volts limit time_ns"] + [f"{row[0]} {row[2]} {row[3]:.4f} {row[4]} {row[5] * 1e9:.2f}"
+                                                       for row in rows]
         (self.sim.folder / "ratings.txt").write_text("\n".join(table) + "\n")
         for group, row in summary.items():
             self.figures[f"vmax_{group}_v"] = row[3]
         self.figures["rating_violations"] = len(over)
+        self.figures["rating_violations_mos"] = sum(1 for row in over if row[1] in ("lv", "hv"))
         self.figures["rated_devices"] = len(self.devices)
 
     # settling run: transistor reference path, detector, pump, filter, vtoi and delay line around a behavioural ring
@@ -385,16 +517,29 @@ class LoopBench:
         frequency = [frequency[0] - 2 * span * slope] + frequency + [frequency[-1] + 2 * span * slope]
         return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(steer, frequency))
 
-    def settling_run(self, dcode, vctrl, delays, points, alpha, fallback_us=1.2, inject_us=0.4, detune=5e-4):
-        """Acquisition through the transistor pump from a frequency and phase error with injection off,
-        then injection and tracking on, with a known detuning that must move vint down."""
+    def settle_code(self, delays, detune):
+        """dcode that puts the behavioural ring's lock point under the reference once the detector has aligned
+        div with ref, as calibration would, so that early answers the detuning and not a timing offset."""
+        period = 1 / self.target
+        phase = self.lock_phase(T_REF / self.divide / (1 + detune))
+        wanted = self.refbuf_delay + phase * period
+        wanted += period * round((delays.delay(PRESET_DCODE) - wanted) / period)
+        code, _ = delays.code_for(wanted)
+        return code
+
+    def settling_run(self, vctrl, points, delays, fallback_us=0.8, inject_us=0.4, detune=5e-4):
+        """Acquisition through the transistor pump from a frequency and phase error with injection off, then
+        injection and tracking on, with a known detuning of each sign in turn, against which tracking must
+        move vint the right way."""
         width = 30e-12
-        theta0 = (self.target * (delays.delay(dcode) + width / 2)) % 0.5
+        centre, cos1, cos2, sin1, sin2 = self.pull["coefficients"]
+        dcode = self.settle_code(delays, 0.0)
+        self.figures["settle_dcode"] = dcode
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         start = vctrl - 0.002 * self.target / slope
         t_switch = START + fallback_us * 1e-6
+        t_flip = t_switch + inject_us * 1e-6 / 2
         tstop = t_switch + inject_us * 1e-6
-        cycles = int(tstop / T_REF) + 1
         ties = " ".join(loopsim.tie(bit) for bit in loopsim.bits(dcode, 10))
         lines = self.supplies(True) + [
             "xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
@@ -403,8 +548,8 @@ class LoopBench:
             "xbias hi ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias",
             "xrefbuf ref_in ref vdd 0 refbuf",
             f"xdcdl ref {ties} dly vdd 0 dcdl",
-            "xpulsein dly pulsein vdd 0 sg13g2_inv_2",
-            "xpulsenext pulsein pulsenext vdd 0 sg13g2_inv_1",
+            "xpulsein pulsein dly vdd 0 sg13g2_inv_2",
+            "xpulsenext pulsenext pulsein vdd 0 sg13g2_inv_1",
             "xvtoi vctrl ib_vtoi ib_ring tsw tcc vdd vcc 0 vtoi",
             TAIL_LOAD,
             "xpfd ref div track hi up dn tup tdn early inwin vdd 0 pfd",
@@ -413,26 +558,43 @@ class LoopBench:
             "* the logic's switch from acquisition to injection, through kit buffers",
             f"vmode mode_src 0 pwl(0 0 {t_switch:.6e} 0 {t_switch + 100e-12:.6e} {self.vdd})",
             "rmode mode_src mode 1k",
-            "xmodeinj mode inj_en vdd 0 sg13g2_buf_1",
-            "xmodetrack mode track vdd 0 sg13g2_buf_1",
+            "xmodeinj inj_en mode vdd 0 sg13g2_buf_1",
+            "xmodetrack track mode vdd 0 sg13g2_buf_1",
             "bsteer steer 0 v = v(tcc) - v(tsw)",
-            f"xringm steer pinj th 0 ring_model theta0={theta0:.6f} alpha={alpha:.4f} width={width} "
-            f"detune={detune} t_detune={t_switch + 0.1e-6:.6e}",
+            f"xringm steer pinj th 0 ring_model freq={self.target:.6e} width={width} centre={centre:.4e} "
+            f"cos1={cos1:.4e} cos2={cos2:.4e} sin1={sin1:.4e} sin2={sin2:.4e} t_run={START:.6e} "
+            f"detune={detune} t_detune={t_switch + 0.05e-6:.6e} t_flip={t_flip:.6e}",
             f"xpulserm dly inj_en pinj vdd 0 pulser_model width={width}",
             f"xdivm th div vdd 0 divider_model divide={self.divide} latency=0 freq={self.target:.6e}",
-            f".ic v(vctrl)={start:.6f} v(vint)={start:.6f} v(th)={self.divide * 0.9:.6f}",
-            f".tran 1p {tstop:.6e} 0 100p uic",
+            filter_preset("", start) + f" v(th)={self.divide * 0.9:.6f}",
+            f".tran 1p {tstop:.6e} 0 {largest_step(F_REF) :.4e} uic",
             ".control", "run",
-            "wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th)",
+            "wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer)",
+            "meas tran vctrl_start find v(vctrl) at=2e-9",
+            f"meas tran steer_start find v(steer) at={START - 1e-9:.4e}",
             ".endc",
         ]
         deck = self.sim.deck("* loop bench settling run", "\n".join(lines), parents=False, behavioural=True,
                              fit=self.steering_fit(points))
-        folder, _ = self.sim.run("settle", deck)
+        folder, log = self.sim.run("settle", deck)
+        self.check_preset("settle", log, start)
+        # the stand-in tail load must give vtoi the steering that the ring deck gave at the same vctrl
+        steer_fit = np.interp(start, *zip(*sorted((point[0], point[3] - point[2]) for point in points)))
+        self.figures["settle_steer_error_mv"] = (printed(log, "steer_start") - steer_fit) * 1e3
         time, data = self.sim.table(folder)
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         ref = ref[ref > START + T_REF]
+
+        # gain of the behavioural ring through the transistor vtoi, against the ring deck's, over the acquisition
+        acquiring = (time > START) & (time < t_switch)
+        samples = np.arange(START, t_switch - T_REF, T_REF)
+        phase = np.interp(samples, time, data[:, 4])
+        control = np.interp(samples + T_REF / 2, time, data[:, 3])
+        frequency = np.diff(np.append(phase, np.interp(samples[-1] + T_REF, time, data[:, 4]))) / T_REF
+        if np.ptp(data[acquiring, 3]) > 2e-3:
+            self.figures["settle_k_per_v"] = float(np.polyfit(control, frequency, 1)[0]) / self.target
+        self.figures["settle_vctrl_span_mv"] = float(np.ptp(data[acquiring, 3])) * 1e3
 
         # acquisition through the transistor pump, injection off
         acquired = ref[(ref > t_switch - 32 * T_REF) & (ref < t_switch - T_REF)]
@@ -443,11 +605,16 @@ class LoopBench:
         self.figures["settle_fallback_lock_us"] = float(ref[min(unlocked[-1] + 1, ref.size - 1)] if unlocked.size else ref[0]) * 1e6
         fallback_locked = bool(np.all(np.abs(lags) < 150e-12))
 
-        # injection and tracking: a detuning of +5e-4 puts the ring early, so tracking must pull vint down
-        injected = time > t_switch + 0.25e-6
-        vint_slope = np.polyfit(time[injected], data[injected, 2], 1)[0]
-        self.figures["settle_vint_uv_per_cycle"] = vint_slope * T_REF * 1e6
-        tracking_right = vint_slope < 0
+        # injection and tracking: a detuning of +5e-4 puts the ring early, so tracking must pull vint lower than
+        # under the same detuning of the other sign; the difference leaves out what leaks from vint either way
+        slopes = []
+        for begin, end in ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop)):
+            inside = (time > begin) & (time < end)
+            slopes.append(np.polyfit(time[inside], data[inside, 2], 1)[0] * T_REF * 1e6)
+        self.figures["settle_vint_uv_per_cycle_fast"] = slopes[0]
+        self.figures["settle_vint_uv_per_cycle_slow"] = slopes[1]
+        self.figures["settle_tracking_uv_per_cycle"] = (slopes[1] - slopes[0]) / 2
+        tracking_right = slopes[0] < slopes[1]
         self.figures["settle_locked"] = int(fallback_locked and tracking_right)
 
 
@@ -460,16 +627,32 @@ def run_loop(bench, band=None, settle=True):
     bench.figures["vctrl_trim_v"] = vctrl
     delays = bench.fit_delay_line()
 
-    # the settling run goes first and takes the planned pull (alpha = 1), so that its figures stand
-    # even when a whole-deck run stops
-    if settle:
-        bench.settling_run(codes.dcode, vctrl, delays, points, 1.0)
+    # the ring's injection pull at the corner sets the trim, the lock spacing and the behavioural ring
+    fit = bench.fit_pull_map(band, vctrl, points[-1][1])
+    target = bench.target * (1 + fit["centre"] / T_REF)
+    if abs(target / points[-1][1] - 1) > LOCK_RANGE_SHARE * LOCK_RANGE:
+        vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE, target, points)
+        bench.figures["vctrl_trim_v"] = vctrl
 
-    offset = bench.hold_run(codes, vctrl)
-    code, shift = bench.plan(offset, delays, codes.dcode)
-    log, time, data, tstop = bench.ten_cycles(codes.replace(dcode=code), vctrl, shift)
-    bench.judge(log, time, data, tstop)
-    bench.report_ratings(log)
+    # the settling run goes first, so that its figures stand even when a whole-deck run stops
+    if settle:
+        bench.settling_run(vctrl, points, delays)
+
+    # the whole deck can run off the ring deck's trim, so the free run trims it again with the ring deck's gain
+    free = bench.free_run(codes, vctrl, "free")
+    for attempt in range(2):
+        error = math.log(bench.figures["free_ghz"] * 1e9 / target)
+        if abs(error) <= LOCK_RANGE_SHARE * LOCK_RANGE:
+            break
+        vctrl -= error / bench.figures["ring_k_per_v"]
+        bench.figures["vctrl_trim_v"] = vctrl
+        free = bench.free_run(codes, vctrl, f"free{attempt + 1}")
+    code, first = bench.plan(free, delays, codes.dcode)
+    log, time, data, tstop, first_edge = bench.ten_cycles(codes.replace(dcode=code), vctrl, first)
+    bench.judge(log, time, data, tstop, first_edge)
+    if settle:
+        # the two runs stand for one settling run on transistors, so lock needs both
+        bench.figures["locked"] = int(bench.figures["locked"] and bench.figures["settle_locked"])
     steps = bench.sim.steps.get("ten", 0)
     bench.figures["ten_cycle_steps"] = steps
     if steps:

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loopsim
-from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, START, LoopBench, reference_edges
+from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, START, LoopBench, cycle_counts, reference_edges
 from benches.loopsim import T_REF, Codes, SimulationFailed
 from model import measure
 
@@ -17,31 +17,43 @@ def settle(bench, cycles):
     """The whole transistor deck from the same presets as the loop bench, injection and tracking on, run
     until the ring's phase against the injections has settled; no behavioural block takes part."""
     band = bench.search_band()
-    vctrl, _ = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
+    tolerance = LOCK_RANGE_SHARE * LOCK_RANGE
+    vctrl, points = bench.trim_vctrl(band, tolerance)
+    fit = bench.fit_pull_map(band, vctrl, points[-1][1])
+    target = bench.target * (1 + fit["centre"] / T_REF)
+    if abs(target / points[-1][1] - 1) > tolerance:
+        vctrl, points = bench.trim_vctrl(band, tolerance, target, points)
     codes = Codes(band=band, dcode=PRESET_DCODE, divide=bench.divide, inj_en=1, track=1)
     edges = reference_edges(START, cycles + 1)
     tstop = edges[-1] - 0.4 * T_REF
     vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(xdut.vint)"]
-    folder, _ = bench.sim.run("full", bench.transistor_deck("full", codes, tstop, vctrl, edges, vectors), minutes=600)
+    folder, log = bench.sim.run("full", bench.transistor_deck("full", codes, tstop, vctrl, edges, vectors))
+    bench.check_preset("full", log, vctrl)
     timeline, data = bench.sim.table(folder)
     ring = measure.crossings(timeline, data[:, 2], 0.0)
     dly = measure.crossings(timeline, data[:, 3], bench.vdd / 2)
     dly = dly[dly > START]
     before = np.searchsorted(ring, dly) - 1
     offsets = dly[before >= 0] - ring[before[before >= 0]]
-    half = bench.period / 2
-    error = (offsets - offsets[-1] + half / 2) % half - half / 2
-    settled = np.flatnonzero(np.abs(error) > 1e-12)
-    counts = [int(np.sum((ring >= dly[j]) & (ring < dly[j + 1]))) for j in range(1, dly.size - 1)]
+    spacing = bench.lock_spacing
+    error = (offsets - offsets[-1] + spacing / 2) % spacing - spacing / 2
+    unsettled = np.flatnonzero(np.abs(error) > 2e-12)
+    counts = cycle_counts(ring, dly, bench.period)
     figures = {
         "band": band,
         "vctrl_trim_v": vctrl,
+        "pull_half_range_ps": fit["half_range"] * 1e12,
+        "pull_centre_ps": fit["centre"] * 1e12,
         "cycles": cycles,
-        "settled_after_cycles": int(settled[-1] + 1) if settled.size else 0,
+        "settled_after_cycles": int(unsettled[-1] + 1) if unsettled.size else 0,
+        "first_phase_error_ps": float(error[0]) * 1e12,
+        "final_phase_step_ps": float(abs(error[-2])) * 1e12,
+        "ring_cycles_min_last10": min(counts[-10:]),
+        "ring_cycles_max_last10": max(counts[-10:]),
         "ring_cycles_min": min(counts),
         "ring_cycles_max": max(counts),
-        "final_phase_step_ps": float(abs(error[-2])) * 1e12,
-        "locked": int(min(counts) == max(counts) == bench.divide and settled.size < len(error) - 3),
+        "locked": int(min(counts[-10:]) == max(counts[-10:]) == bench.divide and abs(error[-2]) < 1e-12
+                      and unsettled.size < len(error) - 10),
     }
     return figures
 

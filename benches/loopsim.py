@@ -1,6 +1,5 @@
 import os
 import re
-import time
 import subprocess
 import sys
 import tomllib
@@ -58,6 +57,8 @@ class Simulator:
         self.vdd, self.vcc = vdd, vcc
         self.cpu = {}
         self.steps = {}
+        # KLU took 42 ms a step on the whole deck at typical where the sparse solver took 53 ms
+        self.solver = "klu"
 
     @classmethod
     def from_environment(cls):
@@ -71,6 +72,8 @@ class Simulator:
         # the kit's whole cell library after the netlist, for the tie cells and buffers of the bench;
         # ngspice keeps the first definition of a cell, so the netlist's own copies are simulated
         lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{KIT_CELLS}"']
+        if self.solver == "klu":
+            lines.append(".options klu")
         if parents:
             lines += [f'.include "{ROOT / path}"' for path in PARENTS]
         if behavioural:
@@ -79,24 +82,16 @@ class Simulator:
             lines.append('.include "behavioural.sp"')
         return "\n".join(lines + [body, ".end", ""])
 
-    def run(self, name, deck, minutes=30):
+    def run(self, name, deck):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck.replace('.include "behavioural.sp"', f'.include "{self.folder}/behavioural.sp"'))
-        # each run is waited for on its own, so that its CPU time is its own when runs overlap
+        # each run is waited for on its own, so that its CPU time is its own when runs overlap; a run is
+        # bounded by its stop time and largest step, never by the clock on the wall
         with open(folder / "run.log", "w") as output:
             process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                                        env=os.environ | {"OMP_NUM_THREADS": "1"})
-            deadline = time.monotonic() + minutes * 60
-            while True:
-                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if pid:
-                    break
-                if time.monotonic() > deadline:
-                    process.kill()
-                    os.wait4(process.pid, 0)
-                    raise SimulationFailed(f"{name}: ngspice ran over {minutes} minutes")
-                time.sleep(0.2)
+            _, status, usage = os.wait4(process.pid, 0)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text(errors="replace")
         if os.waitstatus_to_exitcode(status) or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -115,6 +110,23 @@ class Simulator:
             raise SimulationFailed(f"{path} is empty")
         # wrdata writes a time column before every vector
         return data[:, 0], data[:, 1::2]
+
+
+def read_raw(path):
+    """Time and node voltages from ngspice's binary raw file of one transient."""
+    head, found, body = Path(path).read_bytes().partition(b"Binary:\n")
+    if not found:
+        raise SimulationFailed(f"{path} is not a binary raw file")
+    lines = head.decode(errors="replace").split("\n")
+    fields = dict(line.split(":", 1) for line in lines if line.startswith(("No. Variables", "No. Points", "Flags")))
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    if "real" not in fields["Flags"] or len(body) < 8 * count * points:
+        raise SimulationFailed(f"{path}: not {points} real points of {count} variables")
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split()[1] for index in range(count)]
+    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    waves = {name[2:-1]: values[:, index].copy() for index, name in enumerate(names) if name.startswith("v(")}
+    return values[:, 0].copy(), waves
 
 
 def printed(log, name):

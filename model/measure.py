@@ -201,3 +201,47 @@ def integrated_jitter(frequency, noise_dbc, f_out, band=BAND):
     density = 10 ** (_log_level(frequency, noise_dbc, grid) / 10)
     area = np.sum(_power_law_area(grid[:-1], grid[1:], density[:-1], density[1:]))
     return float(np.sqrt(2 * area) / (2 * np.pi * f_out))
+
+
+def injection_pulls(ring, injections, settle=1e-9, guard=0.1e-9):
+    """Phase of the ring at each injection, in cycles from its last rising edge, and the shift that the
+    injection leaves on the ring's edges in seconds, positive when the ring is delayed. Each injection is
+    judged against one line through the free-running edges before it and after it."""
+    ring = _edges(ring)
+    injections = _edges(injections, 2)
+    phases, pulls = [], []
+    for k in range(injections.size - 1):
+        start = injections[k - 1] + settle if k else ring[0]
+        before = ring[(ring > start) & (ring < injections[k] - guard)]
+        after = ring[(ring > injections[k] + settle) & (ring < injections[k + 1])]
+        if before.size < 4 or after.size < 4:
+            raise MeasureError(f"injection {k} has {before.size} free edges before it and {after.size} after it")
+        period = mean_period(before) if before.size >= MIN_EDGES else float(np.mean(np.diff(before)))
+        edges = np.concatenate((before, after))
+        index = np.round((edges - before[0]) / period)
+        shifted = np.concatenate((np.zeros(before.size), np.ones(after.size)))
+        design = np.column_stack((np.ones(edges.size), index, shifted))
+        (origin, period, pull), *_ = np.linalg.lstsq(design, edges, rcond=None)
+        phases.append(((injections[k] - origin) / period) % 1.0)
+        pulls.append(pull)
+    return np.array(phases), np.array(pulls)
+
+
+def pull_map(phases, pulls, period, harmonics=2):
+    """Fourier fit of the pull against the ring's phase: its centre (mean pull), half-range and alpha, the
+    largest share of a small timing error that one injection removes (the steepest rising slope)."""
+    phases = _samples(phases, "phases", 2 * harmonics + 2)
+    pulls = _samples(pulls, "pulls", 2 * harmonics + 2)
+    if phases.size != pulls.size:
+        raise MeasureError(f"phases has {phases.size} points and pulls {pulls.size}")
+    period = _positive(period, "period")
+    orders = np.arange(1, harmonics + 1)
+    angle = 2 * np.pi * np.outer(phases, orders)
+    design = np.column_stack((np.ones(phases.size), np.cos(angle), np.sin(angle)))
+    coefficients, *_ = np.linalg.lstsq(design, pulls, rcond=None)
+    grid = np.linspace(0.0, 1.0, 721, endpoint=False)
+    angle = 2 * np.pi * np.outer(grid, orders)
+    curve = np.column_stack((np.ones(grid.size), np.cos(angle), np.sin(angle))) @ coefficients
+    slope = np.gradient(np.concatenate((curve[-1:], curve, curve[:1])), grid[1] - grid[0])[1:-1] / period
+    return {"centre": float(coefficients[0]), "half_range": float((curve.max() - curve.min()) / 2),
+            "alpha": float(slope.max()), "coefficients": coefficients}

@@ -23,7 +23,7 @@ def ring_after_step(alpha, step, cycles=13, step_at=3, divide=DIVIDE, start=20e-
 
 def test_counts_and_corrections_of_a_follow():
     ring, injections = ring_after_step(0.7, 20e-12)
-    counts = cycle_counts(ring, injections)
+    counts = cycle_counts(ring, injections, PERIOD)
     assert counts == [DIVIDE] * len(counts)
     moves = corrections(ring, injections, 3, PERIOD, injections[-1])
     assert moves[0] == pytest.approx(14e-12, abs=0.2e-12)
@@ -35,10 +35,10 @@ def test_wrong_sign_and_no_follow_are_not_lock():
     ring, injections = ring_after_step(-0.7, 20e-12)
     moves = corrections(ring, injections, 3, PERIOD, injections[-1])
     assert moves[0] < 0
-    assert not locked(cycle_counts(ring, injections), moves, DIVIDE, 20e-12)
+    assert not locked(cycle_counts(ring, injections, PERIOD), moves, DIVIDE, 20e-12)
     ring, injections = ring_after_step(0.0, 20e-12)
     moves = corrections(ring, injections, 3, PERIOD, injections[-1])
-    assert not locked(cycle_counts(ring, injections), moves, DIVIDE, 20e-12)
+    assert not locked(cycle_counts(ring, injections, PERIOD), moves, DIVIDE, 20e-12)
 
 
 def test_step_of_either_sign():
@@ -46,13 +46,13 @@ def test_step_of_either_sign():
         ring, injections = ring_after_step(0.7, step)
         moves = corrections(ring, injections, 3, PERIOD, injections[-1])
         assert np.sign(moves[0]) == np.sign(step)
-        assert locked(cycle_counts(ring, injections), moves, DIVIDE, step)
+        assert locked(cycle_counts(ring, injections, PERIOD), moves, DIVIDE, step)
 
 
 def test_a_missed_count_is_not_lock():
     ring, injections = ring_after_step(0.7, 20e-12)
     ring = np.delete(ring, 200)
-    counts = cycle_counts(ring, injections)
+    counts = cycle_counts(ring, injections, PERIOD)
     assert min(counts) == DIVIDE - 1
     assert not locked(counts, corrections(ring, injections, 3, PERIOD, injections[-1]), DIVIDE, 20e-12)
 
@@ -80,3 +80,25 @@ def test_reference_step_and_source():
     text = reference_pwl(1.2, edges[:1])
     assert text.startswith("vref vref_src 0 pwl(0.000000e+00 0 1.000000e-08 0 1.010000e-08 1.2")
     assert "rvref vref_src ref_in 50" in text
+
+
+def test_count_is_not_fooled_by_a_pull_in_across_the_injection():
+    base = 20e-9 + T_REF * np.arange(12)
+    edges = []
+    for j, start in enumerate(base):
+        # the ring's edges sit 5 ps before each injection at first and settle 15 ps after it
+        offset = -5e-12 + 20e-12 * (1 - 0.5 ** j)
+        edges.append(start + offset + PERIOD * np.arange(DIVIDE))
+    ring = np.concatenate(edges)
+    assert cycle_counts(ring, base, PERIOD) == [DIVIDE] * (base.size - 2)
+    slipped = np.sort(np.append(ring, base[5] + 0.5 * PERIOD + PERIOD * np.arange(DIVIDE)[:1]))
+    assert max(cycle_counts(slipped, base, PERIOD)) == DIVIDE + 1
+
+
+def test_a_ring_still_moving_before_the_step_is_not_lock():
+    ring, injections = ring_after_step(0.7, 20e-12)
+    moves = corrections(ring, injections, 3, PERIOD, injections[-1])
+    counts = cycle_counts(ring, injections, PERIOD)
+    assert locked(counts, moves, DIVIDE, 20e-12, drift=1e-12)
+    assert not locked(counts, moves, DIVIDE, 20e-12, drift=8e-12)
+    assert not locked(counts, moves, DIVIDE, 20e-12, drift=-8e-12)
