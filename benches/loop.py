@@ -388,9 +388,7 @@ class LoopBench:
         reference period, on the map's rising side."""
         needed = T_REF - self.divide * period
         grid = np.linspace(0.0, 1.0, 2000, endpoint=False)
-        order = np.arange(1, (self.pull["coefficients"].size - 1) // 2 + 1)
-        angle = 2 * np.pi * np.outer(grid, order)
-        curve = np.column_stack((np.ones(grid.size), np.cos(angle), np.sin(angle))) @ self.pull["coefficients"]
+        curve = measure.pull_curve(self.pull["coefficients"], grid)
         rising = np.flatnonzero((curve < needed) & (np.roll(curve, -1) >= needed))
         self.figures["needed_pull_ps"] = needed * 1e12
         if rising.size == 0:

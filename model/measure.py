@@ -227,6 +227,16 @@ def injection_pulls(ring, injections, settle=1e-9, guard=0.1e-9):
     return np.array(phases), np.array(pulls)
 
 
+def _fourier_design(phases, harmonics):
+    angle = 2 * np.pi * np.outer(phases, np.arange(1, harmonics + 1))
+    return np.column_stack((np.ones(np.size(phases)), np.cos(angle), np.sin(angle)))
+
+
+def pull_curve(coefficients, phases):
+    """Pull at the given ring phases from pull_map's coefficients (centre, cosines, sines)."""
+    return _fourier_design(phases, (np.size(coefficients) - 1) // 2) @ coefficients
+
+
 def pull_map(phases, pulls, period, harmonics=2):
     """Fourier fit of the pull against the ring's phase: its centre (mean pull), half-range and alpha, the
     largest share of a small timing error that one injection removes (the steepest rising slope)."""
@@ -235,13 +245,9 @@ def pull_map(phases, pulls, period, harmonics=2):
     if phases.size != pulls.size:
         raise MeasureError(f"phases has {phases.size} points and pulls {pulls.size}")
     period = _positive(period, "period")
-    orders = np.arange(1, harmonics + 1)
-    angle = 2 * np.pi * np.outer(phases, orders)
-    design = np.column_stack((np.ones(phases.size), np.cos(angle), np.sin(angle)))
-    coefficients, *_ = np.linalg.lstsq(design, pulls, rcond=None)
+    coefficients, *_ = np.linalg.lstsq(_fourier_design(phases, harmonics), pulls, rcond=None)
     grid = np.linspace(0.0, 1.0, 721, endpoint=False)
-    angle = 2 * np.pi * np.outer(grid, orders)
-    curve = np.column_stack((np.ones(grid.size), np.cos(angle), np.sin(angle))) @ coefficients
+    curve = pull_curve(coefficients, grid)
     slope = np.gradient(np.concatenate((curve[-1:], curve, curve[:1])), grid[1] - grid[0])[1:-1] / period
     return {"centre": float(coefficients[0]), "half_range": float((curve.max() - curve.min()) / 2),
             "alpha": float(slope.max()), "coefficients": coefficients}
