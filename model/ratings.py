@@ -110,39 +110,6 @@ def flatten(top_lines, library):
     return devices
 
 
-def _term(node):
-    return "0" if node in GROUND else f"v({node})"
-
-
-def control_lines(devices):
-    """ngspice lines that print the largest voltage of every rated pair after a transient."""
-    lines = []
-    for index, device in enumerate(devices):
-        for pair, (label, plus, minus, _, absolute) in enumerate(device.pairs()):
-            difference = f"{_term(plus)}-{_term(minus)}"
-            expression = f"abs({difference})" if absolute else difference
-            lines.append(f"let rt_{index}_{pair} = vecmax({expression})")
-    names = [f"rt_{index}_{pair}" for index, device in enumerate(devices) for pair in range(len(device.pairs()))]
-    for start in range(0, len(names), 12):
-        lines.append("print " + " ".join(names[start:start + 12]))
-    return lines
-
-
-def read(log, devices):
-    """Rows (device, group, pair, volts, limit) from the printed maxima; a missing value fails."""
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(rt_\d+_\d+)\s*=\s*([-+0-9.eE]+)", log)}
-    rows = []
-    for index, device in enumerate(devices):
-        for pair, (label, _, _, limit, _) in enumerate(device.pairs()):
-            name = f"rt_{index}_{pair}"
-            if name not in values:
-                raise RatingError(f"no maximum printed for {device.path} {label}")
-            rows.append((device.path, _group(device, label), label, values[name], limit))
-    if not rows:
-        raise RatingError("no rated device found")
-    return rows
-
-
 def _group(device, label):
     return f"npn_{label}" if device.kind == "npn" else device.kind
 
@@ -154,6 +121,7 @@ def nodes(devices):
 
 def from_waveforms(devices, time, waves):
     """Rows (device, group, pair, volts, limit, time of the maximum) from node waveforms keyed by node name."""
+    time = np.asarray(time, dtype=float)
     zero = np.zeros_like(time)
 
     def wave(node):
@@ -161,7 +129,10 @@ def from_waveforms(devices, time, waves):
             return zero
         if node not in waves:
             raise RatingError(f"no waveform for node {node}")
-        return waves[node]
+        values = np.asarray(waves[node], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise RatingError(f"the waveform of node {node} is not {time.size} finite points")
+        return values
 
     rows = []
     for device in devices:

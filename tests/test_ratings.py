@@ -42,19 +42,17 @@ def test_pairs_and_limits():
     assert [(label, plus, minus) for label, plus, minus, _, _ in npn.pairs()] == [("vce", "c", "e"), ("veb", "e", "b")]
 
 
-def _log(values):
-    return "\n".join(f"{name} = {value:.6e}" for name, value in values.items())
+def _waves(nodes, volts, points=3):
+    """Waveforms that rise from 0 to volts at the middle point on each named node."""
+    return {node: np.array([0.0, volts, volts / 2])[:points] for node in nodes}
 
 
-def test_read_flags_a_device_over_its_rating_in_either_order():
+def test_worst_flags_a_device_over_its_rating_in_either_order():
     low = ratings.Device("xlow", "sg13_lv_nmos", ["d", "g", "s", "0"])
     high = ratings.Device("xhigh", "sg13_lv_nmos", ["d2", "g2", "s2", "0"])
+    waves = _waves(["d", "g", "s"], 1.0) | _waves(["d2"], 2.0) | _waves(["g2", "s2"], 0.0)
     for devices in ([low, high], [high, low]):
-        values = {}
-        for index, device in enumerate(devices):
-            volts = 2.0 if device is high else 1.0
-            values |= {f"rt_{index}_{pair}": volts for pair in range(6)}
-        rows = ratings.read(_log(values), devices)
+        rows = ratings.from_waveforms(devices, np.array([0.0, 1e-9, 2e-9]), waves)
         summary, over = ratings.worst(rows)
         assert summary["lv"][0] == "xhigh"
         assert summary["lv"][3] == pytest.approx(2.0)
@@ -63,22 +61,29 @@ def test_read_flags_a_device_over_its_rating_in_either_order():
 
 def test_npn_collector_emitter_sign_matters():
     npn = ratings.Device("q", "npn13G2", ["c", "b", "e", "0"])
-    lines = ratings.control_lines([npn])
-    assert "let rt_0_0 = vecmax(v(c)-v(e))" in lines
-    assert "let rt_0_1 = vecmax(v(e)-v(b))" in lines
+    time = np.array([0.0, 1e-9])
+    # the collector below the emitter and the emitter below the base: both pairs stay negative
+    waves = {"c": np.array([-0.5, -2.0]), "b": np.array([0.5, 2.0]), "e": np.array([0.0, 0.0])}
+    rows = {row[2]: row[3] for row in ratings.from_waveforms([npn], time, waves)}
+    assert rows["vce"] == pytest.approx(-0.5)
+    assert rows["veb"] == pytest.approx(-0.5)
     mos = ratings.Device("m", "sg13_lv_nmos", ["d", "g", "0", "0"])
-    assert "let rt_0_1 = vecmax(abs(v(d)-0))" in ratings.control_lines([mos])
+    rows = {row[2]: row[3] for row in ratings.from_waveforms([mos], time, {"d": np.array([0.0, -1.7]), "g": np.zeros(2)})}
+    assert rows["vds"] == pytest.approx(1.7)
 
 
 def test_missing_or_garbled_values_fail():
     device = ratings.Device("x", "sg13_lv_nmos", ["d", "g", "s", "0"])
-    values = {f"rt_0_{pair}": 1.0 for pair in range(5)}
     with pytest.raises(ratings.RatingError):
-        ratings.read(_log(values), [device])
+        ratings.from_waveforms([device], np.zeros(3), _waves(["d", "g"], 1.0))
+    garbled = _waves(["d", "g", "s"], 1.0)
+    garbled["g"][1] = np.nan
     with pytest.raises(ratings.RatingError):
-        ratings.read("rt_0_0 = garbled", [device])
+        ratings.from_waveforms([device], np.zeros(3), garbled)
     with pytest.raises(ratings.RatingError):
-        ratings.read("", [])
+        ratings.from_waveforms([device], np.zeros(3), _waves(["d", "g"], 1.0) | _waves(["s"], 1.0, points=2))
+    with pytest.raises(ratings.RatingError):
+        ratings.from_waveforms([], np.zeros(3), {})
     with pytest.raises(ratings.RatingError):
         ratings.flatten(["xdut a top"], ratings.subcircuits(LIBRARY))
 
