@@ -125,6 +125,13 @@ def locked(counts, moves, divide, step, drift=0.0):
     return bool(counted and settled and toward)
 
 
+def rated_devices(sim, deck_text):
+    """Every rated device under the deck's jamclk instance and spine load, flattened as ngspice names them."""
+    top = [line for line in deck_text.split("\n") if line.startswith(("xdut ", "xrx "))]
+    texts = [Path(sim.netlist).read_text()] + [(loopsim.ROOT / path).read_text() for path in loopsim.PARENTS]
+    return ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
+
+
 class DelayFit:
     """Delay of the line against its code, linear in the coarse and in the fine code."""
 
@@ -297,6 +304,15 @@ class LoopBench:
         self.pull = fit
         return fit
 
+    def trim_to_pull_centre(self, band, vctrl, points):
+        """The ring's injection pull at the corner sets the trim, the lock spacing and the behavioural ring: the
+        free ring is trimmed to N f_ref (1 + centre/T_ref), where the map's centre is cancelled."""
+        fit = self.fit_pull_map(band, vctrl, points[-1][1])
+        target = self.target * (1 + fit["centre"] / T_REF)
+        if abs(target / points[-1][1] - 1) > LOCK_RANGE_SHARE * LOCK_RANGE:
+            vctrl, points = self.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE, target, points)
+        return vctrl, points, target
+
     # delay line fit
 
     def fit_delay_line(self):
@@ -423,7 +439,7 @@ class LoopBench:
         vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(clkp_far,clkn_far)",
                    "v(xdut.vint)"]
         deck = self.transistor_deck("ten", codes, tstop, vctrl, edges, vectors)
-        self.devices = self.rated_devices(deck)
+        self.devices = rated_devices(self.sim, deck)
 
         # the rated nodes go to a raw file, because a let and a print line for each pair cost ngspice
         # far more than the transient itself
@@ -431,8 +447,7 @@ class LoopBench:
         nodes |= {"v(xdut.ref)", "v(div)", "v(xdut.ringp)", "v(xdut.ringn)", "v(xdut.dly)", "v(clkp_far)",
                   "v(clkn_far)", "v(xdut.vint)", "v(xdut.vctrl)", "i(vdd)", "i(vcc)"}
         nodes = sorted(nodes)
-        saves = [".save " + " ".join(nodes[start:start + 10]) for start in range(0, len(nodes), 10)]
-        deck = deck.replace(".control\nrun", "\n".join(saves) + "\n.control\nrun\nwrite ten.raw", 1)
+        deck = deck.replace(".control\nrun", "\n".join(loopsim.save_lines(nodes)) + "\n.control\nrun\nwrite ten.raw", 1)
         folder, log = self.sim.run("ten", deck)
         self.check_preset("ten", log, vctrl)
         self.figures["vctrl_start_ten_v"] = printed(log, "vctrl_start")
@@ -482,11 +497,6 @@ class LoopBench:
         self.figures["spine_swing_mv"] = (printed(log, "clk_max") - printed(log, "clk_min")) * 1e3
 
     # device ratings in operation, from the first reference edge on; the supply ramps have a bench of their own
-
-    def rated_devices(self, deck_text):
-        top = [line for line in deck_text.split("\n") if line.startswith(("xdut ", "xrx "))]
-        texts = [Path(self.sim.netlist).read_text()] + [(loopsim.ROOT / path).read_text() for path in loopsim.PARENTS]
-        return ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
 
     def report_ratings(self, time, waves, start):
         inside = time >= start
@@ -625,12 +635,8 @@ def run_loop(bench, band=None, settle=True):
     bench.figures["vctrl_trim_v"] = vctrl
     delays = bench.fit_delay_line()
 
-    # the ring's injection pull at the corner sets the trim, the lock spacing and the behavioural ring
-    fit = bench.fit_pull_map(band, vctrl, points[-1][1])
-    target = bench.target * (1 + fit["centre"] / T_REF)
-    if abs(target / points[-1][1] - 1) > LOCK_RANGE_SHARE * LOCK_RANGE:
-        vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE, target, points)
-        bench.figures["vctrl_trim_v"] = vctrl
+    vctrl, points, target = bench.trim_to_pull_centre(band, vctrl, points)
+    bench.figures["vctrl_trim_v"] = vctrl
 
     # the settling run goes first, so that its figures stand even when a whole-deck run stops
     if settle:

@@ -17,12 +17,9 @@ def settle(bench, cycles):
     """The whole transistor deck from the same presets as the loop bench, injection and tracking on, run
     until the ring's phase against the injections has settled; no behavioural block takes part."""
     band = bench.search_band()
-    tolerance = LOCK_RANGE_SHARE * LOCK_RANGE
-    vctrl, points = bench.trim_vctrl(band, tolerance)
-    fit = bench.fit_pull_map(band, vctrl, points[-1][1])
-    target = bench.target * (1 + fit["centre"] / T_REF)
-    if abs(target / points[-1][1] - 1) > tolerance:
-        vctrl, points = bench.trim_vctrl(band, tolerance, target, points)
+    vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
+    vctrl, points, _ = bench.trim_to_pull_centre(band, vctrl, points)
+    fit = bench.pull
     codes = Codes(band=band, dcode=PRESET_DCODE, divide=bench.divide, inj_en=1, track=1)
     edges = reference_edges(START, cycles + 1)
     tstop = edges[-1] - 0.4 * T_REF

@@ -112,6 +112,12 @@ class Simulator:
         return data[:, 0], data[:, 1::2]
 
 
+def save_lines(vectors):
+    """.save lines of ten vectors each, for a transient whose raw file holds only these vectors."""
+    vectors = list(vectors)
+    return [".save " + " ".join(vectors[start:start + 10]) for start in range(0, len(vectors), 10)]
+
+
 def read_raw(path):
     """Time and node voltages from ngspice's binary raw file of one transient."""
     head, found, body = Path(path).read_bytes().partition(b"Binary:\n")

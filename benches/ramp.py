@@ -2,11 +2,9 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loopsim
-from benches.loop import SPINE_LOAD, reference_edges, reference_pwl
+from benches.loop import SPINE_LOAD, rated_devices, reference_edges, reference_pwl
 from benches.loopsim import Codes, SimulationFailed, read_raw
 from model import ratings
 
@@ -42,24 +40,17 @@ def instances(sim):
     ]
 
 
-def rated_devices(sim, body):
-    top = [line for line in "\n".join(body).split("\n") if line.startswith(("xdut ", "xrx "))]
-    texts = [Path(sim.netlist).read_text()] + [(loopsim.ROOT / path).read_text() for path in loopsim.PARENTS]
-    return ratings.flatten(top, ratings.subcircuits("\n".join(texts + [SPINE_LOAD])))
-
-
 def main():
     sim = loopsim.Simulator.from_environment()
     body = instances(sim)
-    devices = rated_devices(sim, body)
+    devices = rated_devices(sim, "\n".join(body))
 
     # The maxima are taken in Python from a raw file of the rated nodes. Thousands of let and
     # print lines in the control block took ngspice about 9 minutes, against 3 for the transient.
     nodes = [f"v({node})" for node in ratings.nodes(devices)]
-    saves = [".save " + " ".join(nodes[start:start + 10]) for start in range(0, len(nodes), 10)]
     # the filter starts empty, so uic from zero needs no .ic on it
     control = [f".tran 0.5p {STOP:.6e} 0 {STEP} uic", ".control", "run", "write ramp.raw", ".endc"]
-    deck = sim.deck("* supply ramp bench: vcc before vdd, device ratings", "\n".join(body + saves + control))
+    deck = sim.deck("* supply ramp bench: vcc before vdd, device ratings", "\n".join(body + loopsim.save_lines(nodes) + control))
 
     try:
         folder, _ = sim.run("ramp", deck)
