@@ -47,13 +47,15 @@ def main():
 
     # The maxima are taken in Python from a raw file of the rated nodes. Thousands of let and
     # print lines in the control block took ngspice about 9 minutes, against 3 for the transient.
-    nodes = [f"v({node})" for node in ratings.nodes(devices)]
-    # the filter starts empty, so uic from zero needs no .ic on it
-    control = [f".tran 0.5p {STOP:.6e} 0 {STEP} uic", ".control", "run", "write ramp.raw", ".endc"]
+    nodes = sorted({f"v({node})" for node in ratings.nodes(devices)} | {"v(xdut.vctrl)"})
+    # the filter starts empty, so uic from zero needs no .ic on it; the run prints where vctrl really started
+    control = [f".tran 0.5p {STOP:.6e} 0 {STEP} uic", ".control", "run", "write ramp.raw",
+               "meas tran vctrl_start find v(xdut.vctrl) at=2e-9", ".endc"]
     deck = sim.deck("* supply ramp bench: vcc before vdd, device ratings", "\n".join(body + loopsim.save_lines(nodes) + control))
 
     try:
-        folder, _ = sim.run("ramp", deck)
+        folder, log = sim.run("ramp", deck)
+        vctrl_start = loopsim.printed(log, "vctrl_start")
         time, waves = read_raw(folder / "ramp.raw")
         rows = ratings.from_waveforms(devices, time, waves)
     except (SimulationFailed, ratings.RatingError, OSError) as error:
@@ -76,7 +78,7 @@ def main():
               file=sys.stderr)
 
     figures = {name: summary[group][3] for group, name in GROUPS.items()}
-    figures |= {"rating_violations": len(over),
+    figures |= {"vctrl_start_v": vctrl_start, "rating_violations": len(over),
                 "rating_violations_mos": sum(1 for row in over if row[1] in ("lv", "hv")),
                 "rating_violations_npn": sum(1 for row in over if row[1].startswith("npn")),
                 "rated_devices": len(devices),
