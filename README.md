@@ -38,7 +38,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | spine swing at the spine load | 535 mV | 477 mV | 578 mV | at least 400 mV | loop bench |
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` |
 
-Every figure comes from the schematic with estimated wire loads. The ring, injection, divider, bias and loop figures come from `signoff sim` runs of the committed benches at each corner, and the delay-line and pump figures from the same runs at typical, each recorded with its command in `runs/`. The delay-line and pump figures at slow and fast and the mismatch figure come from the CI run of the previous landing, whose circuits and benches are unchanged since. The full settling runs come from the make targets named in the table. Nothing in the table comes from a model or from an extracted layout, since neither exists yet.
+Every figure comes from the schematic with estimated wire loads. The ring, injection, divider, bias and loop figures come from `signoff sim` runs of the committed benches at each corner, and the delay-line and pump figures from the same runs at typical, each recorded with its command in `runs/`. The delay-line and pump figures at slow and fast and the mismatch figure come from a clean-clone CI run (`.ci/run`) of commit 313b7b3, whose loop, ring and injection figures also agree with the table. The full settling runs come from the make targets named in the table. Nothing in the table comes from a model or from an extracted layout, since neither exists yet.
 
 At typical the loop bench trims the open-loop ring at band 22 to 4.006 GHz, N f_ref raised by the centre of the measured pull map (12.3 ps a pulse), and trims it once more on the whole deck. Its settling run with the behavioural ring locks through the transistor pump 0.15 us after the first reference edge with injection off, and with injection on, tracking moves vint the right way against a detuning of each sign. The ten transistor cycles then keep 32 ring cycles in every reference cycle and follow the 20 ps reference step by 5.5 ps in the first cycle and 19.5 ps after ten. The whole deck runs at about 48 ms a time step with KLU (runs/loop.tt.txt, runs/loop-solver.tt.txt). The spur of those cycles is dominated by the slow follow of the step and is not a steady-state figure. At slow the ring of the whole deck stays 0.12 % off its target after two trims and slips a cycle, and at fast the ring follows the reference step by 30.07 ps, just over the 30 ps that the sign test allows, and tracking answers the detuning with the wrong sign (runs/loop.slow.txt, runs/loop.fast.txt). The slow figures were printed up to the spur, where that run stopped, and its spine swing was read from the run's waveform over the same window as the bench's measure; the bench now leaves the spur out when the ring is off N f_ref and prints the rest.
 
@@ -53,7 +53,7 @@ Two commands do all set-up and work:
 | `make` | runs the loop bench at the typical corner and prints its figures (the same as `make loop`) |
 | `make test` | what CI runs: the pytest suite, then `signoff run signoff/jamclk.toml` |
 
-Other targets: `make tables` rebuilds the sizing tables, `make bench BENCH=ring CORNER=slow` runs one bench at one corner, and `make loop32-full` and `make loop16-full` run a whole transistor settling run at typical and record it in `runs/`. The loop bench takes about 50 minutes of CPU a corner, most of it in the ten transistor cycles at about 42 ms a time step.
+Other targets: `make tables` rebuilds the sizing tables, `make bench BENCH=ring CORNER=slow` runs one bench at one corner, and `make loop32-full` and `make loop16-full` run a whole transistor settling run at typical and record it in `runs/`. The loop bench takes about 50 minutes of CPU a corner, most of it in the ten transistor cycles at about 48 ms a time step at typical.
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`. `.ci/run` installs the Python packages into `.venv` and runs `make test`.
 
