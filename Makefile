@@ -3,12 +3,23 @@ SIGNOFF ?= signoff
 CONFIG := signoff/jamclk.toml
 CORNER ?= tt
 
-.PHONY: all loop tables bench test pytest signoff loop32-full loop16-full clean
+.PHONY: all coldstart loop model logic tables bench test pytest signoff loop32-full loop16-full clean
 
-all: loop
+N ?= 32
+
+all: coldstart
+
+coldstart:
+	$(PYTHON) benches/coldstart.py --divide $(N)
 
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --samples 0
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --samples 0
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0

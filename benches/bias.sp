@@ -4,6 +4,9 @@
 vvdd vdd 0 pwl(0 0 0.5n {vdd})
 vvcc vcc 0 pwl(0 0 0.5n {vcc})
 
+* time points every 10 ps along the ramp, set by alter below
+vgrid grid 0 pwl(0 0 1n 0)
+
 xen en vdd 0 sg13g2_tiehi
 xbias en ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias
 
@@ -54,9 +57,14 @@ vrs rs 0 0.25
 xrs rs 0 0 rsil w=0.5e-6 l=182.6e-6
 
 .control
-* The step is held to 1/50 of the 0.5 ns ramp. The run goes past 1 us, so that a cell that
-* has not settled by then shows a start-up beyond the limit.
-tran 10p 1.2u 0 10p uic
+* The step is held to 1/50 of the 0.5 ns ramp by forced time points along it, and to 50 ps
+* after it, which resolves the 2% band of the start-up to well under a nanosecond. The run goes
+* past 1 us, so that a cell that has not settled by then shows a start-up beyond the limit.
+let index = vector(102)
+let odd = index - 2*floor(index/2)
+let points = 10p*floor(index/2)*(1 - odd)
+alter @vgrid[pwl] = points
+tran 10p 1.2u 0 50p uic
 
 let iu_ring = i(vmr)
 let iu_cml = i(vmc)

@@ -149,6 +149,13 @@ let steps = coarse[1,127] - coarse[0,126]
 let step_max_ps = 1e12*vecmax(steps)
 let step_min_ps = 1e12*vecmin(steps)
 let span_ps = 1e12*(coarse[127] - coarse[0])
+
+* span around code 64, where calibration starts: twice the shorter side
+let span64_ps = 2e12*(coarse[127] - coarse[64])
+if coarse[64] - coarse[0] < coarse[127] - coarse[64]
+  let span64_ps = 2e12*(coarse[64] - coarse[0])
+end
+
 let fine_steps = fine[1,7] - fine[0,6]
 let fine_step_max_ps = 1e12*vecmax(fine_steps)
 let fine_step_min_ps = 1e12*vecmin(fine_steps)
@@ -210,11 +217,13 @@ if failed gt 0
   echo "dcdl bench: $&failed crossings missed"
   let step_min_ps = -1
   let span_ps = 0
+  let span64_ps = 0
 end
 
 echo "step_max_ps = $&step_max_ps"
 echo "step_min_ps = $&step_min_ps"
 echo "span_ps = $&span_ps"
+echo "span64_ps = $&span64_ps"
 echo "fine_step_max_ps = $&fine_step_max_ps"
 echo "fine_step_min_ps = $&fine_step_min_ps"
 echo "fine_span_ps = $&fine_span_ps"

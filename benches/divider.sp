@@ -17,10 +17,10 @@ xmcp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 * ring taps
 * A CML clock through the 300 ohm of a ring stage load, with edges of a quarter period
 * because the ring is near sinusoidal at the top of its range. alter sets the frequency.
-* The clock starts at 18 ns, once the bias is within 2% at every corner, so the bias start-up
-* runs without clock edges.
-vtapp srcp 0 pulse({vcc - 0.3} {vcc} 18n 50p 50p 50p 200p)
-vtapn srcn 0 pulse({vcc} {vcc - 0.3} 18n 50p 50p 50p 200p)
+* The clock starts at 12 ns, while ib_cml rises, and the count at 17 ns, once ib_cml is within
+* 2% of its final value at every corner (13 to 17 ns in the bias bench).
+vtapp srcp 0 pulse({vcc - 0.3} {vcc} 12n 50p 50p 50p 200p)
+vtapn srcn 0 pulse({vcc} {vcc - 0.3} 12n 50p 50p 50p 200p)
 rtapp srcp tapp 300
 rtapn srcn tapn 300
 
@@ -36,7 +36,7 @@ xpfd pq pqn div pqn rst_n vdd 0 sg13g2_dfrbp_1
 vrst rst_n 0 pwl(0 0 1n 0 1.1n {vdd})
 
 * div4 alone at 700 MHz, which is 1.2 times the fast-corner top over N = 16
-* A burst of 12 input periods ends before the divider clock starts, so it adds no time steps later.
+* A burst of 12 input periods, read at the first pause.
 vsrc4 src4 0 pulse(0 {vdd} 1.2n 100p 100p 614p 1428p 12)
 rsrc4 src4 in4 50
 xalone in4 rst_n out4 vdd 0 div4
@@ -67,11 +67,10 @@ rlo5 n5 lo 1
 * Only 5 GHz, the required minimum, is run, so f_max_ghz is 5 when all three counts are right
 * and 0 otherwise, and no margin above 5 GHz is measured. Each frequency added to the list costs
 * about as much CPU again, and the list is searched upwards and ends at the first failure.
-* Each frequency is one transient from the supply ramp, counted from 25 ns once the bias has
-* settled. N = 16, 32 and 63 follow each other in the same run: the code bits change 4 input
-* periods after the last counted edge, the output period then running is let pass because some
-* cells still used the old bits in it, and the next one must be exactly N input periods long
-* (within half a period). The run pauses about every N periods until both edges are in, so it
+* Each frequency is one transient from the supply ramp, counted from 17 ns. N = 16, 32 and 63
+* follow each other in the same run: the code bits change 4 input periods after the last counted
+* edge, the output period then running is let pass because some cells still used the old bits in
+* it, and the next one must be exactly N input periods long (within half a period). The run pauses about every N periods until both edges are in, so it
 * runs no longer than needed.
 * The largest step is a fiftieth of the input period. Longer steps let Newton on the npn13G2
 * self-heating nodes diverge at the clock edges, and the run stops with a NaN in the temperature
@@ -98,7 +97,7 @@ foreach freq 5e9
     let largest = period/50
     let counted = 1
     let phase = 0
-    let pause = 25n
+    let pause = 17n
     foreach count 16 32 63
 
       * code bits

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# the benches folder goes off the path, because benches/model.py would hide the model package
+BENCHES = Path(__file__).resolve().parent
+sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 from benches import loopsim
 from benches.loopsim import EDGE, F_REF, T_REF, Codes, SimulationFailed, printed
 from model import measure, ratings
@@ -14,18 +16,26 @@ from model import measure, ratings
 PRESET_DCODE = 64 << 3
 PHASE_STEP = 20e-12
 TEN_CYCLES = 10
-LOCK_CYCLES = 8
+LOCK_CYCLES = 4
 LOCK_RANGE = 0.0025
 LOCK_RANGE_SHARE = 1 / 3
 
 # the whole deck has no operating point that Newton finds (doc/notes/loop-operating-point.md), so
 # every whole-deck run starts from zero: vdd ramps fast so that the filter keeps its preset charge,
-# vcc ramps in 0.5 ns, and the first reference edge waits for the bias cell to start
-START = 30e-9
+# vcc ramps in 0.5 ns, and the first reference edge waits for the ring's tail lines to settle, which
+# takes until about 36 ns at slow
+START = 36e-9
 STEPS_PER_CYCLE = 50
-PULL_PULSES = 9
-PULL_STRIDE = 3 / 8
+PULL_PULSES = 7
+PULL_STRIDE = 3 / 7
 PRESET_TOLERANCE = 5e-3
+FREE_RUNS = 3
+# the free run's window of ring edges before its reference edge
+FREE_WINDOW = 3e-9
+# div may lie this far from the reference edge when the ten cycles start
+ALIGNMENT = 5e-12
+# bands lie several percent apart, so a band needs a shorter count than a trim
+BAND_WINDOW = 4.5e-9
 
 
 def largest_step(frequency):
@@ -59,14 +69,7 @@ xrt tail vss vss rppd w=1e-6 l=5.5e-6
 .ends
 """
 
-TAIL_LOAD = """
-* vtoi's load: the forty tail units of each line in the four ring stages, collectors on 250 ohm from vcc
-xtailsw tailc tsw tailsw_e 0 npn13G2 Nx=1 m=40
-xtailsw_r tailsw_e 0 0 rppd w=1e-6 l=7.5e-6 m=40
-xtailcc tailc tcc tailcc_e 0 npn13G2 Nx=1 m=40
-xtailcc_r tailcc_e 0 0 rppd w=1e-6 l=7.5e-6 m=40
-xtailc vcc tailc 0 rppd w=1e-6 l=3.62e-6 m=4
-"""
+SETTLE_DECK = Path(__file__).resolve().parent / "loop" / "settle.sp"
 
 
 def reference_edges(first, cycles, step_at=None, step=0.0):
@@ -161,7 +164,12 @@ class LoopBench:
         self.figures = {}
         self.lock_spacing = self.period
         self.pull = None
+        self.free_edges = np.array([])
         self.devices = []
+        # vctrl steps down while vdd ramps, through the pump, and then creeps back toward vint over about
+        # 100 ns; the whole-deck runs preset vctrl higher by the step seen in the run before
+        self.kick = 0.0
+        self.free_kick = 0.0
 
     def supplies(self, ramp):
         if not ramp:
@@ -206,24 +214,24 @@ class LoopBench:
         if abs(start - vctrl) > PRESET_TOLERANCE:
             raise SimulationFailed(f"{name}: vctrl started at {start:.4f} V, not at its preset {vctrl:.4f} V")
 
-    def ring_frequency(self, band, vctrl, name):
+    def ring_frequency(self, band, vctrl, name, window=6e-9):
         """Open-loop ring frequency; the small deck has an operating point, and a start from zero is the fallback.
         A run whose ring came out faster than its step allows is made again with a finer step."""
         bound = 1.5 * self.target
         for attempt in range(3):
             try:
-                result = self._ring_frequency(band, vctrl, name, False, bound)
+                result = self._ring_frequency(band, vctrl, name, False, bound, window)
             except SimulationFailed:
-                result = self._ring_frequency(band, vctrl, name + "_zero", True, bound)
+                result = self._ring_frequency(band, vctrl, name + "_zero", True, bound, window)
             if result[0] <= bound:
                 return result
             bound = 1.1 * result[0]
             name += "_fine"
         raise SimulationFailed(f"{name}: the ring ran faster than each step bound")
 
-    def _ring_frequency(self, band, vctrl, name, from_zero, bound):
+    def _ring_frequency(self, band, vctrl, name, from_zero, bound, window):
         settle = START if from_zero else 3e-9
-        folder = self.ring_deck(name, band, vctrl, settle + 6e-9, largest_step(bound), from_zero)
+        folder = self.ring_deck(name, band, vctrl, settle + window, largest_step(bound), from_zero)
         time, data = self.sim.table(folder)
         edges = measure.crossings(time, data[:, 0], 0.0)
         edges = edges[edges > settle]
@@ -237,14 +245,14 @@ class LoopBench:
         low, high, tried = 0, 31, {}
         while low <= high:
             band = (low + high) // 2
-            tried[band] = self.ring_frequency(band, self.vdd / 2, f"band{band}")[0]
+            tried[band] = self.ring_frequency(band, self.vdd / 2, f"band{band}", BAND_WINDOW)[0]
             if tried[band] < self.target:
                 low = band + 1
             else:
                 high = band - 1
         for band in (low - 1, low):
             if 0 <= band <= 31 and band not in tried:
-                tried[band] = self.ring_frequency(band, self.vdd / 2, f"band{band}")[0]
+                tried[band] = self.ring_frequency(band, self.vdd / 2, f"band{band}", BAND_WINDOW)[0]
         best = min(tried, key=lambda band: abs(tried[band] / self.target - 1))
         self.figures["band_search_runs"] = len(tried)
         return best
@@ -276,13 +284,14 @@ class LoopBench:
     def _pull_map_run(self, name, band, vctrl, frequency, spacing, from_zero):
         settle = START + 4e-9 if from_zero else 2.5e-9
         edges = settle + 12 / frequency + spacing * np.arange(PULL_PULSES)
-        tstop = edges[-1] + 0.9 * spacing
+        # the injections trail the source edges by the delay line, up to 2.3 ns at slow
+        tstop = edges[-1] + 6e-9
         return settle, self.ring_deck(name, band, vctrl, tstop, largest_step(1.05 * frequency), from_zero, edges)
 
     def fit_pull_map(self, band, vctrl, frequency):
-        """Pull of single injections on the free-running ring, one every reference period, each 3/8 of a ring
-        period later than the last, so that eight pulses map one ring period. The stride must exceed the
-        peak pull, or the ring locks to the pulses and the sweep stalls."""
+        """Pull of single injections on the free-running ring, one every reference period, each 3/7 of a ring
+        period later than the last, so that seven pulses map one ring period evenly. The stride must exceed
+        the peak pull, or the ring locks to the pulses and the sweep stalls."""
         period = 1 / frequency
         spacing = self.divide * period + PULL_STRIDE * period
         try:
@@ -346,7 +355,7 @@ class LoopBench:
 
     # whole transistor deck, from zero
 
-    def transistor_deck(self, name, codes, tstop, vctrl, edges, vectors):
+    def transistor_deck(self, name, codes, tstop, vctrl, edges, vectors, kick=0.0):
         ports = codes.ports()
         order = (["ref_in", "en", "rst_n"] + [f"band{bit}" for bit in range(5)] + [f"dc{bit}" for bit in range(10)]
                  + [f"n{bit}" for bit in range(6)] + ["inj_en", "track", "hold", "preset"])
@@ -357,8 +366,8 @@ class LoopBench:
             reference_pwl(self.vdd, edges),
             "xdut " + " ".join(nodes) + " clkp clkn div div4 early inwin vlo vhi vdd vcc 0 jamclk",
             SPINE_LOAD,
-            filter_preset("xdut.", vctrl),
-            f".tran 0.5p {tstop:.6e} 0 {largest_step(1.04 * self.target):.4e} uic",
+            filter_preset("xdut.", vctrl + kick, vctrl),
+            f".tran 0.5p {tstop:.6e} 0 {largest_step(1.01 * self.target):.4e} uic",
             ".control", "run",
             "wrdata wave.txt " + " ".join(vectors),
             "meas tran vctrl_start find v(xdut.vctrl) at=2e-9",
@@ -374,30 +383,43 @@ class LoopBench:
         return deck
 
     def free_run(self, codes, vctrl, name):
-        """Pump on hold and injection off: the ring's and the divider's free-running edges on the whole deck,
-        and the delay from a reference edge to dly as the whole deck loads the line."""
-        codes = codes.replace(hold=1, inj_en=0, track=0)
-        tstop = START + 2.2 * T_REF
-        edges = reference_edges(START, 2)
-        vectors = ["v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)"]
-        folder, log = self.sim.run(name, self.transistor_deck(name, codes, tstop, vctrl, edges, vectors))
+        """The ten cycles' deck up to its first injection: the ring's and the divider's free-running edges on the
+        whole deck once its tail lines have settled, and the delay from a reference edge to dly as the whole
+        deck loads the line. The reference edge comes late enough that the injection it starts ends the
+        window."""
+        codes = codes.replace(hold=0, inj_en=1, track=1)
+        edges = reference_edges(START + FREE_WINDOW, 1)
+        tstop = edges[0] + 3e-9
+        vectors = ["v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(xdut.vctrl)"]
+        self.free_kick = self.kick
+        folder, log = self.sim.run(name, self.transistor_deck(name, codes, tstop, vctrl, edges, vectors, self.kick))
         self.check_preset(name, log, vctrl)
         self.figures["vctrl_start_free_v"] = printed(log, "vctrl_start")
+        self.kick += vctrl - printed(log, "vctrl_start")
         time, data = self.sim.table(folder)
         div = measure.crossings(time, data[:, 0], self.vdd / 2)
         ring = measure.crossings(time, data[:, 1], 0.0)
         dly = measure.crossings(time, data[:, 2], self.vdd / 2)
-        ring = ring[ring > START - 5e-9]
-        div = div[div > START - 5e-9]
-        dly = dly[dly > edges[-1]]
-        if div.size == 0 or dly.size == 0:
-            raise SimulationFailed("free: no div or dly edge once the ring had started")
+        dly = dly[dly > edges[0]]
+        if dly.size == 0:
+            raise SimulationFailed(f"{name}: no dly edge after the reference edge")
+        free = (time > START) & (time < dly[0] - 0.1e-9)
+        ring = ring[(ring > START) & (ring < dly[0] - 0.1e-9)]
+        div = div[(div > START - 5e-9) & (div < dly[0] - 0.1e-9)]
+        if div.size == 0:
+            raise SimulationFailed(f"{name}: no div edge before the injection")
         period = measure.mean_period(ring)
+        runs = self.figures.get("free_runs", 0) + 1
+        self.figures["free_runs"] = runs
         self.figures["free_ghz"] = 1e-9 / period
         self.figures["free_error_pct"] = (self.period / period - 1) * 100
-        self.figures["free_runs"] = self.figures.get("free_runs", 0) + 1
-        self.figures["dcdl_delay_ps"] = (dly[0] - edges[-1]) * 1e12
-        return ring[-1], period, div[-1], dly[0] - edges[-1]
+        # what the ring still drifts over the window
+        half = ring.size // 2
+        self.figures["free_drift_pct"] = (measure.mean_period(ring[:half + 1]) / measure.mean_period(ring[half:]) - 1) * 100
+        self.figures["dcdl_delay_ps"] = (dly[0] - edges[0]) * 1e12
+        self.figures["free_vctrl_v"] = float(np.mean(data[free, 3]))
+        self.free_edges = ring
+        return ring[-1], period, div[-1], dly[0] - edges[0]
 
     def lock_phase(self, period):
         """Ring phase at the injection where the pull map gives the delay that the free ring needs each
@@ -414,21 +436,25 @@ class LoopBench:
         self.figures["lock_phase"] = phase
         return phase
 
-    def plan(self, free, delays, dcode):
-        """dcode and first reference edge that put the first injection on the ring's lock point, with a div edge
-        on the reference edge, as a finished calibration would leave them. Runs from zero differ in the ring's
-        start-up phase, so the first injection only lands near the lock point, and the run pulls in before
-        its phase step."""
+    def plan(self, free, delays, dcode, lock_period=None):
+        """First reference edge that puts the first injection on the ring's lock point with the free run's own
+        dcode, nearest a div edge, and the dcode that would put that div edge on the reference edge, as a
+        finished calibration leaves them. The ring's start-up phase in a run from zero changes with any tie
+        in the deck, so only a ten-cycle run with the free run's very codes starts as the free run did. A ring
+        about to be trimmed again takes the lock point of its new period."""
         edge, period, div, delay = free
-        delays = DelayFit(delay, delays.coarse_step, delays.fine_step, dcode >> 3)
-        phase = self.lock_phase(period)
+        delays = DelayFit(delay - (dcode & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, dcode >> 3)
+        phase = self.lock_phase(lock_period or period)
         div_period = self.divide * period
         target_div = div + div_period * math.ceil((START + 1e-9 - div) / div_period)
         inject = edge + period * (phase + round((target_div + delays.delay(dcode) - edge) / period - phase))
-        code, left = delays.code_for(inject - target_div)
-        self.figures["dcode"] = code
+        first = inject - delays.delay(dcode)
+        ideal, left = delays.code_for(inject - target_div)
+        self.figures["dcode"] = dcode
+        self.figures["dcode_ideal"] = ideal
+        self.figures["div_offset_planned_ps"] = (target_div - first) * 1e12
         self.figures["dcode_residue_ps"] = abs(left) * 1e12
-        return code, inject - delays.delay(code)
+        return ideal, first
 
     def ten_cycles(self, codes, vctrl, first):
         """Track on, started in lock; the reference steps by 20 ps, and ten cycles follow."""
@@ -438,7 +464,7 @@ class LoopBench:
         tstop = edges[-1] - 0.4 * T_REF
         vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(clkp_far,clkn_far)",
                    "v(xdut.vint)"]
-        deck = self.transistor_deck("ten", codes, tstop, vctrl, edges, vectors)
+        deck = self.transistor_deck("ten", codes, tstop, vctrl, edges, vectors, self.free_kick)
         self.devices = rated_devices(self.sim, deck)
 
         # the rated nodes go to a raw file, because a let and a print line for each pair cost ngspice
@@ -468,6 +494,18 @@ class LoopBench:
         if dly.size < LOCK_CYCLES + TEN_CYCLES:
             raise SimulationFailed(f"ten: {dly.size} injections")
 
+        # the free run must have foretold the ten cycles' ring up to the first injection, or the plan is void
+        end = min(dly[0] - 0.1e-9, self.free_edges[-1] + self.period / 2) if self.free_edges.size else START
+        lead = ring[(ring > START) & (ring < end)]
+        if lead.size:
+            gaps = lead[:, None] - self.free_edges[None, :]
+            nearest = gaps[np.arange(lead.size), np.abs(gaps).argmin(axis=1)]
+            self.figures["lead_in_offset_ps"] = float(np.median(nearest)) * 1e12
+        before = np.searchsorted(ring, dly) - 1
+        phases = ((dly[before >= 0] - ring[before[before >= 0]]) / self.period) % 1.0
+        self.figures["injection_phase_first"] = phases[0]
+        self.figures["injection_phase_locked"] = phases[min(LOCK_CYCLES, phases.size) - 1]
+
         counts = cycle_counts(ring, dly, self.period)
         self.figures["ring_cycles_min"] = min(counts)
         self.figures["ring_cycles_max"] = max(counts)
@@ -495,6 +533,35 @@ class LoopBench:
         idd, icc = printed(log, "idd"), printed(log, "icc")
         self.figures["power_mw"] = (abs(idd) * self.vdd + abs(icc) * self.vcc) * 1e3
         self.figures["spine_swing_mv"] = (printed(log, "clk_max") - printed(log, "clk_min")) * 1e3
+
+    def model_agreement(self, time, data, first_edge, delay, vctrl):
+        """The loop model's answer to the same reference step, from this bench's own fits, against the ten
+        transistor cycles: how far div has followed the step at each reference edge, as an rms error in % of
+        the step. Without a model that runs, no figure is printed and the row is not met."""
+        try:
+            from model.figures import response_error_pct
+            from model.loopmodel import phase_step_response, step_moves
+            ref = measure.crossings(time, data[:, 0], self.vdd / 2)
+            div = measure.crossings(time, data[:, 1], self.vdd / 2)
+            ref = ref[ref > first_edge][:LOCK_CYCLES + TEN_CYCLES]
+            transistor = step_moves(measure.lag(div, ref), LOCK_CYCLES, PHASE_STEP)
+            fits = {"ring_hz": self.figures["free_ghz"] * 1e9, "k_per_v": self.figures["ring_k_per_v"],
+                    "vctrl_v": vctrl, "pull": list(self.pull["coefficients"]), "delay_s": delay, "vdd": self.vdd}
+            folder = self.sim.folder / "model"
+            folder.mkdir(parents=True, exist_ok=True)
+            offsets = phase_step_response(fits, divide=self.divide, step=PHASE_STEP, step_at=LOCK_CYCLES,
+                                          cycles=TEN_CYCLES, first=first_edge, folder=folder)
+            model = step_moves(offsets, LOCK_CYCLES, PHASE_STEP)[:transistor.size]
+            error = response_error_pct(model, transistor, PHASE_STEP)
+        except (ImportError, ValueError, RuntimeError, OSError) as failure:
+            print(f"model agreement: {failure!r}", file=sys.stderr)
+            return
+        # the step's own edge comes before the shifted injection, so the first move shows at the next edge
+        self.figures["model_first_move_ps"] = model[1] * 1e12
+        self.figures["model_last_move_ps"] = model[-1] * 1e12
+        self.figures["div_first_move_ps"] = transistor[1] * 1e12
+        self.figures["div_last_move_ps"] = transistor[-1] * 1e12
+        self.figures["model_error_pct"] = error
 
     # device ratings in operation, from the first reference edge on; the supply ramps have a bench of their own
 
@@ -525,67 +592,71 @@ class LoopBench:
         frequency = [frequency[0] - 2 * span * slope] + frequency + [frequency[-1] + 2 * span * slope]
         return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(steer, frequency))
 
-    def settle_code(self, delays, detune):
+    def settle_code(self, delays, detune, width):
         """dcode that puts the behavioural ring's lock point under the reference once the detector has aligned
-        div with ref, as calibration would, so that early answers the detuning and not a timing offset."""
+        div with ref, as calibration would, so that early answers the detuning and not a timing offset. The
+        behavioural pulse acts half its width after dly, where the transistor pulser's latency is in the map."""
         period = 1 / self.target
         phase = self.lock_phase(T_REF / self.divide / (1 + detune))
-        wanted = self.refbuf_delay + phase * period
+        wanted = self.refbuf_delay + phase * period - width / 2
         wanted += period * round((delays.delay(PRESET_DCODE) - wanted) / period)
         code, _ = delays.code_for(wanted)
         return code
 
-    def settling_run(self, vctrl, points, delays, fallback_us=0.8, inject_us=0.4, detune=5e-4):
+    def settle_deck(self, points, dcode, start, t_switch, t_flip, tstop, width, detune, step=None):
+        centre, cos1, cos2, sin1, sin2 = self.pull["coefficients"]
+        values = dict(VDD=self.vdd, VCC=self.vcc, START=f"{START:.6e}", HIGH=f"{T_REF / 2 - EDGE:.6e}",
+                      T_REF=f"{T_REF:.6e}", DCODE=" ".join(loopsim.tie(bit) for bit in loopsim.bits(dcode, 10)),
+                      T_SWITCH=f"{t_switch:.6e}", T_SWITCH_END=f"{t_switch + 100e-12:.6e}", FREQ=f"{self.target:.6e}",
+                      WIDTH=width, CENTRE=f"{centre:.4e}", COS1=f"{cos1:.4e}", COS2=f"{cos2:.4e}",
+                      SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DETUNE=detune, T_DETUNE=f"{t_switch + 0.05e-6:.6e}",
+                      T_FLIP=f"{t_flip:.6e}", DIVIDE=self.divide, VCTRL=f"{start:.6f}", TH=f"{self.divide * 0.9:.6f}",
+                      TSTOP=f"{tstop:.6e}", STEP=f"{step or largest_step(F_REF):.4e}", STEER_AT=f"{START - 1e-9:.4e}")
+        body = loopsim.fill(SETTLE_DECK.read_text(), values)
+        return self.sim.deck("* loop bench settling run", body, parents=False, behavioural=True,
+                             fit=self.steering_fit(points))
+
+    def settling_run(self, vctrl, points, delays, fallback_cycles=60, inject_cycles=50, detune=1.5e-3):
         """Acquisition through the transistor pump from a frequency and phase error with injection off, then
         injection and tracking on, with a known detuning of each sign in turn, against which tracking must
         move vint the right way."""
         width = 30e-12
-        centre, cos1, cos2, sin1, sin2 = self.pull["coefficients"]
-        dcode = self.settle_code(delays, 0.0)
-        self.figures["settle_dcode"] = dcode
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         start = vctrl - 0.002 * self.target / slope
-        t_switch = START + fallback_us * 1e-6
-        t_flip = t_switch + inject_us * 1e-6 / 2
-        tstop = t_switch + inject_us * 1e-6
-        ties = " ".join(loopsim.tie(bit) for bit in loopsim.bits(dcode, 10))
-        lines = self.supplies(True) + [
-            "xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
-            f"vref vref_src 0 pulse(0 {self.vdd} {START:.6e} {EDGE:.3e} {EDGE:.3e} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
-            "rvref vref_src ref_in 50",
-            "xbias hi ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias",
-            "xrefbuf ref_in ref vdd 0 refbuf",
-            f"xdcdl ref {ties} dly vdd 0 dcdl",
-            "xpulsein pulsein dly vdd 0 sg13g2_inv_2",
-            "xpulsenext pulsenext pulsein vdd 0 sg13g2_inv_1",
-            "xvtoi vctrl ib_vtoi ib_ring tsw tcc vdd vcc 0 vtoi",
-            TAIL_LOAD,
-            "xpfd ref div track hi up dn tup tdn early inwin vdd 0 pfd",
-            "xpump up dn tup tdn lo lo ib_cp vctrl vint vlo vhi vdd 0 pump",
-            "xfilter vctrl vint 0 filter",
-            "* the logic's switch from acquisition to injection, through kit buffers",
-            f"vmode mode_src 0 pwl(0 0 {t_switch:.6e} 0 {t_switch + 100e-12:.6e} {self.vdd})",
-            "rmode mode_src mode 1k",
-            "xmodeinj inj_en mode vdd 0 sg13g2_buf_1",
-            "xmodetrack track mode vdd 0 sg13g2_buf_1",
-            "bsteer steer 0 v = v(tcc) - v(tsw)",
-            f"xringm steer pinj th 0 ring_model freq={self.target:.6e} width={width} centre={centre:.4e} "
-            f"cos1={cos1:.4e} cos2={cos2:.4e} sin1={sin1:.4e} sin2={sin2:.4e} t_run={START:.6e} "
-            f"detune={detune} t_detune={t_switch + 0.05e-6:.6e} t_flip={t_flip:.6e}",
-            f"xpulserm dly inj_en pinj vdd 0 pulser_model width={width}",
-            f"xdivm th div vdd 0 divider_model divide={self.divide} latency=0 freq={self.target:.6e}",
-            filter_preset("", start) + f" v(th)={self.divide * 0.9:.6f}",
-            f".tran 1p {tstop:.6e} 0 {largest_step(F_REF) :.4e} uic",
-            ".control", "run",
-            "wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer)",
-            "meas tran vctrl_start find v(vctrl) at=2e-9",
-            f"meas tran steer_start find v(steer) at={START - 1e-9:.4e}",
-            ".endc",
-        ]
-        deck = self.sim.deck("* loop bench settling run", "\n".join(lines), parents=False, behavioural=True,
-                             fit=self.steering_fit(points))
-        folder, log = self.sim.run("settle", deck)
+
+        # a short probe of the same deck gives the delay line's delay as this deck loads ref and dly
+        code = self.settle_code(delays, 0.0, width)
+        end = START + 1.5 * T_REF
+        folder, _ = self.sim.run("settle_probe", self.settle_deck(points, code, start, 1.0, 1.0, end, width, detune))
+        time, data = self.sim.table(folder)
+        edge = START + T_REF
+        ref = measure.crossings(time, data[:, 0], self.vdd / 2)
+        dly = measure.crossings(time, data[:, 7], self.vdd / 2)
+        if not np.any(ref > edge) or not np.any(dly > edge):
+            raise SimulationFailed("settle_probe: no ref or dly edge after the second reference edge")
+        delay = float(dly[dly > edge][0] - edge)
+        self.refbuf_delay = float(ref[ref > edge][0] - edge)
+        self.figures["settle_probe_error_ps"] = (delay - delays.delay(code)) * 1e12
+        delays = DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
+        dcode = self.settle_code(delays, 0.0, width)
+        self.figures["settle_dcode"] = dcode
+
+        t_switch = START + fallback_cycles * T_REF
+        t_flip = t_switch + inject_cycles // 2 * T_REF
+        tstop = t_switch + inject_cycles * T_REF
+        deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, detune)
+        try:
+            folder, log = self.sim.run("settle", deck)
+        except SimulationFailed:
+            # the npn13G2 thermal node can diverge on the 160 ps step when injection comes on; one rerun at a
+            # quarter of the step, counted in the bench's CPU like any other run
+            if "received NaN" not in (self.sim.folder / "settle" / "run.log").read_text(errors="replace"):
+                raise
+            self.figures["settle_reruns"] = 1
+            deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, detune, step=largest_step(F_REF) / 4)
+            folder, log = self.sim.run("settle_fine", deck)
         self.check_preset("settle", log, start)
+        self.kick = start - printed(log, "vctrl_start")
         # the stand-in tail load must give vtoi the steering that the ring deck gave at the same vctrl
         steer_fit = np.interp(start, *zip(*sorted((point[0], point[3] - point[2]) for point in points)))
         self.figures["settle_steer_error_mv"] = (printed(log, "steer_start") - steer_fit) * 1e3
@@ -613,12 +684,15 @@ class LoopBench:
         self.figures["settle_fallback_lock_us"] = float(ref[min(unlocked[-1] + 1, ref.size - 1)] if unlocked.size else ref[0]) * 1e6
         fallback_locked = bool(np.all(np.abs(lags) < 150e-12))
 
-        # injection and tracking: a detuning of +5e-4 puts the ring early, so tracking must pull vint lower than
+        # injection and tracking: a positive detuning puts the ring early, so tracking must pull vint lower than
         # under the same detuning of the other sign; the difference leaves out what leaks from vint either way
         slopes = []
-        for begin, end in ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop)):
+        for half, (begin, end) in zip(("fast", "slow"), ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop))):
             inside = (time > begin) & (time < end)
             slopes.append(np.polyfit(time[inside], data[inside, 2], 1)[0] * T_REF * 1e6)
+            # early as the detector held it through each reference cycle of the window
+            samples = ref[(ref > begin) & (ref < end - T_REF)] + T_REF / 2
+            self.figures[f"settle_early_share_{half}"] = float(np.mean(np.interp(samples, time, data[:, 6]) > self.vdd / 2))
         self.figures["settle_vint_uv_per_cycle_fast"] = slopes[0]
         self.figures["settle_vint_uv_per_cycle_slow"] = slopes[1]
         self.figures["settle_tracking_uv_per_cycle"] = (slopes[1] - slopes[0]) / 2
@@ -640,20 +714,30 @@ def run_loop(bench, band=None, settle=True):
 
     # the settling run goes first, so that its figures stand even when a whole-deck run stops
     if settle:
-        bench.settling_run(vctrl, points, delays)
+        # half the locking range that the pull map measured: it moves div by about a twelfth of a ring period
+        # either way, well past the early flop's offset of some 18 ps, and stays inside the range at every corner
+        bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
 
-    # the whole deck can run off the ring deck's trim, so the free run trims it again with the ring deck's gain
-    free = bench.free_run(codes, vctrl, "free")
-    for attempt in range(2):
+    # the whole deck runs off the ring deck's trim, so the free run trims it again with the ring deck's gain,
+    # and it is run again with the dcode that puts div on ref, because the ten cycles must share its codes
+    dcode = codes.dcode
+    for attempt in range(FREE_RUNS):
+        free = bench.free_run(codes.replace(dcode=dcode), vctrl, f"free{attempt}" if attempt else "free")
         error = math.log(bench.figures["free_ghz"] * 1e9 / target)
-        if abs(error) <= LOCK_RANGE_SHARE * LOCK_RANGE:
+        if not attempt:
+            bench.figures["whole_deck_offset_pct"] = math.expm1(error) * 100
+        trimmed = abs(error) <= LOCK_RANGE_SHARE * LOCK_RANGE
+        ideal, first = bench.plan(free, delays, dcode, None if trimmed else 1 / target)
+        aligned = abs(bench.figures["div_offset_planned_ps"]) <= ALIGNMENT * 1e12
+        if (trimmed and aligned) or attempt == FREE_RUNS - 1:
             break
-        vctrl -= error / bench.figures["ring_k_per_v"]
-        bench.figures["vctrl_trim_v"] = vctrl
-        free = bench.free_run(codes, vctrl, f"free{attempt + 1}")
-    code, first = bench.plan(free, delays, codes.dcode)
-    log, time, data, tstop, first_edge = bench.ten_cycles(codes.replace(dcode=code), vctrl, first)
+        if not trimmed:
+            vctrl = bench.figures["free_vctrl_v"] - error / bench.figures["ring_k_per_v"]
+            bench.figures["vctrl_trim_v"] = vctrl
+        dcode = ideal
+    log, time, data, tstop, first_edge = bench.ten_cycles(codes.replace(dcode=dcode), vctrl, first)
     bench.judge(log, time, data, tstop, first_edge)
+    bench.model_agreement(time, data, first_edge, free[3], vctrl)
     if settle:
         # the two runs stand for one settling run on transistors, so lock needs both
         bench.figures["locked"] = int(bench.figures["locked"] and bench.figures["settle_locked"])

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# the benches folder goes off the path, because benches/model.py would hide the model package
+BENCHES = Path(__file__).resolve().parent
+sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 from benches import loopsim
 from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, START, LoopBench, cycle_counts, reference_edges
 from benches.loopsim import T_REF, Codes, SimulationFailed

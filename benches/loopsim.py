@@ -135,6 +135,16 @@ def read_raw(path):
     return values[:, 0].copy(), waves
 
 
+def fill(text, values):
+    """A deck template with each @NAME@ replaced by its value; a name left over is an error."""
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise SimulationFailed(f"deck template: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
 def printed(log, name):
     match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
     if not match:

@@ -1,4 +1,4 @@
-pump static phase error
+pump static phase error and tracking charge
 
 vvdd vdd 0 {vdd}
 vvcc vcc 0 {vcc}
@@ -7,133 +7,180 @@ xhigh high vdd vss sg13g2_tiehi
 xlow low vdd vss sg13g2_tielo
 
 * clocks at 125 MHz with 100 ps edges
-* div runs one warm-up cycle, then one cycle at each offset. Its source lags by 53 ps so that the offsets,
-* which are measured at the pfd pins, centre on zero
+* div runs one warm-up cycle, three cycles at -60, 0 and +60 ps, and one tracking cycle. Its source
+* lags by 53 ps so that the offsets, which are measured at the pfd pins, centre on zero. The second
+* source runs the offsets in reverse order, so that early is set before the tracking cycle and the
+* copy on it gives a tracking sink pulse where the others give a source pulse. div falls with ref,
+* so that the falling edges share their breakpoints.
 vref src_ref 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
-vdiv src_div 0 pwl(
-+ 0 0 1.0530n 0 1.1530n {vdd} 5.0530n {vdd}
-+ 5.1530n 0 8.9930n 0 9.0930n {vdd} 12.9930n {vdd}
-+ 13.0930n 0 17.0330n 0 17.1330n {vdd} 21.0330n {vdd}
-+ 21.1330n 0 25.0730n 0 25.1730n {vdd} 29.0730n {vdd}
-+ 29.1730n 0 33.1130n 0 33.2130n {vdd} 37.1130n {vdd}
-+ 37.2130n 0)
-* one copy for each held vctrl, which the filter capacitors hold within a few millivolts
-* xdivbuf stands for the output stage of cml2cmos, xvtoiload for the vtoi input, and the inverters for the logic inputs
+vdiv src_div 0 pwl(0 0
++ 1.0530n 0 1.1530n {vdd} 5.0000n {vdd} 5.1000n 0
++ 8.9930n 0 9.0930n {vdd} 13.0000n {vdd} 13.1000n 0
++ 17.0530n 0 17.1530n {vdd} 21.0000n {vdd} 21.1000n 0
++ 25.1130n 0 25.2130n {vdd} 29.0000n {vdd} 29.1000n 0
++ 33.0530n 0 33.1530n {vdd} 37.0000n {vdd} 37.1000n 0)
+vdivr src_divr 0 pwl(0 0
++ 1.0530n 0 1.1530n {vdd} 5.0000n {vdd} 5.1000n 0
++ 9.1130n 0 9.2130n {vdd} 13.0000n {vdd} 13.1000n 0
++ 17.0530n 0 17.1530n {vdd} 21.0000n {vdd} 21.1000n 0
++ 24.9930n 0 25.0930n {vdd} 29.0000n {vdd} 29.1000n 0
++ 33.0530n 0 33.1530n {vdd} 37.0000n {vdd} 37.1000n 0)
+* track rises between the last offset cycle and the tracking cycle
+vtrack src_track 0 pwl(0 0 30n 0 30.1n {vdd})
 
-* vctrl held at 0.35
+* step pacer, not connected to the circuit
+* The step is bounded at 160 ps (50 a reference cycle). Near each measured reference edge,
+* until the pump and the tracking pair have switched off, the truncation error of this
+* capacitor holds the step near 10 ps, because a pump charge of a few fC is far below
+* chgtol and sets no step itself.
+bpace pace 0 v = (time > 8n && time - 8n*floor(time/8n) > 1.05n && time - 8n*floor(time/8n) < 1.9n) ? sin(6.2832e10*time) : 0
+cpace pace 0 1p
+
+* one copy for each held vctrl, which the filter capacitors hold within a few millivolts
+* xdivbuf stands for the output stage of cml2cmos, xvtoiload for the vtoi input, xtrackbuf for the
+* logic's track output, and the inverters for the logic inputs
+
+* vctrl held at 0.35, offsets in reverse order, tracking sink
 rref1 src_ref ref_in1 50
-rdiv1 src_div div_in1 50
+rdiv1 src_divr div_in1 50
+rtrack1 src_track track_in1 50
 xrefbuf1 ref_in1 ref1 vdd vss refbuf
 xdivbuf1 div1 div_in1 vdd vss sg13g2_buf_2
+xtrackbuf1 track1 track_in1 vdd vss sg13g2_buf_1
 xen1 en1 vdd vss sg13g2_tiehi
 xbias1 en1 ib_vtoi1 ib_cp1 ib_cml1 ib_ring1 ib_inj1 vdd vcc vss bias
 xvtoiload1 ib_vtoi1 ib_vtoi1 vss vss sg13_lv_nmos w=2u l=1u
-xpfd1 ref1 div1 low high up1 dn1 tup1 tdn1 early1 inwin1 vdd vss pfd
-xpump1 up1 dn1 tup1 tdn1 low low ib_cp1 out1 vint1 vlo1 vhi1 vdd vss pump
+xpfd1 ref1 div1 track1 high up1 dn1 tup1 tdn1 early1 inwin1 vdd vss pfd
+xpump1 up1 dn1 tup1 tdn1 low low ib_cp1 out1 outi1 vlo1 vhi1 vdd vss pump
 vsense1 out1 vctrl1 0
+vsensei1 outi1 vint1 0
 xfilter1 vctrl1 vint1 vss filter
 xloade1 early_l1 early1 vdd vss sg13g2_inv_1
 xloadw1 inwin_l1 inwin1 vdd vss sg13g2_inv_1
 xloadl1 vlo_l1 vlo1 vdd vss sg13g2_inv_1
 xloadh1 vhi_l1 vhi1 vdd vss sg13g2_inv_1
-.ic v(vctrl1)=0.35 v(vint1)=0.35 v(out1)=0.35
+.ic v(vctrl1)=0.35 v(vint1)=0.35 v(out1)=0.35 v(outi1)=0.35
 
-* vctrl held at vdd/2
+* vctrl held at vdd/2, tracking source
 rref2 src_ref ref_in2 50
 rdiv2 src_div div_in2 50
+rtrack2 src_track track_in2 50
 xrefbuf2 ref_in2 ref2 vdd vss refbuf
 xdivbuf2 div2 div_in2 vdd vss sg13g2_buf_2
+xtrackbuf2 track2 track_in2 vdd vss sg13g2_buf_1
 xen2 en2 vdd vss sg13g2_tiehi
 xbias2 en2 ib_vtoi2 ib_cp2 ib_cml2 ib_ring2 ib_inj2 vdd vcc vss bias
 xvtoiload2 ib_vtoi2 ib_vtoi2 vss vss sg13_lv_nmos w=2u l=1u
-xpfd2 ref2 div2 low high up2 dn2 tup2 tdn2 early2 inwin2 vdd vss pfd
-xpump2 up2 dn2 tup2 tdn2 low low ib_cp2 out2 vint2 vlo2 vhi2 vdd vss pump
+xpfd2 ref2 div2 track2 high up2 dn2 tup2 tdn2 early2 inwin2 vdd vss pfd
+xpump2 up2 dn2 tup2 tdn2 low low ib_cp2 out2 outi2 vlo2 vhi2 vdd vss pump
 vsense2 out2 vctrl2 0
+vsensei2 outi2 vint2 0
 xfilter2 vctrl2 vint2 vss filter
 xloade2 early_l2 early2 vdd vss sg13g2_inv_1
 xloadw2 inwin_l2 inwin2 vdd vss sg13g2_inv_1
 xloadl2 vlo_l2 vlo2 vdd vss sg13g2_inv_1
 xloadh2 vhi_l2 vhi2 vdd vss sg13g2_inv_1
-.ic v(vctrl2)={vdd/2} v(vint2)={vdd/2} v(out2)={vdd/2}
+.ic v(vctrl2)={vdd/2} v(vint2)={vdd/2} v(out2)={vdd/2} v(outi2)={vdd/2}
 
-* vctrl held at vdd-0.35
+* vctrl held at vdd-0.35, tracking source
 rref3 src_ref ref_in3 50
 rdiv3 src_div div_in3 50
+rtrack3 src_track track_in3 50
 xrefbuf3 ref_in3 ref3 vdd vss refbuf
 xdivbuf3 div3 div_in3 vdd vss sg13g2_buf_2
+xtrackbuf3 track3 track_in3 vdd vss sg13g2_buf_1
 xen3 en3 vdd vss sg13g2_tiehi
 xbias3 en3 ib_vtoi3 ib_cp3 ib_cml3 ib_ring3 ib_inj3 vdd vcc vss bias
 xvtoiload3 ib_vtoi3 ib_vtoi3 vss vss sg13_lv_nmos w=2u l=1u
-xpfd3 ref3 div3 low high up3 dn3 tup3 tdn3 early3 inwin3 vdd vss pfd
-xpump3 up3 dn3 tup3 tdn3 low low ib_cp3 out3 vint3 vlo3 vhi3 vdd vss pump
+xpfd3 ref3 div3 track3 high up3 dn3 tup3 tdn3 early3 inwin3 vdd vss pfd
+xpump3 up3 dn3 tup3 tdn3 low low ib_cp3 out3 outi3 vlo3 vhi3 vdd vss pump
 vsense3 out3 vctrl3 0
+vsensei3 outi3 vint3 0
 xfilter3 vctrl3 vint3 vss filter
 xloade3 early_l3 early3 vdd vss sg13g2_inv_1
 xloadw3 inwin_l3 inwin3 vdd vss sg13g2_inv_1
 xloadl3 vlo_l3 vlo3 vdd vss sg13g2_inv_1
 xloadh3 vhi_l3 vhi3 vdd vss sg13g2_inv_1
-.ic v(vctrl3)={vdd-0.35} v(vint3)={vdd-0.35} v(out3)={vdd-0.35}
+.ic v(vctrl3)={vdd-0.35} v(vint3)={vdd-0.35} v(out3)={vdd-0.35} v(outi3)={vdd-0.35}
 
 .control
-tran 20p 40n 0 20p
+tran 20p 40n 0 160p
 let vh = v(vdd)[0] / 2
-let first = 1
-let last = 4
 let zero_ps = vector(4)
 let gain_up = vector(4)
 let gain_dn = vector(4)
+let track_fc = vector(4)
 let c = 1
 while c <= 3
-  let off = vector(last + 1)
-  let q = vector(last + 1)
+  let off = vector(4)
+  let q = vector(4)
 
-  * charge into vctrl and offset of each cycle
-  let k = first
-  while k <= last
+  * charge into vctrl and offset of each offset cycle
+  * The charge is read from the running integral of the current, because meas integ was found
+  * off by up to 1.3 fC from the trapezoid sum of the same points where the step varies.
+  let charge = integ(i(vsense$&c))
+  let k = 1
+  while k <= 3
     let t1 = k * 8.0e-9
     let t2 = t1 + 8.0e-9
     let n = k + 1
-    meas tran qk integ i(vsense$&c) from=$&t1 to=$&t2
+    meas tran q1 find charge at=$&t1
+    meas tran q2 find charge at=$&t2
     meas tran tr when v(ref$&c)=$&vh rise=$&n
     meas tran td when v(div$&c)=$&vh rise=$&n
-    let q[k] = qk
+    let q[k] = q2 - q1
     let off[k] = td - tr
     let k = k + 1
   end
 
-  * zero-charge offset, interpolated between the bracketing pair or extrapolated from the nearest one
-  let zero = 0
-  let found = 0
-  let k = first
-  while k < last
-    if found = 0
-      if q[k] * q[k + 1] <= 0
-        let zero = off[k] - q[k] * (off[k + 1] - off[k]) / (q[k + 1] - q[k])
-        let found = 1
-      end
-    end
-    let k = k + 1
+  * charge into vint in the tracking cycle
+  let charge = integ(i(vsensei$&c))
+  meas tran q1 find charge at=32n
+  meas tran q2 find charge at=40n
+  let track_fc[c] = (q2 - q1) * 1e15
+
+  * the middle cycle is at zero, the outer ones at -60 and +60 ps in either order
+  let lo = 1
+  let hi = 3
+  if off[3] < off[1]
+    let lo = 3
+    let hi = 1
   end
-  if found = 0
-    if q[first] > 0
-      let zero = off[first] - q[first] * (off[first + 1] - off[first]) / (q[first + 1] - q[first])
+
+  * zero-charge offset, interpolated in the bracketing pair or extrapolated from the nearest one
+  if q[lo] * q[2] <= 0
+    let zero = off[lo] - q[lo] * (off[2] - off[lo]) / (q[2] - q[lo])
+  else
+    if q[2] * q[hi] <= 0
+      let zero = off[2] - q[2] * (off[hi] - off[2]) / (q[hi] - q[2])
     else
-      let zero = off[last] - q[last] * (off[last] - off[last - 1]) / (q[last] - q[last - 1])
+      if q[lo] > 0
+        let zero = off[lo] - q[lo] * (off[2] - off[lo]) / (q[2] - q[lo])
+      else
+        let zero = off[hi] - q[hi] * (off[hi] - off[2]) / (q[hi] - q[2])
+      end
     end
   end
   let zero_ps[c] = zero * 1e12
-  let gain_up[c] = 1e6 * (q[last] - q[last - 1]) / (off[last] - off[last - 1])
-  let gain_dn[c] = 1e6 * (q[first + 1] - q[first]) / (off[first + 1] - off[first])
+  let gain_up[c] = 1e6 * (q[hi] - q[2]) / (off[hi] - off[2])
+  let gain_dn[c] = 1e6 * (q[2] - q[lo]) / (off[2] - off[lo])
   let c = c + 1
 end
 
-* overlap of up and dn at the -20 ps cycle
+* overlap of up and dn at the zero-offset cycle
 meas tran width_up trig v(up2) val=$&vh rise=1 td=16n targ v(up2) val=$&vh fall=1 td=16n
 meas tran width_dn trig v(dn2) val=$&vh rise=1 td=16n targ v(dn2) val=$&vh fall=1 td=16n
 let reset_pulse_ps = 1e12 * width_up
 if width_dn < width_up
   let reset_pulse_ps = 1e12 * width_dn
 end
+
+* tracking charge as magnitudes, negative when the pulse has the wrong sign
+* copy 1 sinks at vint = 0.35 V and copy 3 sources at vdd - 0.35 V, each where its device has the
+* least headroom; copy 2 sources at vdd/2
+let track_down_fc = -track_fc[1]
+let track_up_mid_fc = track_fc[2]
+let track_up_fc = track_fc[3]
 
 let offset_lo_ps = zero_ps[1]
 let offset_mid_ps = zero_ps[2]
@@ -150,6 +197,7 @@ end
 print offset_lo_ps offset_mid_ps offset_hi_ps
 print gain_min_ua gain_max_ua
 print reset_pulse_ps
+print track_up_fc track_down_fc track_up_mid_fc
 print phase_error_ps
 .endc
 .end

@@ -8,12 +8,13 @@ from benches.loop import SPINE_LOAD, rated_devices, reference_edges, reference_p
 from benches.loopsim import Codes, SimulationFailed, read_raw
 from model import ratings
 
-# vcc is up 10 ns before vdd starts, so the cascodes and clamps that lean on vdd are seen with vdd down
-VCC_UP = 20e-9
-VDD_START = 30e-9
-VDD_UP = 40e-9
-STOP = 60e-9
-FIRST_EDGE = 44e-9
+# vcc is up 5 ns before vdd starts, so the cascodes and clamps that lean on vdd are seen with vdd down.
+# The run keeps the 30 ns after vdd starts, since that is where the pairs over their rating were found.
+VCC_UP = 10e-9
+VDD_START = 15e-9
+VDD_UP = 25e-9
+STOP = 45e-9
+FIRST_EDGE = 29e-9
 
 # Band 0 keeps the ring, the fastest clock here, under 1.8 GHz at fast, where 10 ps is a fiftieth of
 # its period. The step is 5 ps because at 10 ps the fast run stopped at 48.7 ns with the npn13G2

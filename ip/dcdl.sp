@@ -42,13 +42,14 @@ xb6 on_b6 dc6 vdd vss sg13g2_inv_8
 * under 300 ps at slow, and every loaded stage is built alike so that units weigh the same
 xd1 l1 u0 vdd vss sg13g2_inv_4
 * pmos switch passes the falling edge down to |vtp|; 1.4u a unit keeps its on resistance
-* low enough that every coarse step stays between 5 and 7.5 ps at tt
-* unit load is an nmos gate of 0.75u x 1u, 6.2 ps at tt; unlike cap_cmim it does not move
+* low enough that every coarse step stays between 5 and 8.2 ps at tt
+* unit load is an nmos gate of 0.82u x 1u, 6.6 ps at tt, sized for 620 ps around code 64 at
+* fast (doc/notes/dcdl-span-64.md); unlike cap_cmim it does not move
 * against the drive, so the step moves 1.8:1 from slow to fast (2.3:1 with cap_cmim,
 * doc/notes/dcdl-loads.md)
 * keeper at minimum size holds an off unit at vss, so no gate floats
 xs1_0 l1_0 on1 l1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc1_0 vss l1_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc1_0 vss l1_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk1_0 l1_0 on1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr1 u1 l1 vdd vss sg13g2_inv_1
 cw2 l1 vss 4f
@@ -57,7 +58,7 @@ cw3 u1 vss 2f
 * stage 2, segment 2
 xd2 l2 u1 vdd vss sg13g2_inv_4
 xs2_0 l2_0 on2 l2 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc2_0 vss l2_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc2_0 vss l2_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk2_0 l2_0 on2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr2 u2 l2 vdd vss sg13g2_inv_1
 cw4 l2 vss 4f
@@ -66,7 +67,7 @@ cw5 u2 vss 2f
 * stage 3, segment 3
 xd3 l3 u2 vdd vss sg13g2_inv_4
 xs3_0 l3_0 on3 l3 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc3_0 vss l3_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc3_0 vss l3_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk3_0 l3_0 on3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr3 u3 l3 vdd vss sg13g2_inv_1
 cw6 l3 vss 4f
@@ -75,7 +76,7 @@ cw7 u3 vss 2f
 * stage 4, segment 4
 xd4 l4 u3 vdd vss sg13g2_inv_4
 xs4_0 l4_0 on4 l4 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc4_0 vss l4_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc4_0 vss l4_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk4_0 l4_0 on4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr4 u4 l4 vdd vss sg13g2_inv_1
 cw8 l4 vss 4f
@@ -84,7 +85,7 @@ cw9 u4 vss 2f
 * stage 5, segment 5
 xd5 l5 u4 vdd vss sg13g2_inv_4
 xs5_0 l5_0 on5 l5 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc5_0 vss l5_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc5_0 vss l5_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk5_0 l5_0 on5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr5 u5 l5 vdd vss sg13g2_inv_1
 cw10 l5 vss 4f
@@ -93,7 +94,7 @@ cw11 u5 vss 2f
 * stage 6, segment 6
 xd6 l6 u5 vdd vss sg13g2_inv_4
 xs6_0 l6_0 on6 l6 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc6_0 vss l6_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc6_0 vss l6_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk6_0 l6_0 on6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr6 u6 l6 vdd vss sg13g2_inv_1
 cw12 l6 vss 4f
@@ -102,7 +103,7 @@ cw13 u6 vss 2f
 * stage 7, segment 7
 xd7 l7 u6 vdd vss sg13g2_inv_4
 xs7_0 l7_0 on7 l7 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=16
-xc7_0 vss l7_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=16
+xc7_0 vss l7_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=16
 xk7_0 l7_0 on7 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
 xr7 u7 l7 vdd vss sg13g2_inv_1
 cw14 l7 vss 4f
@@ -112,16 +113,16 @@ cw15 u7 vss 2f
 xd8 l8 u7 vdd vss sg13g2_inv_4
 * the same unit as the segments, in binary multiples
 xs8_0 l8_0 on_b3 l8 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=1
-xc8_0 vss l8_0 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=1
+xc8_0 vss l8_0 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=1
 xk8_0 l8_0 on_b3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xs8_1 l8_1 on_b4 l8 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=2
-xc8_1 vss l8_1 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=2
+xc8_1 vss l8_1 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=2
 xk8_1 l8_1 on_b4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
 xs8_2 l8_2 on_b5 l8 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=4
-xc8_2 vss l8_2 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=4
+xc8_2 vss l8_2 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=4
 xk8_2 l8_2 on_b5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
 xs8_3 l8_3 on_b6 l8 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 m=8
-xc8_3 vss l8_3 vss vss sg13_lv_nmos w=0.75u l=1u ng=1 m=8
+xc8_3 vss l8_3 vss vss sg13_lv_nmos w=0.82u l=1u ng=1 m=8
 xk8_3 l8_3 on_b6 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
 xr8 u8 l8 vdd vss sg13g2_inv_1
 cw16 l8 vss 4f
@@ -129,8 +130,9 @@ cw17 u8 vss 2f
 
 * stage 9, fine binary, dc0..dc2
 xd9 l9 u8 vdd vss sg13g2_inv_4
-* fine unit 0.33u x 0.4u with a 0.28u switch is about a fifth of a coarse step, so seven fine
-* steps cover the largest coarse step and each stays under 2 ps at slow
+* fine unit 0.33u x 0.4u with a 0.28u switch is about a fifth of a coarse step, so each stays
+* under 2 ps at slow; seven fine steps cover the largest coarse step at tt and slow, and fall
+* 0.24 ps short of it at fast
 xs9_0 l9_0 on_b0 l9 vdd sg13_lv_pmos w=0.28u l=0.13u ng=1 m=1
 xc9_0 vss l9_0 vss vss sg13_lv_nmos w=0.33u l=0.4u ng=1 m=1
 xk9_0 l9_0 on_b0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

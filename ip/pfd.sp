@@ -73,7 +73,8 @@ xinwin inwin win1 win2 vdd vss sg13g2_and2_1
 xcapr refwon_q refwon_n refc refwon rst_n vdd vss sg13g2_dfrbp_1 $ load match for divwon
 
 * tracking pulse from each reference edge, using early from the cycle before
-xpdly refx_p refx vdd vss sg13g2_dlygate4sd1_1 $ about 200 ps
+* sd1 left a runt of about 50 ps that the and3 cells never passed, so tracking gave no charge
+xpdly refx_p refx vdd vss sg13g2_dlygate4sd3_1 $ about 300 ps at the nor, 250 ps at tup and tdn
 xpinv refx_n refx vdd vss sg13g2_inv_1
 xpulse pulse refx_n refx_p vdd vss sg13g2_nor2_1
 xtdn tdn pulse track early vdd vss sg13g2_and3_1

@@ -28,14 +28,17 @@ xmnsw sn dng vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 $ pmos switch width ov
 
 * compensating capacitor
 * after turn-off the pmos source node gives up more charge than the smaller nmos node takes.
-* This cmim makes the two charges equal. Its value was set from the zero-charge offset at tt.
-xccomp sn vss cap_cmim w=2.3e-6 l=2.3e-6 $ about 8 fF
+* This cmim makes the two charges equal. Its value centres the zero-charge offsets of the
+* 20 mismatch samples at tt (doc/notes/pump-design.md).
+xccomp sn vss cap_cmim w=2.5e-6 l=2.5e-6 $ about 9.5 fF
 
-* tracking pair into vint, one sixteenth of the main pair
-xmptsw tsp tupg_n vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xmptsrc vint vbp tsp vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 m=1 $ w set for 1.6 ua at tt, because the narrow device carries more than w/16
-xmntsrc vint ib_cp tsn vss sg13_lv_nmos w=0.2u l=1u ng=1 m=1 $ w set for 1.6 ua at tt, because the long device carries more than its w/l share
-xmntsw tsn tdng vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* tracking pair into vint, half of the main pair
+* with the detector's 250 ps tracking pulse this gives about 4 fC a pulse at tt
+xmptsw tsp tupg_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 $ half of xmpsw
+xmptsrc vint vbp tsp vdd sg13_lv_pmos w=3u l=0.26u ng=1 m=1 $ half of xmpsrc, 12.5 ua
+xmntsrc vint ib_cp tsn vss sg13_lv_nmos w=1.5u l=0.5u ng=1 m=1 $ half of xmnsrc, 12.5 ua
+xmntsw tsn tdng vss vss sg13_lv_nmos w=0.25u l=0.13u ng=1 m=1 $ half of xmnsw
+xtccomp tsn vss cap_cmim w=1.6e-6 l=1.6e-6 $ about 4 fF
 
 * preset divider to vdd/2, powered only while preset is high
 xprsn preset_n preset vdd vss sg13g2_inv_1

@@ -54,3 +54,7 @@ The following changes were tried and dropped:
 - A 34 uA tail with 4 um by 4 um mirror devices. The mirror pole gave 30% overshoot.
 - A gf capacitor of 0.04 pF. This gave 8% overshoot and a slower start.
 - Line capacitors of 0.15 pF. These made the line ring after a load step.
+
+## Bench step
+
+The bias bench holds the step to 10 ps along the 0.5 ns supply ramp by forced time points and to 50 ps after it, where it took 10 ps steps over the whole 1.2 us before. This cut its CPU from 117 to 137 s a corner to 28 to 31 s. startup_ns moved from 21.1, 23.2 and 16.2 ns to 22.0, 24.6 and 16.8 ns at tt, slow and fast, because the slow last exit from the 2% band is sensitive to the step, while ib_r_rsil_v did not change in its fourth digit (runs/bias.*.txt). A private run at tt with a 20 ps bound after the ramp gave 21.5 ns.

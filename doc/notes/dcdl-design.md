@@ -2,7 +2,7 @@
 
 The line delays the buffered reference (ref) to dly, which fires the pulser in ilro on its rising edge. It is a chain of 20 kit inverters. Two sg13g2_inv_1 at the input present one small gate to ref. Then nine stages follow, each an sg13g2_inv_4 that pulls a loaded node down on the rising edge of dly and an sg13g2_inv_1 that receives it and drives the next stage. The last receiver drives dly. Every loaded stage is built alike, so a unit load weighs the same wherever it sits.
 
-A unit load is the gate of an sg13_lv_nmos (0.75 µm × 1 µm, source, drain and bulk at vss) behind an sg13_lv_pmos switch (1.4 µm) in series with the node. A minimum sg13_lv_nmos keeper holds the gate of an off unit at vss. The pmos carries the falling edge, which is the edge that sets the delay of the rising edge of dly, down to about |Vtp|. Groups of units are single devices with m equal to the number of units.
+A unit load is the gate of an sg13_lv_nmos (0.82 µm × 1 µm, source, drain and bulk at vss) behind an sg13_lv_pmos switch (1.4 µm) in series with the node. A minimum sg13_lv_nmos keeper holds the gate of an off unit at vss. The pmos carries the falling edge, which is the edge that sets the delay of the rising edge of dly, down to about |Vtp|. Groups of units are single devices with m equal to the number of units.
 
 | stage | load | select |
 |---|---|---|
@@ -18,20 +18,21 @@ From benches/dcdl.sp, which measures every coarse code at fine 0 and every fine 
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| largest coarse step (ps) | 7.27 | 9.75 | 5.90 | at most 12 |
-| smallest coarse step (ps) | 5.02 | 8.27 | 3.67 | above 0 |
-| coarse span (ps) | 788 | 1106 | 615 | at least 500 |
+| largest coarse step (ps) | 8.13 | 10.45 | 7.24 | at most 12 |
+| smallest coarse step (ps) | 5.38 | 8.73 | 3.92 | above 0 |
+| coarse span (ps) | 836 | 1174 | 654 | at least 500 |
+| span around code 64 (ps) | 830 | 1164 | 650 | at least 620 |
 | largest fine step (ps) | 1.39 | 1.84 | 1.08 | at most 2 at slow |
-| fine span (ps) | 9.03 | 12.28 | 7.01 | at least the largest coarse step |
+| fine span (ps) | 9.03 | 12.28 | 7.01 | at least the largest coarse step (missed at fast) |
 | delay at code 0, rising (ps) | 1050 | 1469 | 750 | |
-| delay at coarse 127, fine 0, rising (ps) | 1838 | 2574 | 1365 | |
-| delay at code 0 and 1023, falling (ps) | 968, 1725 | 1379, 2401 | 702, 1260 | |
-| supply current at 125 MHz, code 0 and 1023 (µA) | 66, 212 | 62, 193 | 70, 236 | |
+| delay at coarse 127, fine 0, rising (ps) | 1886 | 2643 | 1404 | |
+| delay at code 0 and 1023, falling (ps) | 968, 1752 | 1379, 2437 | 702, 1280 | |
+| supply current at 125 MHz, code 0 and 1023 (µA) | 66, 222 | 62, 202 | 70, 248 | |
 | largest voltage between nodes of the line (V) | 1.31 | 1.25 | 1.38 | under 1.6 |
 
 A unit that is switched in while ref is low takes charge from its node, which is then held high. With dc8 and dc9 ramped together in a private run, which switches in six segments at once, the worst node dipped to 0.76 V at slow and dly stayed low at every corner.
 
-The static current of the line is 18 nA at code 0 and 68 nA at code 1023 at tt, rising with the number of units in as their gates leak. The step moves 1.8:1 between slow and fast, which leaves about 20% margin on both the slow step and the fast span.
+The static current of the line is 18 nA at code 0 and 68 nA at code 1023 at tt, rising with the number of units in as their gates leak. The step moves about 1.8:1 between slow and fast. The largest step at slow has 13% margin to 12 ps and the span around code 64 at fast 5% to 620 ps (dcdl-span-64.md).
 
 ## Bench
 

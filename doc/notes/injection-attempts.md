@@ -2,15 +2,15 @@
 
 The locking range at N = 32 is the half-range of the phase response, (max - min)/2 of the pull per pulse, divided by the 8 ns reference period. A range of 0.25% needs a half-range of 20 ps at every corner, and alpha must stay under 1.8 at the strongest corner. The pulser of five inverter delays is the same in every attempt.
 
-ilro contains attempt 6: 20 ib_inj units (2 mA at tt) drawn from the stage 1 output op1 through one npn cascode, with a 20 uA trickle from the cascode emitter to vss and an idle copy of the cascode and trickle on on1. The figures below come from the injlock bench on the schematic, with pulses 8 ns apart (runs/injlock.tt.txt, runs/injlock.slow.txt and runs/injlock.fast.txt).
+ilro contains attempt 6: 20 ib_inj units (2 mA at tt) drawn from the stage 1 output op1 through one npn cascode, with a 20 uA trickle from the cascode emitter to vss and an idle copy of the cascode and trickle on on1. The figures below come from the injlock bench on the schematic with the floorplan's wire loads (doc/notes/ring-wire-loads.md), with pulses 8 ns apart (runs/injlock.tt.txt, runs/injlock.slow.txt and runs/injlock.fast.txt). With 3 fF a node the same bench gave 37.7 ps at tt, 41.9 ps at slow and 22.6 ps at fast.
 
 | corner | peak pull (ps) | range (%) | mean pull (ps) | middle of the range (ps) | alpha | alpha_slope | lock at +0.25%, -0.25% | pulse at the switch (ps) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 37.7 | 0.47 | 7.9 | 10.5 | 0.95 | 0.62 | both | 49 | 1.37 |
-| slow | 41.9 | 0.52 | 6.7 | 2.8 | 1.05 | 0.66 | both | 72 | 1.44 |
-| fast | 22.6 | 0.28 | 3.0 | 5.6 | 0.57 | 0.59 | both | 18 | 1.37 |
+| tt | 38.9 | 0.49 | 8.2 | 10.8 | 0.98 | 0.67 | both | 49 | 1.37 |
+| slow | 43.9 | 0.55 | 7.3 | 3.2 | 1.10 | 0.66 | both | 72 | 1.44 |
+| fast | 22.6 | 0.28 | 2.9 | 5.1 | 0.57 | 0.62 | both | 18 | 1.37 |
 
-The pull follows the width of the pulse at the switch gate, which is shortest at fast. A pulse delays the ring on average at every corner, so the lock point sits in the middle of the range when the ring free-runs faster than N f_ref by mid_ps/T_ref: 0.13% at tt, 0.03% at slow and 0.07% at fast. vce is highest at slow, where the npn that sets the cascode bias (xq53) reaches 1.44 V and the off injection unit 1.41 V (a 20 ns run of three pulses at band 31 in a copy of the bench, schematic).
+The pull follows the width of the pulse at the switch gate, which is shortest at fast. Twenty-six units with a switch widened in proportion lost the pulse at fast, because the pulser's last inverter could not drive the wider gate (doc/notes/ring-wire-loads.md). A pulse delays the ring on average at every corner, so the lock point sits in the middle of the range when the ring free-runs faster than N f_ref by mid_ps/T_ref: 0.13% at tt, 0.04% at slow and 0.06% at fast. vce is highest at slow, where the npn that sets the cascode bias (xq53) reaches 1.44 V and the off injection unit 1.41 V (a 20 ns run of three pulses at band 31 in a copy of the bench, schematic).
 
 ## Injection into op1
 

@@ -25,3 +25,11 @@ In the loop bench at each corner (runs/loop.*.txt, schematic) the settling run l
 | fast | +0.004 | -0.015 | -0.010, wrong sign |
 
 The tracking share is far below the 2 uV a cycle that a tracking charge of 0.3 fC on the 160 pF of C1 would give, and at fast it has the wrong sign. The tracking charge of the pump has not been measured on its own yet, and it is listed as pending with the lock row at fast.
+
+## Tracking test could not resolve the detuning
+
+In attempt 2 at typical and fast, div still lay 40 to 90 ps behind ref under both detunings, so early read late in every cycle of both halves and the test compared two slopes of the same sign (settle_early_share_fast and settle_early_share_slow both 0). Two things of the bench put it there. The delay-line fit runs each line behind its own refbuf with a lighter load on ref, and the settling deck's line came out 40 to 60 ps slower at the same code (a copy of the settling deck at typical, outside signoff, schematic). And the behavioural pulser acts half its 30 ps width after dly, where the pull map's phase is taken at dly itself. The detuning of 5e-4 moved div by only a few picoseconds against that offset. The tracking charge itself was near zero in those runs, because the pfd's tracking pulse was a runt; the pump and pfd have been repaired since.
+
+The settling run now starts with a probe of its own deck (1.5 reference cycles, injection off) that measures the delay line and refbuf as that deck loads them, and sets dcode from it, less half the pulse width. The detuning is 1.5e-3 of each sign, within the locking range at every corner, so that the lock point moves by 20 to 50 ps. The bench prints the share of cycles in which early read early in each half (settle_early_share_fast, settle_early_share_slow).
+
+With the probe (attempt 3), div sat within about 30 ps of ref at the switch, and tracking now moved vint by 18 to 32 uV a cycle. At slow the test passed in a run that was stopped later for another change: early read early in every cycle under +1.5e-3 and in 14 % under -1.5e-3, and vint moved by -32.4 and +20.4 uV a cycle. At typical it failed: div lay 15 ps ahead of ref under +1.5e-3 and 34 ps behind it under -1.5e-3, early read early in 21 % and 14 % of the cycles, and vint rose under both (21.5 and 17.9 uV a cycle). Sorted by div's lag, the early flop reads early only once div leads ref by 18.5 ps at typical and 17.5 ps at slow (vdd/2 crossings of div and ref at the detector's inputs in these runs), so the bench's target of div on ref lies 18 ps on the late side of the flop's decision. A calibration by early, as the logic does it, would settle on the decision point. The settling run needs that step, a short injected run of its own deck that finds where early changes and where div sits, before the detuning halves.

@@ -4,7 +4,7 @@ The detector is a tristate PFD of two sg13g2_dfrbp_1 flops with D tied high. The
 
 The early/late decision comes from a latch of two cross-coupled sg13g2_nand2_1 cells, each clocked on pin A, so the latch is symmetric and its offset comes from mismatch alone. The lock window uses two more such latches, comparing div with ref delayed by an rppd and cmim section and ref with div delayed by the same section. A delay cell of about 0.5 ns after ref clocks all three decisions into sg13g2_dfrbp_1 flops, so early and inwin are levels that change once per reference cycle.
 
-While track is high, up and dn are held low. Each reference edge then gives a pulse of about 200 ps, routed to tdn when early was set on the cycle before and to tup otherwise.
+While track is high, up and dn are held low. Each reference edge then gives a pulse of about 250 ps at tt (set by an sg13g2_dlygate4sd3_1), routed to tdn when early was set on the cycle before and to tup otherwise.
 
 | port | direction | meaning |
 |---|---|---|

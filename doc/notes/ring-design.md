@@ -19,7 +19,7 @@ Each tail copy sits under an npn cascode biased at vcc - vbe (node kb), which ho
 
 ## Bands
 
-The 5-bit band code switches cap_cmim units on every ring node. band4..band3 select one of four segments of eight codes. Three coarse units are thermometer-coded by the segment and each multiplies the load by about 1.052^8. Within a segment three binary fine units, scaled to that segment's load, give steps of 4% to 5.5%. Each unit is a pair of capacitors from ringp-type and ringn-type nodes to the two sides of one sg13_lv_nmos switch, and both sides of every switch have a 20 kohm rppd bleed to vss so that no plate floats while vcc ramps. The decoder is 19 kit cells shared by the four stages.
+The 5-bit band code switches cap_cmim units on every ring node. band4..band3 select one of four segments of eight codes. Three coarse units are thermometer-coded by the segment and each multiplies the load by about 1.052^8. Within a segment three binary fine units, scaled to that segment's load, give steps of 4% to 5.5%. Each unit is a pair of capacitors from ringp-type and ringn-type nodes to the two sides of one sg13_lv_nmos switch, and both sides of every switch have a bleed of about 30 kohm (rhigh, w = 0.5 um, l = 10 um) to vss so that no plate floats while vcc ramps. The switches have 1 um of width per 16 fF of unit, and at least 0.38 um. The decoder is 19 kit cells shared by the four stages.
 
 ## Control
 
@@ -41,21 +41,23 @@ spine is one npn pair (Nx=2, m=2) with 125 ohm rsil loads and 24 ib_cml units (2
 
 ## Results
 
-Ring bench (benches/ring.sp), schematic with wire loads. f_low is band 0 at vctrl = 0.35 V and f_high band 31 at vdd - 0.35 V; k is ln(f_high/f_low) of a band over the control range, divided by its width.
+Ring bench (benches/ring.sp), schematic with the floorplan's wire loads (doc/notes/ring-wire-loads.md), runs/ring.tt.txt, runs/ring.slow.txt and runs/ring.fast.txt. f_low is band 0 at vctrl = 0.35 V and f_high band 31 at vdd - 0.35 V; k is ln(f_high/f_low) of a band over the control range, divided by its width.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| f_low (GHz) | 1.123 | 0.733 | 1.736 |
-| f_high (GHz) | 6.806 | 4.553 | 9.790 |
-| smallest overlap of adjacent bands (%) | 49.3 | 46.0 | 48.8 |
-| k over the measured bands (/V) | 0.86 to 0.98 | 0.93 to 1.10 | 0.75 to 0.84 |
-| smallest single-ended swing (mV) | 195 | 154 | 219 |
-| largest npn Vce (V) | 1.18 | 1.28 | 1.07 |
-| largest base-collector forward bias (V) | 0.28 | 0.27 | 0.29 |
+| f_low (GHz) | 1.122 | 0.735 | 1.723 |
+| f_high (GHz) | 7.457 | 5.013 | 10.673 |
+| smallest overlap of adjacent bands (%) | 48.3 | 44.6 | 46.8 |
+| k over the measured bands (/V) | 0.87 to 0.97 | 0.93 to 1.10 | 0.75 to 0.85 |
+| smallest single-ended swing (mV) | 197 | 154 | 223 |
+| largest npn Vce (V) | 1.20 | 1.29 | 1.08 |
+| largest base-collector forward bias (V) | 0.29 | 0.27 | 0.30 |
 
-Adjacent bands are 3.2% (code 30 to 31) to 5.8% (code 6 to 7) apart at tt, 4.5% on average.
+k runs from 0.75 /V (fast, band 31) to 1.10 /V (slow, band 0) over the bands and corners, a ratio of 1.46. The ring bench runs took 155 s of CPU at tt, 194 s at slow and 201 s at fast. The tuning curves of these runs are drawn in doc/ring-tuning.png by benches/plot_ring.py (matplotlib, outside CI), as straight lines through the two measured ends of each band.
 
-Band 22 gives 4.0 GHz near vdd/2 at tt:
+Adjacent bands are 4.0% (code 30 to 31, at the high end of vctrl) to 6.5% (code 6 to 7) apart at tt. Band 22 now runs from 3.31 to 5.33 GHz at tt.
+
+The figures from here on come from the ilro before the wire-load change (3 fF a node, rppd bleeds, switches of 1 um per 12 fF). Band 22 then gave 4.0 GHz near vdd/2 at tt:
 
 | vctrl (V) | f (GHz) | tsw (V) | tcc (V) |
 |---|---|---|---|

@@ -1,0 +1,154 @@
+# jamclk_ctrl
+
+jamclk_ctrl is the sequencer of jamclk. It brings the loop up from cold (bias wait, band search, acquisition, injection-timing calibration), runs injection mode with gated frequency tracking and a background trim of the delay code, and falls back to the plain PLL when calibration fails or lock is lost. It is synthesisable SystemVerilog in rtl/ and runs on the buffered reference, except for the div4 counter and the missing-reference watch, which run on div4.
+
+| file | module | contents |
+|---|---|---|
+| rtl/jamclk_ctrl.sv | jamclk_ctrl | top: input flops, falling-edge output register, hold and lock gating by the missing-reference watch |
+| rtl/jamclk_seq.sv | jamclk_seq | state machine, band search, acquisition, calibration, gating, trim and watches |
+| rtl/jamclk_regs.sv | jamclk_regs | register file and read mux |
+| rtl/jamclk_count.sv | jamclk_count | div4-domain counter for the band search |
+| rtl/jamclk_refwatch.sv | jamclk_refwatch | div4-domain missing-reference watch |
+| rtl/jamclk_sync.sv, rtl/jamclk_reset.sv | jamclk_sync, jamclk_reset | two-flop synchronisers and reset release |
+
+## Ports
+
+The clock port is named ref_clk, because ref is a reserved word of SystemVerilog. Every other name is the one of the architecture.
+
+| port | direction | meaning |
+|---|---|---|
+| ref_clk | in | buffered 125 MHz reference, the clock of the logic |
+| rst_n | in | reset, asserted asynchronously and released on the second ref_clk edge |
+| addr[2:0], wdata[15:0], write | in | register write, sampled on the rising edge of ref_clk |
+| rdata[15:0] | out | read data of the register at addr, combinational |
+| div4 | in | divided clock for the band search and the missing-reference watch |
+| early, inwin, vlo, vhi | in | detector and window-comparator flags, each through two flops |
+| en | out | bias enable |
+| band[4:0], n[5:0], dcode[9:0] | out | band, divide ratio and delay code (coarse[9:3], fine[2:0]) |
+| preset, hold, inj_en, track | out | vctrl preset, pump hold, injection on, tracking mode of the detector |
+| lock, fallback | out | status flags |
+
+dcode, inj_en, hold and track are registered on the falling edge of ref_clk. The injection pulse leaves the delay line up to 1.84 ns after the rising edge at typical (the longest delay of the dcdl bench, runs/dcdl.tt.txt), and the tracking pulse ends within about 1 ns of it, so a change at the falling edge, 4 ns after the rising one, cannot cut a pulse. The longest delay at slow has not been recorded. An asynchronous reset is the one exception, and hold and lock also follow the missing-reference watch directly.
+
+## Registers
+
+| address | register | bits | reset | meaning |
+|---|---|---|---|---|
+| 0 | CTRL | 0 start, 2:1 mode, 3 auto_recal | 0 | start low holds the logic in idle with en low. Mode 0 is injection, 1 fallback only, 2 manual codes, and 3 is stored as 1. A write that changes the mode restarts from the band search. |
+| 1 | NDIV | 5:0 n | 32 | a value from 16 to 32 (bits 15:6 clear) is taken, clears n_error and restarts from the band search; any other value sets n_error and keeps n |
+| 2 | BAND | 4:0 band | 16 | write: the manual band, which restarts the sequence in mode 2. Read: the manual band in mode 2, otherwise the band in use. |
+| 3 | DCODE | 9:0 dcode | 512 | write: the manual code, taken at once in the run state of mode 2. Read: the manual code in mode 2, otherwise the code in use. |
+| 4 | STATUS | 0 lock, 1 inj_lock, 2 fallback, 3 cal_done, 4 cal_fail, 5 band_fail, 6 ref_lost, 7 n_error, 11:8 state | 0 | read only |
+
+Addresses 5 to 7 read as zero. A write in the first two ref_clk cycles after rst_n rises is lost, because the register file is still held by the reset release. cal_fail, band_fail and ref_lost are cleared by a start from idle and by a restart.
+
+## States
+
+| state | name | en | preset | hold | inj_en | track | leaves for |
+|---|---|---|---|---|---|---|---|
+| 0 | idle | 0 | 1 | 0 | 0 | 0 | bias when start is set |
+| 1 | bias | 1 | 1 | 0 | 0 | 0 | search after 8 toggles of div4 |
+| 2 | search | 1 | 1 | 0 | 0 | 0 | acquire with the chosen band |
+| 3 | acquire | 1 | 0 | 0 | 0 | 0 | calibration, run (mode 2) or fallback on lock; search or fallback on time-out |
+| 4 | calibration | 1 | 0 | 1 | 1 | 0 | run, or fallback with cal_fail |
+| 5 | run | 1 | 0 | 1, 0 one cycle in 16 | 1, 0 one cycle in 16 | 1 | step, fallback, calibration (trim at an end) |
+| 6 | fallback | 1 | 0 | 0 | 0 | 0 | step, calibration (auto_recal) |
+| 7 | step | 1 | 1 toward a faster band | 1 | 0 | 0 | acquire |
+| 8 | reference lost | 1 | 0 | 1 | 0 | 0 | fallback when div4 sees the reference again |
+
+lock is set in run and in fallback once the loop is locked, and inj_lock in run. fallback is set in mode 1 from the start, after cal_fail, after a loss of lock, after band_fail and after a lost reference, and is cleared by a successful calibration. A low start returns every state to idle, and a restart (valid n, new mode, manual band in mode 2) sends every state after bias to the band search.
+
+## Cold start
+
+| step | action |
+|---|---|
+| bias | en and preset on; wait for 8 toggles of div4 (through two flops), so that vcc is up and the ring runs |
+| band search | preset must have been on for 512 cycles (4.1 us) before the first count; binary search from the top bit, keeping a trial band whose count is at most 64; then the last band at or below 64 and the one above it are compared and the nearer to 64 is kept, with one extra count where either is not known (5 or 6 counts of about 2.3 us) |
+| acquire | preset off, injection off, detector drives the pump; lock is inwin on 64 consecutive cycles |
+| calibration | hold and injection on at coarse 64, fine 0, then the walk below |
+| run | injection gated, tracking and trim on, lock and inj_lock set |
+
+Each count opens the div4 counter for 256 cycles. The enable crosses into the div4 domain through two flops, and its first edge there clears the counter to one. When the enable falls, the counter stops and toggles done, which returns through two flops. The count is read only after that toggle, so the binary value is stable when it crosses. A count whose done toggle has not returned after 128 cycles reads as zero. Every band change waits 16 cycles before the count, and the chosen band is kept under preset for 16 more cycles.
+
+An acquire that does not lock within 1500 cycles (12 us) restarts the band search. A second time-out sets band_fail and leaves the loop in fallback, where it keeps trying to lock with no time-out.
+
+## Calibration
+
+Each step waits 16 cycles, then counts early over 16 cycles, and early is the majority when it was seen on 9 or more. The first majority sets the direction (early moves the code up). The coarse code then steps by 4 while the majority stays the same. When it changes, the stride halves and the direction turns, down to a stride of 1. A change at a stride of 1 ends the walk on the code of the pair where early was seen, and the fine code is then found bit by bit from the top, keeping a bit while early remains.
+
+Before each step the next coarse code is checked against 0 to 127. A step that would leave the range halves the stride in the same direction, and a single step that would leave it sets cal_fail, turns injection and hold off and enters fallback. The walk therefore reaches a zero at codes 125 to 127, which a walk in strides of 4 from 64 would otherwise step over.
+
+## Run state
+
+In every window of 16 cycles one injection pulse is left out, at a place from 4 to 11 chosen by an 8-bit LFSR. track stays high, which keeps the detector's pulses away from the pump, and hold stays high except for the one cycle that ends two edges after the gap. The detector's tracking pulse at that edge takes its sign from the early of the free-running cycle, so one tracking pulse a window reaches vint with the sign of the frequency error.
+
+The trim counts early on the edges that follow an injected pulse. After 256 such samples it moves dcode up one fine step when more than 128 were early and down one step when fewer than 128 were, and the 10-bit arithmetic carries the fine code into the coarse code. When the trim would pass 0 or 1023 in mode 0, calibration starts again from code 64, where the next zero lies one ring period away. Mode 2 has no trim and takes dcode from the DCODE register.
+
+## Watches
+
+The watches act in run and fallback. The missing-reference watch also acts in acquire, calibration and step.
+
+| watch | trigger | action |
+|---|---|---|
+| loss of lock | inwin low on 4 of the last 8 cycles | run: injection and tracking off, hold off, lock and inj_lock cleared, fallback set. Fallback: lock cleared until 64 cycles of inwin. With auto_recal set, in mode 0 and with cal_fail clear, calibration follows the relock. |
+| vctrl window | vlo or vhi on 16 consecutive cycles (not in mode 2) | band step toward the centre (vhi to a faster band), then acquire, then calibration unless in fallback. At band 0 or 31 the band stays and band_fail is set. |
+| missing reference | 6 div4 cycles with no change of a heartbeat that toggles every 8 reference cycles | hold asserted and lock cleared directly from the div4 domain; when the reference returns, ref_lost and fallback are set and the loop relocks in fallback |
+
+A band step clears lock and inj_lock and turns injection off on the cycle it starts. The band moves 4 cycles later, after inj_en has fallen. A step to a faster band first asserts preset and waits until it has been on for 512 cycles, so the new band starts below N f_ref.
+
+Near lock div4 runs at f_ref/4, so the 64 ns heartbeat levels are all seen there and the watch fires within about 250 ns of the last edge. Far from lock (band search at a slow band) a level can be missed, and the hold that follows does nothing under preset.
+
+## Clock domains
+
+| signal | from | to | scheme |
+|---|---|---|---|
+| div4, early, inwin, vlo, vhi | analog | ref_clk | two flops |
+| counter enable | ref_clk | div4 | two flops, first edge clears |
+| counter done | div4 | ref_clk | toggle through two flops; the 9-bit count is read after it and is static then |
+| heartbeat | ref_clk | div4 | two flops |
+| missing | div4 | ref_clk | two flops for the state machine; directly into hold and lock |
+| dcode, inj_en, hold, track | ref_clk rising | ref_clk falling | one register |
+| rst_n | pin | ref_clk, div4 | asynchronous assert, release through two flops in each domain |
+
+## Verification
+
+The logic bench (`python3 benches/logic.py`, bench logic of signoff/jamclk.toml) compiles the RTL with a behavioural loop model and a self-checking testbench in Icarus (`iverilog -g2012`), runs every case in one simulation, and then runs a separate reset test. It prints failures, cases, missed_cases and unknown_outputs, and lists missed cases on stderr.
+
+The model (benches/logic/loop_model.sv) takes one step at each reference edge. The ring frequency of each band follows f_low · exp(k (vctrl − 0.35 V)) with f_low and k interpolated from the ring record. Phase error is carried from edge to edge, the detector and pump move vint and vctrl through the filter, and injection sets the phase to the nearest lock point of the last pulse's delay (dcdl record), shifted by the pull that the free-running error needs (injlock record). early, inwin, vlo and vhi follow from the phase error and vctrl, and a stopped reference leaves the pump's down current on. Its numbers are written by benches/logic/fits.py into tests/cases/logic_fits_pkg.sv from runs/ring.tt.txt, runs/injlock.tt.txt, runs/pump.tt.txt and runs/dcdl.tt.txt, with the filter and preset resistor of ip/filter.sp and ip/pump.sp, the tracking charge of the pump's tracking pair and the detector's tracking pulse (12.5 uA for 250 ps) and the detector's measured window (±60 ps). The bench refuses to run when the package is not what fits.py writes from the current records.
+
+Every case also checks three invariants on every change: dcode and inj_en move only while ref_clk is low; lock and inj_en are low whenever the band moves; and preset has been on for at least 500 cycles whenever the band moves to a faster one.
+
+| case | what is checked |
+|---|---|
+| cold_start_n16, n24, n32 | states bias, search, acquire, calibration, run in order; nearest band; run within 30 us; lock, inj_lock and cal_done; 100 gaps in 1600 cycles; injected phase error under two fine steps |
+| calibration_cannot_succeed | 1.55 ps coarse steps and zeros half a ring period away: cal_fail at coarse 0 or 127, fallback with lock, no step over 4 codes, no second calibration after a phase hit with auto_recal set |
+| zero_near_code_end | zero near code 126: the walk reaches 126 and the phase error after calibration is under two fine steps |
+| trim_end_recalibration | path delay drifting by 0.4 ps/us: the trim follows one fine step at a time to the end of the code, calibration restarts from 64 and lands on the next zero near code 47 |
+| late_vcc | vcc 6 us after start: bias waits, then a normal cold start |
+| acquire_timeout | dead pump: the search restarts after 12 us, the second time-out sets band_fail and fallback, injection never turns on |
+| window_run_warm_up | ring slowing in run: three band steps, each followed by acquire, calibration and run; peak output at most 1.01 N f_ref |
+| window_fallback_drift | mode 1, ring slowing by 40 % and then speeding up by 60 %: steps up and down, lock again after each, no calibration or injection, peak output at most 1.01 N f_ref |
+| reference_stopped | reference stopped for 5 us in run: hold on and lock off within 1.5 us, vint held, ref_lost and fallback after the return |
+| reference_stopped_fallback | the same in fallback, where the pump's down current runs until hold: hold within 400 ns and vint within 80 mV |
+| manual_codes | mode 2: written band and code used, no calibration or trim, a written code taken in run, a written band restarts |
+| bad_n_write | n of 15, 33, 0 and 63: n_error set, n and the run state kept; then n of 20 restarts and lands on the right band |
+| reset_mid_sequence | reset in calibration: reset values at once, idle until start, then a normal cold start |
+| random_div4_phase | 8 searches with random n, div4 phase and ring frequency (±3 %): every count read equals the model's div4 edges within 2, nearest band each time |
+| phase_hit_mode1_auto_recal | 2 ns reference phase step in mode 1 with auto_recal: lock cleared, relock in fallback, never calibration or injection |
+| phase_hit_mode0_auto_recal | the same in mode 0: calibration once after the relock, then run |
+
+The drift cases are compressed in time. In the run-state window case the ring slows by 0.01 % a microsecond, 6.5 times the rate of a die warming by 5 K/ms, and tracking with the pump's tracking charge (12.5 uA for 250 ps, 3.1 fC) keeps up with it. The fallback case drifts by 0.05 % and 0.2 % a microsecond. The model has no noise, no early-flop offset and no mean pull of the pulse.
+
+The reset test (benches/logic/reset_tb.sv) starts the RTL with every flop unknown, unknown analog inputs and a still div4. It checks every output at every address while rst_n is low and for 50 cycles after its release, and counts the output ports that were ever unknown.
+
+| figure | value | run |
+|---|---|---|
+| failed checks | 0 | logic bench, RTL with the behavioural model (runs/logic.txt) |
+| cases | 18, none missed | the same |
+| unknown outputs after reset | 0 | the same |
+| cold start to run, N = 16 / 24 / 32 | 20.8 / 21.1 / 19.0 us | the same, model at typical fits |
+| peak output through band steps, run / fallback | 1.0081 / 1.0083 N f_ref | the same |
+| hold after a stopped reference in fallback | 236 ns, vint 44 mV lower | the same |
+| CPU time | 25 s (Icarus 13.0), 32 s (Icarus 12.0) | the same |
+
+Yosys (`read_slang rtl/*.sv --top jamclk_ctrl; synth -top jamclk_ctrl; stat`) maps the design to 1791 generic cells, 262 of them flip-flops, with no latch and no warning. The design has not been through the OpenROAD flow.

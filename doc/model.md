@@ -1,0 +1,82 @@
+# Loop model
+
+The loop model is an ngspice deck of the whole multiplier in which the ring, the divider, the detector, the pump and the delay line are behavioural and the logic is the RTL of jamclk_ctrl. Every parameter comes from short transistor runs that the model bench makes at the same corner, so a figure of the model is a figure of that corner's schematic blocks, not of the plan. The model gives the cold-start time, the fallback phase margin, the warm-up, band-step and tracking-polarity cases, and, through `model/loopmodel.py`, the phase-step response that the loop bench compares with the transistors.
+
+## Ring
+
+The ring is the Verilog-A module `jamring` (`model/ring.va`), compiled by OpenVAF into each run folder. Its phase θ, in ring cycles and whole at each rising crossing, is held on the node `ph` as θ − N f_ref t, so that the node stays small in lock. It obeys
+
+dθ/dt = f(b, v) − p(t) f P(θ₀) / w
+
+f(b, v) = F(b) exp(k(b) (v − v_mid)) (1 + tc ΔT(t)) (1 + δ(t))
+
+where b is the band code, v is vctrl and v_mid is vdd/2. F(b) is straight on a log axis between five anchor bands, and k(b) is straight in the band code between the bands of 2.0 and 4.0 GHz and constant beyond them. The band enters as the weighted sum of its five bits after 100 ps bridges, so a band step moves the code linearly from one value to the next. ΔT is a warm-up ramp and δ a detuning step, both zero except in their own cases.
+
+Each injection is a triangle p(t) of area w (the pulser's 30 ps), one width up and one down, whose corners are all events, so the solver's trapezoidal steps integrate its area exactly. The pull P is the measured pull map, a centre and two harmonics in seconds against the ring's phase at the pulse, positive when the ring is delayed:
+
+P(φ) = c₀ + a₁ cos 2πφ + b₁ sin 2πφ + a₂ cos 4πφ + b₂ sin 4πφ
+
+P is read at θ₀, the phase the ring had when the pulse began. θ₀ comes from cos 2πθ and sin 2πθ delayed by three pulse widths through two matched transmission lines, advanced by the free run since then. Read from the phase during the pulse, the pull would feed back on itself and, where the map is steep (α near 1), misplace the lock point or settle into a two-cycle oscillation. The lines carry the phase only in a window that closes before each pulse, because their step control stalls the solver wherever the ring runs far from N f_ref, as in the band search.
+
+div and div4 are read from the phase without crossings: div = ½(1 + tanh(30 sin(2πθ/N))), and div4 the same with 4N, through an adc bridge at vdd/2. div rises where θ is a whole multiple of N.
+
+## Time step
+
+No step resolves a ring cycle. The largest step is 2 ns, a quarter of the reference period, because the phase integrates a frequency that only the filter moves, and the filter's fastest pole (R C₂, 32 ns) is sixteen such steps. The ring bounds the step so that it lands 0.5 ps past each rising edge of div, so div reaches the detector within about 1.5 ps of its true time (a fixed latency). From 30 ps before an injection to its end, steps are at most a quarter of a width, because the solver's first step after a breakpoint is a backward Euler step that would otherwise double the pulse's area; in the window before that they are at most one width, so that the delayed phase lines hold a fine history. Every detector, pump, tracking and injection edge is a digital event, and the bridges that turn them into currents give the solver breakpoints at their edges.
+
+This is enough for the figures the model gives, because each is read from the phase, not from sampled edges: the lock time and the count of ring cycles in a reference period come from the phase at the reference edges, div's offset from the phase where it is a whole multiple of N, the peak frequency from the phase over each reference period, and the spur from ring edges found where the phase passes a whole number, between solver points where the frequency is constant.
+
+## Detector, pump and filter
+
+The reference reaches the detector, its flops and the logic through a buffer of refbuf's measured delay. The detector is two XSPICE flip-flops and an and gate. Their clock delays are the pump run's delays from the ref and div pins to up and dn, with dn's moved so that the model's zero-charge offset equals the transistors'. The reset gate's delay is the measured overlap of up and dn. early samples div at each reference edge and appears 0.5 ns later, inwin holds when div and ref each precede the other delayed by 75 ps, and the tracking pulse is 200 ps from each reference edge, its sign from early, as in `ip/pfd.sp`. up and dn are cut by track, hold and preset.
+
+The pump is two behavioural current sources into vctrl of the fitted up and down currents, and two into vint that give the fitted tracking charge a pulse. preset pulls vctrl to vdd/2 through 10 kΩ, and the window comparators flag vctrl below 0.29 vdd or above 0.71 vdd. The filter is R, C₁ and C₂ at the values of `ip/filter.sp` (5 kΩ, 160 pF, 6.4 pF); it is not fitted at the corner.
+
+## Delay line and logic
+
+The delay line is a chain of XSPICE buffers: a fixed part, then one stage a code bit that adds its binary weight of the fitted coarse or fine step, so its delay is the fitted base at code 64 · 8 plus the steps from there. Its input is a 1 ns pulse from each reference edge, which has left the line before the logic can change dcode.
+
+jamclk_ctrl runs in Icarus through d_cosim (`simulation="ivlng"`). `model/jamclk_model.sv` packs its inputs (ref, div4, early, inwin, vlo, vhi) and outputs (band, preset, hold, inj_en, track, lock, fallback, en, dcode) into one vector each, and holds the cold start's register writes: reset for four reference cycles, then NDIV, then CTRL with start set. Its outputs reach the deck 1 ns after their Icarus event. With a shorter delay the Icarus shim runs ahead of ngspice's time when ngspice rejects a step, and the run stops.
+
+## Fits
+
+| fit | runs at the corner | gives |
+|---|---|---|
+| ring | bands 0, 8, 16, 24 and 31 at vdd/2; the bands nearest 2.0 and 4.0 GHz at vdd/2 ± 0.08 V; 50 steps a cycle | F(b), k at 2.0 and 4.0 GHz, their bands and vctrl |
+| pull | the loop bench's pull-map run at the 4.0 GHz point, pulses 8 ns apart, `measure.injection_pulls` and `measure.pull_map` | c₀, a₁, b₁, a₂, b₂, α |
+| delay line | the loop bench's delay-line run, codes 32, 64 and 96 coarse and 64 with fine 7 | base at code 512, coarse and fine steps |
+| pump | refbuf, pfd, pump and filter held at vdd/2, one reference cycle at each of ±100 and ±300 ps, one aligned cycle, then tracking with div 1 ns early and late | up and down currents, zero-charge offset, refbuf and edge delays, overlap, tracking charge of each sign |
+
+## Cases
+
+| case | run | figure |
+|---|---|---|
+| cold start | N = 16 to 32, 34 µs each, from vctrl = 0 | `model.lock_us`, the latest time at which lock and track are set and stay so for 2 µs with N ring cycles in every reference period |
+| fallback margin | from the fits, per band of 2.0 and 4.0 GHz | `model.phase_margin_deg`, the smaller |
+| warm-up at 5 K/ms | the N = 32 start, then from 24 µs to 100 µs the ring slows by 0.31 %/K and the injection path grows by 0.8 ps/K | `model.drift_locked`, `model.drift_spur_dbc` over the last 4 µs |
+| band step | N = 32, then from 24 µs to 100 µs a warm-up of 1.5 K/µs, fast enough to use up the band's reach and step bands | `model.band_step_peak_ratio`, the highest mean frequency over a reference period after lock is first set, over N f_ref |
+| tracking polarity | N = 32, then at 24 µs the ring is detuned by 30 % of the way from the pull map's centre to its peak; once with the fitted pump, once with its tracking pair swapped | `model.tracking_polarity`, 1 when the first holds lock to 44 µs and the second does not |
+
+The warm-up rate of the band-step case is far faster than a die warms. It is chosen so that the logic's band steps happen within the run, and the case judges the band step, not tracking. The detuning of the polarity case is small because the logic's loss-of-lock watch reads inwin, whose window is ±75 ps. A detuning near the edge of the pull map moves the lock point, and div with it, by more than that, so the logic drops lock at once whatever the pump does.
+
+## Use by the loop bench
+
+`phase_step_response(fits, ...)` in `model/loopmodel.py` runs the same deck with fixed codes, the loop bench's own fits (free-running ring, k, trimmed vctrl, pull map, delay at the run's code) and the first injection on the map's stable point. It returns div's offset from ref at each reference edge around a reference step. `step_moves` turns the offsets into how far div has followed the step, and `figures.response_error_pct` gives the rms difference of two such responses in percent of the step.
+
+## Results
+
+Every figure below comes from the model, with block fits made on the schematic at the same corner, in the runs recorded in `runs/model.tt.txt`, `runs/model.slow.txt` and `runs/model.fast.txt`. In those runs the tracking-polarity case stopped at 34 µs; at slow it then missed because the swapped pump still held lock, and the case at 44 µs, as the bench now runs it, met at slow (`runs/model-polarity.slow.txt`).
+
+| figure | typical | slow | fast | limit |
+|---|---|---|---|---|
+| cold start to injection lock, latest of N = 16 to 32 | 22.8 µs | 22.1 µs | 25.7 µs | at most 30 µs |
+| fallback phase margin, worse band | 61.7° | 60.1° | 61.6° | at least 60° (stretch) |
+| warm-up at 5 K/ms: lock held, spur | held, −60.8 dBc | held, −59.0 dBc | held, −68.9 dBc | held, at most −35 dBc |
+| peak mean frequency through band steps, over N f_ref | 1.0114 | 1.0104 | 1.2017 | at most 1.01 |
+| tracking polarity | met | met at 44 µs | met | fitted holds, swapped loses |
+| fitted tracking charge, up and down | 4.48, 4.33 fC | 5.70, 5.79 fC | 4.09, 3.74 fC | |
+| pull map centre and α | 15.4 ps, 1.66 | 7.0 ps, 1.01 | 3.8 ps, 0.50 | |
+
+At typical and slow the band-step peak comes from the fallback loop's acquisition after a step to a faster band: from the preset some 20 % below N f_ref the loop overshoots by about 1 %. At fast an acquisition after a band step timed out and the logic restarted the band search, which ran the ring at band 16, 20 % over N f_ref, while lock was clear.
+
+The bench took 836 s of CPU at typical, 923 s at slow and 1084 s at fast. At typical the ring fits took 156 s, the pull map 177 s, the delay line 39 s, the pump 50 s, the 17 cold starts 156 s, the band step 16 s, the polarity case 14 s and the noise budget 217 s.
