@@ -3,7 +3,7 @@ Design review
 
 The plan in the architecture was checked before any circuit work by working concrete cases through it at the worst corner, and every fault that could be shown is listed below with the fix that the plan now carries and the test or run that covers it.
 The ring, injection, delay-line, divider, pump, bias, supply-ramp and loop benches run at the typical, slow and fast corners in CI. Every transient bounds its largest step at 50 steps a cycle of its fastest clock, which keeps the npn13G2 self-heating nodes from stopping whole-chip runs with a NaN (doc/notes/time-step-self-heating.md).
-The model and logic benches are later work, so every case that needs them is still pending.
+The logic bench runs the RTL in Icarus, and the model bench runs the loop model with the logic at the three corners.
 
 Plan
 ----
@@ -23,13 +23,13 @@ Plan
      - serious
      - The typical schematic covers 1.2 to 6.6 GHz in 32 geometric bands. div23 counts to 1.2 times the fast-corner top (about 13 GHz) and div4 to 170 MHz (the architecture, sections Ring and Blocks).
      - ring bench (range_low, range_high), divider bench (divider_speed), crossing runs
-     - ring bench meets both range rows at all three corners with the output injection in ilro (1.11 to 6.67 GHz at typical, 0.73 to 4.47 GHz at slow, 1.72 to 9.51 GHz at fast). The divider bench counts 16, 32 and 63 at 5 GHz at all three corners. The crossing runs are later work.
+     - ring bench meets both range rows at all three corners with the output injection in ilro (1.11 to 6.67 GHz at typical, 0.73 to 4.47 GHz at slow, 1.72 to 9.51 GHz at fast). The divider bench counts 16, 32 and 63 at 5 GHz at all three corners. The crossing runs are recorded in runs/crossing.txt.
    * - 2
      - Tail current hardly tunes an rsil-loaded CML stage, because its delay stays near 0.69 R_L C_L at any current. k comes out at 0.02 to 0.05 /V against the 0.25 to 0.6 /V needed, and a 3:1 tail range drives the swing to 600 to 890 mV at slow, which forward-biases the base-collector junctions.
      - serious
      - Each tail is fixed and proportional to 1/R_rsil, which keeps the swing near 300 mV. vtoi steers a share of the tail into a cross-coupled pair on the same loads. k is measured per band and must stay within 2.4:1 (the architecture, section Ring).
      - ring bench prints k per band and the swing, and the model reads k
-     - k is 0.87 to 0.98 /V at typical and 0.75 to 1.10 /V over all corners (ratio well inside 2.4:1). The model bench is later work.
+     - k is 0.87 to 0.98 /V at typical and 0.75 to 1.10 /V over all corners (ratio well inside 2.4:1). The model bench fits k per band at each corner and runs the loop model from it.
    * - 3
      - At α = 0.4 the peak pull at 4.0 GHz is 8 ps (0.1 %), well short of the 20 ps that a ±0.25 % locking range needs. With α near 1, a search that ends one 12 ps coarse step away gives −26 dBc, since early alone cannot tell which neighbour is nearer.
      - serious
@@ -47,19 +47,19 @@ Plan
      - serious
      - injlock uses one phase-response transient and two confirming runs. The model and loop benches run only the fits they need, and every bench has a CPU budget (the architecture, section Budgets).
      - CPU time of each bench, recorded with its figures at each landing
-     - CPU times are recorded in the runs folder. The whole deck takes about 42 ms a time step with KLU against 53 ms with the sparse solver (runs/loop-solver.tt.txt). The model bench is later work.
+     - CPU times are recorded in the runs folder. The whole deck takes about 42 ms a time step with KLU against 53 ms with the sparse solver (runs/loop-solver.tt.txt). The loop bench still takes 54 to 70 minutes a corner against its 25 (doc/notes/loop-cpu.md), so the CPU item stays pending. The model bench takes 14 to 18 minutes a corner, within its 20.
    * - 6
      - A plain binary band search can land one spacing plus 1.6 % from the target, beyond the 5.6 % reach at slow, and rsil's −0.31 %/K drift rails vctrl within about 15 K. Acquire had no timeout, fallback had no way back to the band search, and a late vcc made every count zero, so the top band was chosen.
      - serious
      - The nearer of two neighbouring bands is kept after one extra count, and the reach budget is about 12 % each way. Acquire restarts the band search after 12 µs and sets band_fail on a second failure. The bias step ends only once div4 has toggled, and the vctrl window comparators start a band step in the run state (the architecture, sections Ring and Sequences).
      - logic bench cases with a late vcc, an acquire timeout and vctrl out of its window, and a model case with a temperature ramp
-     - later work (logic and model benches)
+     - the logic bench passes its cases with a late vcc, an acquire timeout and vctrl leaving its window in the run state (runs/logic.txt), and the model holds lock through a warm-up at 5 K/ms at every corner (runs/model.*.txt)
    * - 7
      - The div4 count was read 32 ns after its enable fell, with one or two increments at 31 MHz still pending, and the binary count crossed domains unsynchronised, so 63 to 64 could read as 127 or 0. One misread sends the search 8 bands away.
      - serious
      - A done toggle returns from the div4 domain through two flops, and the count is read only after it (the architecture, section Sequences).
      - logic bench case with random div4 phase and frequency, and the Icarus reset test
-     - later work (logic bench)
+     - the logic bench passes its case with a random div4 phase and frequency (40 counts), and the reset test finds no unknown output (runs/logic.txt)
    * - 8
      - lv devices exceed their 1.6 V rating from vcc. The lv drain in vtoi sat at vcc − V_SG, 1.73 to 1.88 V at fast, and a floating band-switch drain rose to about 2 V through cap_cmim while vcc ramped.
      - serious
@@ -71,19 +71,19 @@ Plan
      - moderate
      - A tracking source of about I_cp/16 drives the C1 node (vint) directly, which moves the frequency by about 1e-6 a pulse (the architecture, section Loop).
      - loop bench spur over the first four harmonics of the reference and of half the reference, and the model's spur
-     - the loop bench's spur covers the half-reference offsets. The model bench is later work.
+     - the loop bench's spur covers the half-reference offsets. The model's spur at the end of the 5 K/ms warm-up is −59.0 to −68.9 dBc over the corners (runs/model.*.txt).
    * - 10
      - When the reference stops in fallback or acquire, the detector's down output stays high and discharges vctrl in about 4 µs while lock stays set.
      - moderate
      - A missing-reference counter in the div4 domain asserts hold, clears lock and sets ref_lost (the architecture, section Sequences).
      - logic bench case with the reference stopped
-     - later work (logic bench)
+     - the logic bench passes its cases with the reference stopped in the run state and in fallback, where hold comes 237 ns after the last edge (runs/logic.txt)
    * - 11
      - The calibration walk stepped from coarse code 124 to 128, which wraps to 0 in 7 bits and moves the injection by about 500 ps.
      - moderate
      - The next code is checked against 0 to 127 before each step, and cal_fail is set at either end (the architecture, section Sequences).
      - logic bench case with the zero of early beyond the span
-     - later work (logic bench)
+     - the logic bench passes its cases where calibration cannot succeed and where the zero lies near a code end (runs/logic.txt)
    * - 12
      - A 4-bit binary band bank has a 10.4 % step at the top, so the top overlap falls to 1.2 % at k = 0.25 /V over 0.44 V of control.
      - moderate
@@ -91,10 +91,10 @@ Plan
      - ring bench (band_overlap)
      - smallest overlap 47 % (slow) to 50 % (typical) at the ring bench.
 
-Second reading
---------------
+Second round
+------------
 
-A second reading of the plan found four more cases. The fix for the second is part of the loop bench. The other three are rules entered for the logic, which is not built yet, so they are listed as pending until the logic bench shows them.
+A second reading of the plan worked the run-state sequences through at the worst corner and found four cases (13 to 16). The plan's fixes for them, together with the output injection site that the first transistor loop measured, were then read again and worked by hand, which found five more (17 to 21). The numbering continues that of the first round.
 
 .. list-table::
    :header-rows: 1
@@ -106,27 +106,57 @@ A second reading of the plan found four more cases. The fix for the second is pa
      - fix
      - test or run
      - status
-   * - 1
-     - Tracking and calibration share the early/late flop. When the delay line drifts after calibration, the ring follows the moved injection instant and tracking pulls its free-running frequency away from N f_ref until div lines up with ref again. The drift is then held as a detuning, with a standing offset between ring and injection and a reference spur, and nothing starts a new calibration.
+   * - 13
+     - Tracking and calibration shared the early/late flop. At N = 32 after calibration a 25 K warm-up makes div 20 ps late. Tracking then detunes the ring until early reads zero, so the injection must pull 17 ps a cycle (0.21 %, about −23 dBc), lock breaks beyond 31 ps of drift, and inwin still looks perfect.
      - serious
-     - Tracking must never hold a delay drift. The logic will repeat calibration from a fresh PLL acquisition (injection off, pump on the detector), which removes the detuning before the code is searched again. The interval, in reference cycles, is chosen from the delay line's drift over temperature on the dcdl bench.
-     - logic bench case with the delay drifting after calibration, and the model's spur before and after the repeated calibration
-     - pending (logic not built)
-   * - 2
-     - Every loop row passes with the pump's polarity reversed. The transistor loop runs with injection on, where the detector's pulses never reach the pump, so the pump's sign is never exercised.
+     - Tracking senses frequency only on gated cycles, where one injection pulse in 16 is left out at a pseudo-random place. dcode is trimmed in the background from the injected cycles, one fine step after a majority of 256 samples, with the fine code carrying into the coarse code (the architecture, sections Loop and Sequences).
+     - model case with path-delay and ring drift after calibration at 5 K/ms, and the logic bench's cases on gating and the trim
+     - The logic bench passes its cases on gated tracking and on the background trim, including the trim that reaches a code end and restarts calibration from 64 (runs/logic.txt). In the model with the logic, lock is held through a warm-up at 5 K/ms after calibration at all three corners, with a spur of −60.8, −59.0 and −68.9 dBc (runs/model.*.txt).
+   * - 14
+     - Every loop row passed with the pump's polarity reversed, because with injection on the detector's pulses never reach the pump, and a swapped tracking pair needs about 20 µs to leave the locking range.
      - serious
-     - The loop bench's settling run starts with injection off and a frequency offset and must lock through the transistor pump. Then, with tracking on and a known detuning, vint must move in the direction that removes it.
-     - loop bench settling run (lock_tt, lock)
-     - the settling run locks through the transistor pump with injection off at every corner. With injection and tracking on and a detuning of each sign, vint moves the right way at typical and slow and the wrong way at fast, with a tracking share far below its design (doc/notes/loop-settling-run.md). No planted fault with the polarity swapped has been run yet. The fast corner and the tracking charge are listed as pending
-   * - 3
-     - Fallback has no drift or lock supervision. As the temperature changes, vctrl runs into a rail and the clock leaves N f_ref while lock stays set.
+     - The loop bench's settling run starts with injection off and a frequency offset and must lock through the transistor pump. Then, with tracking on and a known detuning of each sign, vint must move the way that removes it.
+     - loop bench settling run, and the model run with the tracking pair in both polarities
+     - The settling run locks through the transistor pump with injection off at every recorded corner. With tracking on, vint moved the right way at fast (−26.1 and +28.5 µV a cycle) and the same way under both signs at typical, because the early flop decides with div some 18 ps ahead of ref and a detuning of 1.5e-3 moved div by less (runs/loop.*.txt, attempt 3). The bench now detunes by half the measured locking range. The model_tracking_polarity row holds the model with the tracking pair swapped to a loss of lock, and the planted fault that swaps the pair in the pump is caught by the pump bench.
+   * - 15
+     - Fallback had no drift or lock supervision. Started at −40 °C in mode 1 and warmed to 27 °C, the ring slows by about 21 % against a band reach of about 12 %, while lock stays set.
      - serious
-     - In fallback the logic will watch vctrl's window and the lock window as in the run state. vlo or vhi for 16 cycles steps the band toward the centre by the rule of case 4 and acquires again, and inwin low on 4 of 8 cycles clears lock until 64 consecutive cycles in the window set it again.
-     - logic bench case in fallback with vctrl leaving its window and with lock lost, and a model case in fallback with a temperature ramp
-     - pending (logic not built)
-   * - 4
-     - An ordinary band step during warm-up overspeeds the fabric by about 5 %. As the die warms the ring slows, vctrl climbs to vhi and the band steps up. At the same vctrl the new band runs one spacing (about 5.5 %) faster, so the live clock runs above N f_ref until the loop pulls it back.
+     - The loss-of-lock, vctrl-window and missing-reference watches run in fallback as in the run state. A window hit steps the band and acquires again without calibration.
+     - logic bench case with drift across several bands in fallback
+     - The logic bench passes its case of drift across six bands in fallback, with a peak output of 1.0083 N f_ref in its loop model (runs/logic.txt). The model case in fallback with a temperature ramp is not run yet, so the item stays pending.
+   * - 16
+     - A band step during warm-up put 4.2 GHz on the spine, 5.5 % over N f_ref, with lock still set, until the loop pulled it back. This happens about every 20 K.
      - serious
-     - Before a step to a higher band the logic will preset vctrl to vdd/2 and step the band only once vctrl has settled there. The reach of each band from vdd/2 (about 12 %) exceeds the band spacing, so the new band starts below the present frequency and the loop pulls it up from below. A step to a lower band keeps vctrl and slows the clock at once.
-     - model case with a temperature ramp through an upward band step, which records the clock's peak frequency across the step and the overshoot of the acquisition after it, and a logic bench case that checks the preset before every upward step
-     - pending (logic not built)
+     - Lock is cleared and injection turned off before any band step, and vctrl is preset before a step to a faster band (see 19).
+     - model with the logic: peak output frequency through a band step, at most 1.01 N f_ref (own row)
+     - The logic bench checks that lock is cleared and injection is off before every band step. In the model with the logic the peak output through the band steps of a fast warm-up is 1.0114 N f_ref at typical and 1.0104 at slow, from the fallback loop overshooting as it acquires after a step to a faster band, and 1.2017 at fast, where an acquire timeout restarted the band search with lock clear (runs/model.*.txt). The row model_band_step_peak is pending.
+   * - 17
+     - The tracking pulse was sized at 2e-6 of frequency. The 1 MHz crossover fixes I_cp · R · k at 0.05 and the zero fixes R · C1, so 0.31 fC gives 7.5e-7 whatever k is. One pulse every 128 ns then slews 5.9e-6 per µs against the 1.55e-5 per µs of a die warming by 5 K/ms, and lock breaks after about 260 µs.
+     - serious
+     - About 4 fC a pulse (I_cp/2 for 300 ps), about 1e-5 of frequency, which slews more than four times faster than the drift (the architecture, section Loop).
+     - pump bench prints the tracking charge of each sign, and the model case of 13 at 5 K/ms
+     - The pump bench prints the tracking charge of each sign with own rows of 2 to 8 fC. It is 4.5 and 4.0 fC at typical, 5.8 and 5.5 fC at slow and 4.0 and 3.4 fC at fast, after the tracking pulse was widened and the tracking pair made half the main pair (doc/notes/pump-tracking-charge.md). The model case of 13 holds lock at 5 K/ms at every corner.
+   * - 18
+     - With one lock point per ring period, the first enable at code 64 can leave the zero of early anywhere within ±250 ps at 2.0 GHz, plus 40 ps of static error. A 500 ps span (3.9 ps a code) stops the upward walk at code 124, so about 11 % of cold starts at N = 16 and fast end in cal_fail.
+     - serious
+     - The coarse span is at least 620 ps at every corner, which is half a period, the static error and one stride on each side of code 64. The background trim stops at the code ends and restarts calibration from 64.
+     - delay-line bench own row for the span around code 64, and the logic bench case with the zero near a code end
+     - The dcdl bench prints the span around code 64 as an own row (delay_span_64). It is 830, 1164 and 650 ps at typical, slow and fast (runs/dcdl.*.txt). The logic bench passes its cases with the zero near a code end and with the trim reaching an end (runs/logic.txt).
+   * - 19
+     - The tracking pulse takes its sign from early, so nothing can command a downward slew before a faster band, and 1.5 band steps would leave the new band only 2.6 % low.
+     - serious
+     - preset parks vctrl at vdd/2 before a step to a faster band, so acquisition starts some 10 % low. After a write of n or a cold start the output is not valid until lock is set.
+     - model with the logic: peak frequency through a band step (as 16), and the logic bench's check of the preset before every faster band
+     - The logic bench checks the preset before every step to a faster band. The model with the logic misses the 1.01 N f_ref of 16, so the item stays pending with that row.
+   * - 20
+     - In mode 1 with auto_recal set, a reference phase hit fires the loss-of-lock watch, and the relock starts a calibration that turns injection on. After cal_fail the logic reruns a calibration that is known to fail.
+     - moderate
+     - auto_recal acts only in mode 0 and with cal_fail clear.
+     - logic bench case with a phase hit in mode 1 and auto_recal set
+     - The logic bench passes its cases with a phase hit in mode 1 and in mode 0 with auto_recal set (runs/logic.txt).
+   * - 21
+     - The peak-pull formula kept the tail site's α · T/(4π). With output injection it is α · T/(2π), so 44 ps at 4.0 GHz is α = 1.1 (not 2.2), 20 ps at the weakest corner is α = 0.5, and the injection bandwidth in the jitter budget is about 10 MHz.
+     - moderate
+     - The formula is taken per site. α stays under 1.8 (72 ps) at the strongest corner, and the jitter budget uses α = 0.5.
+     - injlock bench prints α by the output-site formula, and the model's jitter estimate at the weakest corner's α
+     - The injlock bench prints α by the output-site formula, 0.98, 1.10 and 0.57 at typical, slow and fast. The noise budget takes α = 0.5 and prints the corner's own beside it (runs/model.*.txt). Its jitter estimates, 7.62 ps with injection and 20.5 ps in fallback at typical, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.

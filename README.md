@@ -15,47 +15,55 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 
 ## Results
 
-| figure | typical | slow | fast | limit | run |
-|---|---|---|---|---|---|
-| lowest band at the low end of vctrl | 1.11 GHz | 0.73 GHz | 1.72 GHz | at most 2.0 GHz | ring bench |
-| highest band at the high end of vctrl | 6.67 GHz | 4.47 GHz | 9.51 GHz | at least 4.0 GHz | ring bench |
-| smallest overlap of adjacent bands | 50 % | 47 % | 49 % | at least 3 % | ring bench |
-| fractional tuning k, over bands | 0.87 to 0.98 /V | 0.95 to 1.10 /V | 0.75 to 0.83 /V | within 2.4:1 | ring bench |
-| peak pull of the injection at 4.0 GHz, pulses 8 ns apart | 37.7 ps (0.47 %) | 41.9 ps (0.52 %) | 22.6 ps (0.28 %) | 20 ps (0.25 %) | injlock bench |
-| alpha of the injection, output site | 0.95 | 1.05 | 0.57 | under 1.8 | injlock bench |
-| coarse delay step, largest | 7.3 ps | 9.8 ps | 5.9 ps | at most 12 ps | dcdl bench |
-| coarse delay span | 788 ps | 1106 ps | 615 ps | at least 500 ps | dcdl bench |
-| coarse delay step, smallest | 5.0 ps | 8.3 ps | 3.7 ps | above 0 | dcdl bench |
-| fine delay step, largest | 1.39 ps | 1.84 ps | 1.08 ps | at most 2 ps at slow | dcdl bench |
-| divider counting right at N = 16, 32, 63 | 5 GHz | 5 GHz | 5 GHz | at least 5 GHz | divider bench |
-| static phase error of detector and pump | 15.2 ps | 15.2 ps | 22.3 ps | at most 40 ps | pump bench |
-| the same over 20 mismatch samples | 29.9 ps worst | | | at most 40 ps | pump bench |
-| bias unit current times R_rsil | 0.248 V | 0.250 V | 0.252 V | 0.225 to 0.275 V | bias bench |
-| bias start-up from a 0.5 ns supply ramp, latest output | 21 ns | 23 ns | 16 ns | within 1 us | bias bench |
-| transistor loop at N = 32, settling run and ten cycles | locked | not locked | not locked | locked | loop bench |
-| reference spur in the ten cycles | -24.8 dBc | not measured | -35.3 dBc | at most -35 dBc | loop bench |
-| power, both supplies | 45.4 mW | | 70.0 mW | at most 70 mW at typical | loop bench |
-| spine swing at the spine load | 535 mV | 477 mV | 578 mV | at least 400 mV | loop bench |
-| full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` |
+| figure | typical | slow | fast | limit | run | source |
+|---|---|---|---|---|---|---|
+| lowest band at the low end of vctrl | 1.12 GHz | 0.74 GHz | 1.72 GHz | at most 2.0 GHz | ring bench | schematic |
+| highest band at the high end of vctrl | 7.46 GHz | 5.01 GHz | 10.67 GHz | at least 4.0 GHz | ring bench | schematic |
+| smallest overlap of adjacent bands | 48 % | 45 % | 47 % | at least 3 % | ring bench | schematic |
+| fractional tuning k, over bands | 0.87 to 0.97 /V | 0.93 to 1.10 /V | 0.75 to 0.85 /V | within 2.4:1 | ring bench | schematic |
+| peak pull of the injection at 4.0 GHz, pulses 8 ns apart | 38.9 ps (0.49 %) | 43.9 ps (0.55 %) | 22.6 ps (0.28 %) | 20 ps (0.25 %) | injlock bench | schematic |
+| alpha of the injection, output site | 0.98 | 1.10 | 0.57 | under 1.8 | injlock bench | schematic |
+| coarse delay step, largest | 8.1 ps | 10.4 ps | 7.2 ps | at most 12 ps | dcdl bench | schematic |
+| coarse delay step, smallest | 5.4 ps | 8.7 ps | 3.9 ps | above 0 | dcdl bench | schematic |
+| coarse delay span | 836 ps | 1174 ps | 654 ps | at least 500 ps | dcdl bench | schematic |
+| coarse span around code 64 | 830 ps | 1164 ps | 650 ps | at least 620 ps | dcdl bench | schematic |
+| fine delay step, largest | 1.39 ps | 1.84 ps | 1.08 ps | at most 2 ps at slow | dcdl bench | schematic |
+| divider counting right at N = 16, 32, 63 | 5 GHz | 5 GHz | 5 GHz | at least 5 GHz | divider bench | schematic |
+| static phase error of detector and pump | 13.9 ps | 25.0 ps | 23.6 ps | at most 40 ps | pump bench | schematic |
+| the same over 20 mismatch samples | 34.0 ps worst | | | at most 40 ps | pump bench | schematic |
+| tracking charge a pulse, source / sink | 4.5 / 4.0 fC | 5.8 / 5.5 fC | 4.0 / 3.4 fC | 2 to 8 fC | pump bench | schematic |
+| bias unit current times R_rsil | 0.247 V | 0.250 V | 0.252 V | 0.225 to 0.275 V | bias bench | schematic |
+| bias start-up from a 0.5 ns supply ramp, latest output | 22 ns | 25 ns | 17 ns | within 1 us | bias bench | schematic |
+| transistor loop at N = 32, settling run and ten cycles | see below | see below | locked | locked | loop bench | schematic with a behavioural ring in the settling run |
+| reference spur in the ten cycles | -37.9 dBc | | -42.6 dBc | at most -35 dBc | loop bench | schematic |
+| power, both supplies | 45.4 mW | | 70.0 mW | at most 70 mW at typical | loop bench | schematic |
+| spine swing at the spine load | 532 mV | | 576 mV | at least 400 mV | loop bench | schematic |
+| model against transistors, 20 ps phase step | 12.3 % | | 4.65 % | at most 20 % | loop bench | model and schematic |
+| cold start to injection lock, worst of N = 16 to 32 | 22.8 us | 22.1 us | 25.7 us | at most 30 us | model bench | model |
+| fallback phase margin, worse band | 61.7 deg | 60.1 deg | 61.6 deg | at least 60 deg (stretch) | model bench | model |
+| warm-up at 5 K/ms after calibration, lock held and spur | held, -60.8 dBc | held, -59.0 dBc | held, -68.9 dBc | held, at most -35 dBc | model bench | model |
+| peak output frequency through band steps | 1.0114 N f_ref | 1.0104 N f_ref | 1.2017 N f_ref | at most 1.01 N f_ref | model bench | model |
+| rms jitter 10 kHz to 62.5 MHz with injection, at alpha 0.5 | 7.62 ps | 9.07 ps | 6.86 ps | at most 5 ps | model bench (noise budget) | estimate from the schematic |
+| the same in fallback | 20.5 ps | 23.3 ps | 18.7 ps | at most 10 ps | model bench (noise budget) | estimate from the schematic |
+| full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
-Every figure comes from the schematic with estimated wire loads. The ring, injection, divider, bias and loop figures come from `signoff sim` runs of the committed benches at each corner, and the delay-line and pump figures from the same runs at typical, each recorded with its command in `runs/`. The delay-line and pump figures at slow and fast and the mismatch figure come from a clean-clone CI run (`.ci/run`) of commit 313b7b3, whose loop, ring and injection figures also agree with the table. The full settling runs come from the make targets named in the table. Nothing in the table comes from a model or from an extracted layout, since neither exists yet.
+Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The loop figures come from the recorded loop-bench runs of `runs/loop.tt.txt` (attempt 3) and `runs/loop.fast.txt` (attempt 3). The model figures come from the model bench (`runs/model.*.txt`), which fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
 
-At typical the loop bench trims the open-loop ring at band 22 to 4.006 GHz, N f_ref raised by the centre of the measured pull map (12.3 ps a pulse), and trims it once more on the whole deck. Its settling run with the behavioural ring locks through the transistor pump 0.15 us after the first reference edge with injection off, and with injection on, tracking moves vint the right way against a detuning of each sign. The ten transistor cycles then keep 32 ring cycles in every reference cycle and follow the 20 ps reference step by 5.5 ps in the first cycle and 19.5 ps after ten. The whole deck runs at about 48 ms a time step with KLU (runs/loop.tt.txt, runs/loop-solver.tt.txt). The spur of those cycles is dominated by the slow follow of the step and is not a steady-state figure. At slow the ring of the whole deck stays 0.12 % off its target after two trims and slips a cycle, and at fast the ring follows the reference step by 30.07 ps, just over the 30 ps that the sign test allows, and tracking answers the detuning with the wrong sign (runs/loop.slow.txt, runs/loop.fast.txt). The slow figures were printed up to the spur, where that run stopped, and its spine swing was read from the run's waveform over the same window as the bench's measure; the bench now leaves the spur out when the ring is off N f_ref and prints the rest.
+At typical the ten transistor cycles of attempt 3 keep 32 ring cycles in every reference cycle and follow the 20 ps reference step by 8.1 ps in the first cycle and 21.3 ps after ten, but its settling run missed the tracking test. The early flop decides with div some 18 ps ahead of ref, and a detuning of 1.5e-3 moved div by less than that, so tracking raised vint under both signs. The bench now detunes by half the locking range that its pull map measures, which moves div by about a twelfth of a ring period either way. At slow the recorded attempts stopped before the whole deck, and the bench now reruns the settling run at a quarter of the step when the self-heating NaN stops it. The loop bench takes 54 to 70 minutes of CPU a corner, three quarters of it in the whole transistor deck at 46 to 66 ms a time step with KLU (doc/notes/loop-cpu.md).
 
 Every row of the specification that is not met, and every part not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
 ## Use
 
-Two commands do all set-up and work:
-
 | command | what it does |
 |---|---|
-| `make` | runs the loop bench at the typical corner and prints its figures (the same as `make loop`) |
+| `make` | one cold start of the loop model with the logic at N = 32 and typical, from the block fits of the recorded typical model-bench run (`runs/model.tt.fits.json`), in under a minute (`make N=16` for another ratio) |
 | `make test` | what CI runs: the pytest suite, then `signoff run signoff/jamclk.toml` |
 
-Other targets: `make tables` rebuilds the sizing tables, `make bench BENCH=ring CORNER=slow` runs one bench at one corner, and `make loop32-full` and `make loop16-full` run a whole transistor settling run at typical and record it in `runs/`. The loop bench takes about 50 minutes of CPU a corner, most of it in the ten transistor cycles at about 48 ms a time step at typical.
+Other targets: `make loop`, `make model` and `make logic` run the loop, model and logic benches at one corner (`CORNER=slow`), `make bench BENCH=ring CORNER=slow` runs any bench, `make tables` rebuilds the sizing tables, and `make loop32-full` and `make loop16-full` run a whole transistor settling run at typical and record it in `runs/`. The plots in `doc/` are drawn by `benches/plot_ring.py`, `benches/loop/plot_lock.py` and `model/plot_noise.py` from recorded runs. They need matplotlib, which CI does not install.
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`. `.ci/run` installs the Python packages into `.venv` and runs `make test`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models and XSPICE d_cosim, OpenVAF, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`. `.ci/run` installs Icarus Verilog from the distribution when it is missing, installs the Python packages into `.venv`, runs `make test`, and prints the CPU time of the whole run.
 
 ## Sign-off
 
@@ -66,13 +74,14 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit'
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a block, with the reason for each size beside the device; `divider.sp` and `jamclk.sp` are the parents |
+| `rtl/` | jamclk_ctrl and its submodules in synthesisable SystemVerilog (doc/logic.md) |
 | `sizing/` | the Python that builds the gm/ID, collector-current and CML delay tables, and the tables themselves |
-| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), and the loop bench (`loop.py`, with `loopsim.py` and the behavioural stand-ins in `loop/`) and its full settling run (`loop_full.py`) |
-| `model/` | the spur, jitter and injection-pull extraction on edge times, and the device rating check |
+| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), the loop bench (`loop.py`, with `loopsim.py`, the settling deck and behavioural stand-ins in `loop/`) and its full settling run (`loop_full.py`), the model bench (`model.py`) and its single cold start (`coldstart.py`), and the logic bench (`logic.py`, with the loop model and testbenches in `logic/`) |
+| `model/` | the loop model (Verilog-A ring, XSPICE detector, divider and pump, and the logic through d_cosim, doc/model.md), its block fits, the noise budget (doc/noise.md), the spur, jitter and injection-pull extraction on edge times, and the device rating check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds the project's own inputs and `faults/` the planted faults |
 | `runs/` | recorded figures and CPU times of bench runs |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the references of the logic, model and noise budget, the notes on design failures, and plots of the tuning curves, a lock transient and the phase noise by source |
 
 ## References
 
