@@ -41,7 +41,7 @@ Plan
      - serious
      - The two-run form is used from the start. vctrl is trimmed by a short open-loop secant on the transistor ring to a third of the locking range, and dcode is corrected from one short transistor run with hold on. Ten transistor cycles, started in lock, show the count, the sign of the correction, the spur, the power and the swing (the architecture, section Verification).
      - loop bench (lock_tt, lock, ref_spur), full transistor settling at typical as a recorded make target
-     - loop bench built in this two-run form, with a free run of the whole deck that trims vctrl once more and places dcode. lock_tt is met at typical (32 ring cycles in every reference cycle, 5.5 ps and then 19.5 ps of follow after a 20 ps step). At slow the whole deck's ring stays 0.12 % off its target and slips, and at fast the follow reaches 30.07 ps, so lock is pending there. The full transistor settling runs at typical lock after 8 cycles (N = 32) and 14 cycles (N = 16).
+     - loop bench built in this two-run form, with a free run of the whole deck that trims vctrl once more and places dcode. In the CI run of f015b25 the loop locks at typical and slow (32 ring cycles in every reference cycle; 8.2 ps and then 21.1 ps of follow after a 20 ps step at typical, 4.2 ps and 17.6 ps at slow), and at fast the ten cycles follow by 5.4 ps and then 30.5 ps, just over the sign test's 30 ps, so lock is pending there. The full transistor settling runs at typical locked after 8 cycles (N = 32) and 14 cycles (N = 16) before the ring's wire loads were raised.
    * - 5
      - Finding the locking range by bisection costs about 14 ilro runs of 4 minutes, about an hour a corner, and the model and loop benches repeated every block bench. The total is far over the time CI allows.
      - serious
@@ -117,7 +117,7 @@ A second reading of the plan worked the run-state sequences through at the worst
      - serious
      - The loop bench's settling run starts with injection off and a frequency offset and must lock through the transistor pump. Then, with tracking on and a known detuning of each sign, vint must move the way that removes it.
      - loop bench settling run, and the model run with the tracking pair in both polarities
-     - The settling run locks through the transistor pump with injection off at every recorded corner. With tracking on, vint moved the right way at fast (−26.1 and +28.5 µV a cycle) and the same way under both signs at typical, because the early flop decides with div some 18 ps ahead of ref and a detuning of 1.5e-3 moved div by less (runs/loop.*.txt, attempt 3). The bench now detunes by half the measured locking range. The model_tracking_polarity row holds the model with the tracking pair swapped to a loss of lock, and the planted fault that swaps the pair in the pump is caught by the pump bench.
+     - The settling run locks through the transistor pump with injection off at every corner. With tracking on and a detuning of half the measured locking range, vint moved −27.2 and +28.1 µV a cycle at typical and −31.8 and +33.0 µV at slow under the two signs (CI run of f015b25). A detuning of 1.5e-3 had left early on one side under both signs at typical, because the early flop decides with div some 18 ps ahead of ref. The model_tracking_polarity row holds the model with the tracking pair swapped to a loss of lock, and the planted fault that swaps the pair in the pump is caught by the pump bench.
    * - 15
      - Fallback had no drift or lock supervision. Started at −40 °C in mode 1 and warmed to 27 °C, the ring slows by about 21 % against a band reach of about 12 %, while lock stays set.
      - serious

@@ -34,23 +34,23 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | tracking charge a pulse, source / sink | 4.5 / 4.0 fC | 5.8 / 5.5 fC | 4.0 / 3.4 fC | 2 to 8 fC | pump bench | schematic |
 | bias unit current times R_rsil | 0.247 V | 0.250 V | 0.252 V | 0.225 to 0.275 V | bias bench | schematic |
 | bias start-up from a 0.5 ns supply ramp, latest output | 22 ns | 25 ns | 17 ns | within 1 us | bias bench | schematic |
-| transistor loop at N = 32, settling run and ten cycles | see below | see below | locked | locked | loop bench | schematic with a behavioural ring in the settling run |
-| reference spur in the ten cycles | -37.9 dBc | | -42.6 dBc | at most -35 dBc | loop bench | schematic |
-| power, both supplies | 45.4 mW | | 70.0 mW | at most 70 mW at typical | loop bench | schematic |
-| spine swing at the spine load | 532 mV | | 576 mV | at least 400 mV | loop bench | schematic |
-| model against transistors, 20 ps phase step | 12.3 % | | 4.65 % | at most 20 % | loop bench | model and schematic |
-| cold start to injection lock, worst of N = 16 to 32 | 22.8 us | 22.1 us | 25.7 us | at most 30 us | model bench | model |
+| transistor loop at N = 32, settling run and ten cycles | locked | locked | not locked (30.5 ps follow after ten cycles) | locked | loop bench | schematic with a behavioural ring in the settling run |
+| reference spur in the ten cycles | -38.1 dBc | -19.5 dBc | -33.1 dBc | at most -35 dBc | loop bench | schematic |
+| power, both supplies | 45.4 mW | 29.6 mW | 70.0 mW | at most 70 mW at typical | loop bench | schematic |
+| spine swing at the spine load | 532 mV | 461 mV | 577 mV | at least 400 mV | loop bench | schematic |
+| model against transistors, 20 ps phase step | 11.0 % | 85 % | 36 % | at most 20 % | loop bench | model and schematic |
+| cold start to injection lock, worst of N = 16 to 32 | no lock at N = 22, the rest by 22.9 us | 22.2 us | 25.7 us | at most 30 us | model bench | model |
 | fallback phase margin, worse band | 61.7 deg | 60.1 deg | 61.6 deg | at least 60 deg (stretch) | model bench | model |
-| warm-up at 5 K/ms after calibration, lock held and spur | held, -60.8 dBc | held, -59.0 dBc | held, -68.9 dBc | held, at most -35 dBc | model bench | model |
-| peak output frequency through band steps | 1.0114 N f_ref | 1.0104 N f_ref | 1.2017 N f_ref | at most 1.01 N f_ref | model bench | model |
+| warm-up at 5 K/ms after calibration, lock held and spur | held, -63.4 dBc | held, -58.7 dBc | held, -68.9 dBc | held, at most -35 dBc | model bench | model |
+| peak output frequency through band steps | 1.0115 N f_ref | 1.0104 N f_ref | 1.2017 N f_ref | at most 1.01 N f_ref | model bench | model |
 | rms jitter 10 kHz to 62.5 MHz with injection, at alpha 0.5 | 7.62 ps | 9.07 ps | 6.86 ps | at most 5 ps | model bench (noise budget) | estimate from the schematic |
 | the same in fallback | 20.5 ps | 23.3 ps | 18.7 ps | at most 10 ps | model bench (noise budget) | estimate from the schematic |
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
-Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The loop figures come from the recorded loop-bench runs of `runs/loop.tt.txt` (attempt 3) and `runs/loop.fast.txt` (attempt 3). The model figures come from the model bench (`runs/model.*.txt`), which fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
+Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit f015b25, recorded in `runs/loop.*.txt` (attempt 4) and read from the same run's model-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
 
-At typical the ten transistor cycles of attempt 3 keep 32 ring cycles in every reference cycle and follow the 20 ps reference step by 8.1 ps in the first cycle and 21.3 ps after ten, but its settling run missed the tracking test. The early flop decides with div some 18 ps ahead of ref, and a detuning of 1.5e-3 moved div by less than that, so tracking raised vint under both signs. The bench now detunes by half the locking range that its pull map measures, which moves div by about a twelfth of a ring period either way. At slow the recorded attempts stopped before the whole deck, and the bench now reruns the settling run at a quarter of the step when the self-heating NaN stops it. The loop bench takes 54 to 70 minutes of CPU a corner, three quarters of it in the whole transistor deck at 46 to 66 ms a time step with KLU (doc/notes/loop-cpu.md).
+The loop bench detunes its settling run by half the locking range that its pull map measures, because the early flop decides with div some 18 ps ahead of ref, and a smaller detuning left early on one side under both signs. It reruns the settling run at a quarter of the step when the self-heating NaN stops it, which happened at slow. At typical the ten transistor cycles keep 32 ring cycles in every reference cycle and follow the 20 ps reference step by 8.2 ps in the first cycle and 21.1 ps after ten. At slow they follow by 4.2 ps and then 17.6 ps and at fast by 5.4 ps and then 30.5 ps, just over the 30 ps that the sign test allows, so the spur of those cycles still holds the settling and the model, which pulls harder, disagrees with them. The loop bench took 60 to 78 minutes of CPU a corner in that CI run, and the whole of CI 382 CPU minutes against the 200 aimed at, three quarters of it in the whole transistor deck at 46 to 66 ms a time step with KLU (doc/notes/loop-cpu.md).
 
 Every row of the specification that is not met, and every part not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
