@@ -14,6 +14,8 @@ EDGE = 100e-12
 PARENTS = ["ip/divider.sp", "ip/jamclk.sp"]
 BEHAVIOURAL = ROOT / "benches" / "loop" / "behavioural.sp"
 sys.path.insert(0, str(ROOT))
+from model import deck  # noqa: E402
+from model.deck import ModelError  # noqa: E402
 from sizing.kit import CELLS as KIT_CELLS  # noqa: E402
 
 
@@ -120,19 +122,12 @@ def save_lines(vectors):
 
 def read_raw(path):
     """Time and node voltages from ngspice's binary raw file of one transient."""
-    head, found, body = Path(path).read_bytes().partition(b"Binary:\n")
-    if not found:
-        raise SimulationFailed(f"{path} is not a binary raw file")
-    lines = head.decode(errors="replace").split("\n")
-    fields = dict(line.split(":", 1) for line in lines if line.startswith(("No. Variables", "No. Points", "Flags")))
-    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    if "real" not in fields["Flags"] or len(body) < 8 * count * points:
-        raise SimulationFailed(f"{path}: not {points} real points of {count} variables")
-    start = lines.index("Variables:") + 1
-    names = [lines[start + index].split()[1] for index in range(count)]
-    values = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
-    waves = {name[2:-1]: values[:, index].copy() for index, name in enumerate(names) if name.startswith("v(")}
-    return values[:, 0].copy(), waves
+    try:
+        vectors = deck.read_raw(path)
+    except ModelError as error:
+        raise SimulationFailed(str(error)) from None
+    waves = {name[2:-1]: values for name, values in vectors.items() if name.startswith("v(")}
+    return vectors["time"], waves
 
 
 def fill(text, values):
