@@ -9,9 +9,10 @@ import numpy as np
 # the benches folder goes off the path, because benches/model.py would hide the model package
 BENCHES = Path(__file__).resolve().parent
 sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
-from benches import loopsim
-from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, START, LoopBench, cycle_counts, reference_edges
-from benches.loopsim import T_REF, Codes, SimulationFailed
+from benches.loop import LOCK_RANGE, LOCK_RANGE_SHARE, LoopBench, cycle_counts
+from model import spice
+from model.blocks import PRESET_DCODE, START, reference_edges
+from model.spice import T_REF, Codes, SimulationFailed
 from model import measure
 
 
@@ -64,8 +65,8 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", type=Path, required=True)
     args = parser.parse_args()
-    folder = loopsim.ROOT / "build" / f"loop{args.divide}-full"
-    bench = LoopBench(loopsim.standalone(args.corner, folder), args.divide)
+    folder = spice.ROOT / "build" / f"loop{args.divide}-full"
+    bench = LoopBench(spice.standalone(args.corner, folder), args.divide)
     started = time.monotonic()
     lines = [f"corner = {args.corner}", "source = schematic", f"command = make loop{args.divide}-full"]
     try:

@@ -10,9 +10,7 @@ import numpy as np
 
 # the script's own folder goes off the path, because this file's name would hide the model package
 sys.path[0] = str(Path(__file__).resolve().parent.parent)
-from benches import loopsim
-from benches.loopsim import SimulationFailed
-from model import deck, figures, measure
+from model import deck, figures, measure, spice
 from model.deck import CTRL_START, F_REF, T_REF, ModelError
 from model.fits import FILTER, TARGETS, BlockFits
 from model.noise import NoiseError, budget
@@ -57,7 +55,7 @@ class Bench:
         self.model_cpu = 0.0
         try:
             return work()
-        except (SimulationFailed, ModelError, NoiseError, measure.MeasureError) as error:
+        except (spice.SimulationFailed, ModelError, NoiseError, measure.MeasureError) as error:
             self.failed.append(f"{name}: {error}")
             print(f"model bench: {name} failed: {error}", file=sys.stderr)
             return None
@@ -193,7 +191,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--record", type=Path)
     args = parser.parse_args()
-    sim = loopsim.Simulator.from_environment()
+    sim = spice.Simulator.from_environment()
     bench = Bench(sim)
     blocks = BlockFits(sim)
     fits = {"vdd": sim.vdd, "filter": FILTER}

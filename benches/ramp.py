@@ -3,9 +3,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import loopsim
-from benches.loop import SPINE_LOAD, rated_devices, reference_edges, reference_pwl
-from benches.loopsim import Codes, SimulationFailed, read_raw
+from model import spice
+from model.blocks import SPINE_LOAD, rated_devices, reference_edges, reference_pwl
+from model.spice import Codes, SimulationFailed, read_raw
 from model import ratings
 
 # vcc is up 5 ns before vdd starts, so the cascodes and clamps that lean on vdd are seen with vdd down.
@@ -42,7 +42,7 @@ def instances(sim):
 
 
 def main():
-    sim = loopsim.Simulator.from_environment()
+    sim = spice.Simulator.from_environment()
     body = instances(sim)
     devices = rated_devices(sim, "\n".join(body))
 
@@ -52,11 +52,11 @@ def main():
     # the filter starts empty, so uic from zero needs no .ic on it; the run prints where vctrl really started
     control = [f".tran 0.5p {STOP:.6e} 0 {STEP} uic", ".control", "run", "write ramp.raw",
                "meas tran vctrl_start find v(xdut.vctrl) at=2e-9", ".endc"]
-    deck = sim.deck("* supply ramp bench: vcc before vdd, device ratings", "\n".join(body + loopsim.save_lines(nodes) + control))
+    deck = sim.deck("* supply ramp bench: vcc before vdd, device ratings", "\n".join(body + spice.save_lines(nodes) + control))
 
     try:
         folder, log = sim.run("ramp", deck)
-        vctrl_start = loopsim.printed(log, "vctrl_start")
+        vctrl_start = spice.printed(log, "vctrl_start")
         time, waves = read_raw(folder / "ramp.raw")
         rows = ratings.from_waveforms(devices, time, waves)
     except (SimulationFailed, ratings.RatingError, OSError) as error:

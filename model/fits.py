@@ -2,9 +2,9 @@ import math
 
 import numpy as np
 
-from benches.loop import START, LoopBench, reference_pwl
-from benches.loopsim import EDGE, T_REF, SimulationFailed
 from model import measure
+from model.blocks import START, RingBench, reference_pwl
+from model.spice import EDGE, T_REF, SimulationFailed
 
 ANCHORS = (0, 8, 16, 24, 31)
 TARGETS = (2.0e9, 4.0e9)
@@ -33,7 +33,7 @@ class BlockFits:
 
     def __init__(self, sim):
         self.sim = sim
-        self.bench = LoopBench(sim, 32)
+        self.bench = RingBench(sim, 32)
         self.figures = {}
         self.from_zero = False
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.loopsim import SimulationFailed, fill
+from model.spice import SimulationFailed, fill
 
 SETTLE = Path(__file__).resolve().parent.parent / "benches" / "loop" / "settle.sp"
 

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from benches.loop import DelayFit, corrections, cycle_counts, locked, reference_edges, reference_pwl
-from benches.loopsim import T_REF, SimulationFailed
+from benches.loop import corrections, cycle_counts, locked
+from model.blocks import DelayFit, reference_edges, reference_pwl
+from model.spice import T_REF, SimulationFailed
 
 DIVIDE = 32
 PERIOD = T_REF / DIVIDE

@@ -3,8 +3,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.loop import START, DelayFit, LoopBench
-from benches.loopsim import T_REF, SimulationFailed
+from benches.loop import LoopBench
+from model.blocks import START, DelayFit
+from model.spice import T_REF, SimulationFailed
 
 DIVIDE = 32
 

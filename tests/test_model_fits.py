@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.loopsim import SimulationFailed
+from model.spice import SimulationFailed
 from model import fits
 from model.deck import T_REF
 from model.measure import MeasureError

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import ramp
-from benches.loopsim import SimulationFailed
+from model.spice import SimulationFailed
 
 
 def _raw(path, names, values, flags="real"):

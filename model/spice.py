@@ -12,7 +12,6 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 EDGE = 100e-12
 PARENTS = ["ip/divider.sp", "ip/jamclk.sp"]
-BEHAVIOURAL = ROOT / "benches" / "loop" / "behavioural.sp"
 sys.path.insert(0, str(ROOT))
 from model import deck  # noqa: E402
 from model.deck import ModelError  # noqa: E402
@@ -68,9 +67,9 @@ class Simulator:
             return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]))
         except KeyError as missing:
-            raise SystemExit(f"loop bench: {missing} is not set; run it through signoff (make loop)")
+            raise SystemExit(f"{missing} is not set; run the bench through signoff")
 
-    def deck(self, title, body, parents=True, behavioural=False, fit=None):
+    def deck(self, title, body, parents=True, behavioural=None):
         # the kit's whole cell library after the netlist, for the tie cells and buffers of the bench;
         # ngspice keeps the first definition of a cell, so the netlist's own copies are simulated
         lines = [title, f'.include "{self.header}"', f'.include "{self.netlist}"', f'.include "{KIT_CELLS}"']
@@ -79,8 +78,7 @@ class Simulator:
         if parents:
             lines += [f'.include "{ROOT / path}"' for path in PARENTS]
         if behavioural:
-            text = BEHAVIOURAL.read_text().replace("@FIT@", fit)
-            (self.folder / "behavioural.sp").write_text(text)
+            (self.folder / "behavioural.sp").write_text(behavioural)
             lines.append('.include "behavioural.sp"')
         return "\n".join(lines + [body, ".end", ""])
 
@@ -165,3 +163,56 @@ def standalone(corner, folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     os.environ.setdefault("PDK", "ihp-sg13g2")
     return Simulator(folder, header, netlist, entry["vdd"], entry["params"]["vcc"])
+
+
+class Session:
+    """ngspice in pipe mode, for a run that stops, is changed and goes on: the bench reads what the run has
+    made so far between the commands it sends."""
+
+    FAILURE = re.compile(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|failed!")
+
+    def __init__(self, sim, name, deck):
+        self.sim, self.name = sim, name
+        self.folder = sim.folder / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "run.sp").write_text(deck)
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=os.environ | {"OMP_NUM_THREADS": "1"})
+        self.count = 0
+
+    def send(self, *commands):
+        """Runs the commands in turn and returns what ngspice printed for them."""
+        self.count += 1
+        marker = f"commands {self.count} done"
+        self.process.stdin.write("\n".join(list(commands) + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            self.close()
+            raise SimulationFailed(f"{self.name}: ngspice ended, see {self.folder / 'run.log'}")
+        self.log.flush()
+        text = "".join(lines)
+        if self.FAILURE.search(text):
+            self.close()
+            raise SimulationFailed(f"{self.name}: ngspice failed, see {self.folder / 'run.log'}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except (BrokenPipeError, ValueError):
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.sim.cpu[self.name] = usage.ru_utime + usage.ru_stime
+        self.log.close()
