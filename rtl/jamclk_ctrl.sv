@@ -39,6 +39,7 @@ module jamclk_ctrl (
     logic [9:0] dcode_manual;
     logic       n_error;
     logic       restart;
+    logic       mode_change;
 
     logic       div4_s;
     logic       early_s;
@@ -66,7 +67,9 @@ module jamclk_ctrl (
     logic       cal_fail;
     logic       band_fail;
     logic       ref_lost;
+    logic       watching;
     logic [3:0] state;
+    logic [7:0] flags;
 
     jamclk_reset reset_sync (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(rst_n_ref));
 
@@ -97,16 +100,16 @@ module jamclk_ctrl (
         .addr(addr), .wdata(wdata), .write(write), .rdata(rdata),
         .start(start), .mode(mode), .auto_recal(auto_recal), .n(n),
         .band_manual(band_manual), .dcode_manual(dcode_manual),
-        .n_error(n_error), .restart(restart),
+        .n_error(n_error), .restart(restart), .mode_change(mode_change),
         .band(band), .dcode(dcode),
-        .flags({n_error, ref_lost, band_fail, cal_fail, cal_done, fallback, inj_lock, lock}),
+        .flags(flags),
         .state(state)
     );
 
     jamclk_seq seq (
         .clk(ref_clk), .rst_n(rst_n_ref),
         .start(start), .mode(mode), .auto_recal(auto_recal),
-        .band_manual(band_manual), .dcode_manual(dcode_manual), .restart(restart),
+        .band_manual(band_manual), .dcode_manual(dcode_manual), .restart(restart), .mode_change(mode_change),
         .div4_s(div4_s), .early_s(early_s), .inwin_s(inwin_s), .vlo_s(vlo_s), .vhi_s(vhi_s),
         .missing_s(missing_s), .inj_present(inj_en),
         .count_enable(count_enable), .count(count), .count_done_s(count_done_s),
@@ -115,7 +118,7 @@ module jamclk_ctrl (
         .hold_next(hold_next), .inj_next(inj_next), .track_next(track_next), .dcode_next(dcode_next),
         .lock(lock_q), .inj_lock(inj_lock), .fallback(fallback),
         .cal_done(cal_done), .cal_fail(cal_fail), .band_fail(band_fail), .ref_lost(ref_lost),
-        .state(state)
+        .watching(watching), .state(state)
     );
 
     // The pulser and the tracking pulse fire within about 2 ns of the rising edge of ref_clk, so dcode,
@@ -133,7 +136,10 @@ module jamclk_ctrl (
             track <= track_next;
         end
 
-    // a missing reference stops every ref flop, so hold and lock take it from the div4 domain directly
+    // A missing reference stops every ref flop, so hold, lock and the STATUS flags take it from the div4
+    // domain directly. The flags follow it only past the band search, where div4 runs near f_ref/4.
     assign hold = hold_q | missing;
     assign lock = lock_q & ~missing;
+    assign flags = {n_error, ref_lost | (missing & watching), band_fail, cal_fail, cal_done, fallback,
+                    inj_lock & ~missing, lock};
 endmodule

@@ -15,6 +15,7 @@ module jamclk_regs (
     output logic [9:0]  dcode_manual,
     output logic        n_error,
     output logic        restart,
+    output logic        mode_change,
 
     input  logic [4:0]  band,
     input  logic [9:0]  dcode,
@@ -35,8 +36,8 @@ module jamclk_regs (
     assign n_valid = wdata[5:0] >= 6'd16 && wdata[5:0] <= 6'd32 && wdata[15:6] == '0;
     assign mode_written = wdata[2:1] == 2'd3 ? 2'd1 : wdata[2:1];
 
-    // a valid n, a new mode, or a manual band in manual mode starts again from the band search
-    // mode 3 is reserved and is stored as 1
+    // A valid n, a change to manual mode or a manual band in manual mode starts again from the band search.
+    // Any other change of mode keeps the band, and mode 3 is stored as 1.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             start <= 1'b0;
@@ -47,15 +48,18 @@ module jamclk_regs (
             dcode_manual <= 10'd512;
             n_error <= 1'b0;
             restart <= 1'b0;
+            mode_change <= 1'b0;
         end else begin
             restart <= 1'b0;
+            mode_change <= 1'b0;
             if (write)
                 case (addr)
                     CTRL: begin
                         start <= wdata[0];
                         mode <= mode_written;
                         auto_recal <= wdata[3];
-                        restart <= mode_written != mode;
+                        restart <= mode_written != mode && mode_written == MANUAL;
+                        mode_change <= mode_written != mode && mode_written != MANUAL;
                     end
                     NDIV:
                         if (n_valid) begin

@@ -8,6 +8,7 @@ module jamclk_seq (
     input  logic [4:0] band_manual,
     input  logic [9:0] dcode_manual,
     input  logic       restart,
+    input  logic       mode_change,
 
     input  logic       div4_s,
     input  logic       early_s,
@@ -37,6 +38,7 @@ module jamclk_seq (
     output logic       cal_fail,
     output logic       band_fail,
     output logic       ref_lost,
+    output logic       watching,
     output logic [3:0] state
 );
     typedef enum logic [3:0] {
@@ -55,6 +57,7 @@ module jamclk_seq (
     typedef enum logic [2:0] {FIRST, WALK, TRY, FINE, WAIT} cal_phase_t;
 
     localparam logic [1:0] MODE_INJECTION = 2'd0;
+    localparam logic [1:0] MODE_FALLBACK = 2'd1;
     localparam logic [1:0] MODE_MANUAL = 2'd2;
 
     localparam int BIAS_TOGGLES = 8;
@@ -106,7 +109,11 @@ module jamclk_seq (
     logic [3:0] misses;
     logic [4:0] low_run;
     logic [4:0] high_run;
+    logic       rail;
     logic       step_up;
+    logic       moved_up;
+    logic       after_step;
+    logic       retreat;
 
     // calibration
     logic [2:0] stride;
@@ -129,6 +136,9 @@ module jamclk_seq (
     logic [3:0] beat_count;
 
     assign state = st;
+    assign watching = st == ACQUIRE || st == CAL || st == RUN || st == FALLBACK || st == STEP || st == REFLOST;
+    // the window watch rests after band_fail, since a step there would only move a loop that cannot acquire
+    assign rail = mode != MODE_MANUAL && !band_fail && (low_run == 5'(RAIL_CYCLES) || high_run == 5'(RAIL_CYCLES));
     assign heartbeat = beat_count[3];
     assign preset_ok = preset_time == 10'(PRESET_SETTLE - 1);
     assign majority = early_votes > 5'(CAL_SAMPLES / 2);
@@ -168,6 +178,69 @@ module jamclk_seq (
         else
             pulse_pipe <= {pulse_pipe[2:0], inj_present};
 
+    // vctrl window and loss-of-lock watches of run and fallback
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            inwin_history <= '1;
+            low_run <= '0;
+            high_run <= '0;
+        end else if (st == RUN || st == FALLBACK) begin
+            inwin_history <= lock ? {inwin_history[6:0], inwin_s} : '1;
+            low_run <= vlo_s ? (low_run == 5'(RAIL_CYCLES) ? low_run : low_run + 5'd1) : 5'd0;
+            high_run <= vhi_s ? (high_run == 5'(RAIL_CYCLES) ? high_run : high_run + 5'd1) : 5'd0;
+        end else begin
+            inwin_history <= '1;
+            low_run <= '0;
+            high_run <= '0;
+        end
+
+    // band search from the top bit, under preset
+    task automatic begin_search();
+        st <= SEARCH;
+        search_phase <= SETTLE;
+        search_final <= 2'd0;
+        bit_index <= 3'd4;
+        base <= '0;
+        kept_valid <= 1'b0;
+        above_valid <= 1'b0;
+        timer <= '0;
+        preset <= 1'b1;
+        after_step <= 1'b0;
+        retreat <= 1'b0;
+    endtask
+
+    // lock and injection go off on the cycle the step starts, and the band moves 4 cycles later
+    task automatic begin_step(input logic up, input logic back);
+        st <= STEP;
+        step_up <= up;
+        retreat <= back;
+        timer <= '0;
+        lock <= 1'b0;
+        inj_lock <= 1'b0;
+        inj_next <= 1'b0;
+        track_next <= 1'b0;
+        hold_next <= 1'b1;
+    endtask
+
+    // plain PLL at the band in use, lock cleared until the detector shows it again
+    task automatic enter_fallback();
+        st <= FALLBACK;
+        fallback <= 1'b1;
+        fallback_path <= 1'b1;
+        lock <= 1'b0;
+        inj_lock <= 1'b0;
+        preset <= 1'b0;
+        hold_next <= 1'b0;
+        inj_next <= 1'b0;
+        track_next <= 1'b0;
+        lock_run <= '0;
+    endtask
+
+    task automatic begin_calibration();
+        st <= CAL;
+        cal_phase <= FIRST;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             st <= IDLE;
@@ -189,10 +262,10 @@ module jamclk_seq (
             retried <= 1'b0;
             fallback_path <= 1'b0;
             lock_run <= '0;
-            inwin_history <= '1;
-            low_run <= '0;
-            high_run <= '0;
             step_up <= 1'b0;
+            moved_up <= 1'b0;
+            after_step <= 1'b0;
+            retreat <= 1'b0;
             stride <= 3'd4;
             walk_up <= 1'b0;
             last_early <= 1'b0;
@@ -234,30 +307,22 @@ module jamclk_seq (
                 toggles <= '0;
 
             end else if (restart && st != IDLE && st != BIAS) begin
-                st <= SEARCH;
-                search_phase <= SETTLE;
-                search_final <= 2'd0;
-                bit_index <= 3'd4;
-                base <= '0;
-                kept_valid <= 1'b0;
-                above_valid <= 1'b0;
-                timer <= '0;
+                begin_search();
                 count_enable <= 1'b0;
-                preset <= 1'b1;
                 hold_next <= 1'b0;
                 inj_next <= 1'b0;
                 track_next <= 1'b0;
                 lock <= 1'b0;
                 inj_lock <= 1'b0;
-                fallback <= mode == 2'd1;
-                fallback_path <= mode == 2'd1;
+                fallback <= mode == MODE_FALLBACK;
+                fallback_path <= mode == MODE_FALLBACK;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
                 band_fail <= 1'b0;
                 ref_lost <= 1'b0;
                 retried <= 1'b0;
 
-            end else if (missing_s && (st == ACQUIRE || st == CAL || st == RUN || st == FALLBACK || st == STEP)) begin
+            end else if (missing_s && watching && st != REFLOST) begin
                 st <= REFLOST;
                 ref_lost <= 1'b1;
                 lock <= 1'b0;
@@ -280,22 +345,17 @@ module jamclk_seq (
                         band_fail <= 1'b0;
                         ref_lost <= 1'b0;
                         retried <= 1'b0;
-                        fallback <= mode == 2'd1;
-                        fallback_path <= mode == 2'd1;
+                        after_step <= 1'b0;
+                        retreat <= 1'b0;
+                        fallback <= mode == MODE_FALLBACK;
+                        fallback_path <= mode == MODE_FALLBACK;
                     end
 
                     // wait for div4 to run, which shows that vcc is up
                     BIAS:
-                        if (toggles == 4'(BIAS_TOGGLES)) begin
-                            st <= SEARCH;
-                            search_phase <= SETTLE;
-                            search_final <= 2'd0;
-                            bit_index <= 3'd4;
-                            base <= '0;
-                            kept_valid <= 1'b0;
-                            above_valid <= 1'b0;
-                            timer <= '0;
-                        end else if (div4_s != div4_last)
+                        if (toggles == 4'(BIAS_TOGGLES))
+                            begin_search();
+                        else if (div4_s != div4_last)
                             toggles <= toggles + 4'd1;
 
                     SEARCH:
@@ -406,45 +466,39 @@ module jamclk_seq (
                         lock_run <= inwin_s ? lock_run + 7'd1 : 7'd0;
                         if (lock_run == 7'(LOCK_CYCLES - 1) && inwin_s) begin
                             retried <= 1'b0;
+                            after_step <= 1'b0;
                             timer <= '0;
                             if (mode == MODE_MANUAL) begin
                                 st <= RUN;
                                 dcode_next <= dcode_manual;
                                 lock <= 1'b1;
                                 inj_lock <= 1'b1;
-                                inwin_history <= '1;
-                                low_run <= '0;
-                                high_run <= '0;
-                            end else if (mode == MODE_INJECTION && (!fallback_path || (auto_recal && !cal_fail))) begin
-                                st <= CAL;
-                                cal_phase <= FIRST;
-                            end else begin
+                            end else if (mode == MODE_INJECTION && (!fallback_path || (auto_recal && !cal_fail)))
+                                begin_calibration();
+                            else begin
                                 st <= FALLBACK;
+                                fallback <= 1'b1;
                                 lock <= 1'b1;
-                                inwin_history <= '1;
-                                low_run <= '0;
-                                high_run <= '0;
                             end
                         end else if (timer == 11'(ACQUIRE_LIMIT - 1)) begin
+                            // After a band step the clock is live, so the bands are not searched again: the
+                            // loop keeps the slower of the two bands, since the faster one was left at its rail.
                             timer <= '0;
-                            if (!retried) begin
+                            if (after_step) begin
+                                band_fail <= 1'b1;
+                                after_step <= 1'b0;
+                                if (moved_up) begin
+                                    begin_step(1'b0, 1'b1);
+                                    fallback <= 1'b1;
+                                    fallback_path <= 1'b1;
+                                end else
+                                    enter_fallback();
+                            end else if (!retried) begin
                                 retried <= 1'b1;
-                                st <= SEARCH;
-                                search_phase <= SETTLE;
-                                search_final <= 2'd0;
-                                bit_index <= 3'd4;
-                                base <= '0;
-                                kept_valid <= 1'b0;
-                                above_valid <= 1'b0;
-                                preset <= 1'b1;
+                                begin_search();
                             end else begin
                                 band_fail <= 1'b1;
-                                fallback <= 1'b1;
-                                fallback_path <= 1'b1;
-                                st <= FALLBACK;
-                                lock_run <= '0;
-                                low_run <= '0;
-                                high_run <= '0;
+                                enter_fallback();
                             end
                         end
                     end
@@ -514,14 +568,7 @@ module jamclk_seq (
                                     stride <= stride >> 1;
                                 else begin
                                     cal_fail <= 1'b1;
-                                    fallback <= 1'b1;
-                                    fallback_path <= 1'b1;
-                                    st <= FALLBACK;
-                                    hold_next <= 1'b0;
-                                    inj_next <= 1'b0;
-                                    lock_run <= '0;
-                                    low_run <= '0;
-                                    high_run <= '0;
+                                    enter_fallback();
                                 end
 
                             FINE: begin
@@ -538,9 +585,6 @@ module jamclk_seq (
                                     slot <= '0;
                                     trim_samples <= '0;
                                     trim_early <= '0;
-                                    inwin_history <= '1;
-                                    low_run <= '0;
-                                    high_run <= '0;
                                 end else begin
                                     fine_bit <= fine_bit - 2'd1;
                                     dcode_next[{2'd0, fine_bit - 2'd1}] <= 1'b1;
@@ -551,6 +595,9 @@ module jamclk_seq (
 
                             default: cal_phase <= FIRST;
                         endcase
+
+                        if (mode == MODE_FALLBACK)
+                            enter_fallback();
                     end
 
                     RUN: begin
@@ -590,30 +637,12 @@ module jamclk_seq (
                             end
                         end
 
-                        inwin_history <= {inwin_history[6:0], inwin_s};
-                        low_run <= vlo_s ? (low_run == 5'(RAIL_CYCLES) ? low_run : low_run + 5'd1) : 5'd0;
-                        high_run <= vhi_s ? (high_run == 5'(RAIL_CYCLES) ? high_run : high_run + 5'd1) : 5'd0;
-
-                        if (mode != MODE_MANUAL && (low_run == 5'(RAIL_CYCLES) || high_run == 5'(RAIL_CYCLES))) begin
-                            st <= STEP;
-                            step_up <= high_run == 5'(RAIL_CYCLES);
-                            timer <= '0;
-                            lock <= 1'b0;
-                            inj_lock <= 1'b0;
-                            inj_next <= 1'b0;
-                            track_next <= 1'b0;
-                            hold_next <= 1'b1;
-                        end else if (misses >= 4'd4) begin
-                            st <= FALLBACK;
-                            lock <= 1'b0;
-                            inj_lock <= 1'b0;
-                            fallback <= 1'b1;
-                            fallback_path <= 1'b1;
-                            inj_next <= 1'b0;
-                            track_next <= 1'b0;
-                            hold_next <= 1'b0;
-                            lock_run <= '0;
-                        end
+                        if (rail)
+                            begin_step(high_run == 5'(RAIL_CYCLES), 1'b0);
+                        else if (mode == MODE_FALLBACK || misses >= 4'd4)
+                            enter_fallback();
+                        else if (mode_change && mode == MODE_INJECTION)
+                            begin_calibration();
                     end
 
                     FALLBACK: begin
@@ -621,26 +650,19 @@ module jamclk_seq (
                         hold_next <= 1'b0;
                         inj_next <= 1'b0;
                         track_next <= 1'b0;
-                        inwin_history <= {inwin_history[6:0], inwin_s};
-                        low_run <= vlo_s ? (low_run == 5'(RAIL_CYCLES) ? low_run : low_run + 5'd1) : 5'd0;
-                        high_run <= vhi_s ? (high_run == 5'(RAIL_CYCLES) ? high_run : high_run + 5'd1) : 5'd0;
 
-                        if (mode != MODE_MANUAL && (low_run == 5'(RAIL_CYCLES) || high_run == 5'(RAIL_CYCLES))) begin
-                            st <= STEP;
-                            step_up <= high_run == 5'(RAIL_CYCLES);
-                            timer <= '0;
-                            lock <= 1'b0;
-                            hold_next <= 1'b1;
-                        end else if (!lock) begin
+                        // a change to mode 0 calibrates at once if the loop is locked, otherwise after the relock
+                        if (rail)
+                            begin_step(high_run == 5'(RAIL_CYCLES), 1'b0);
+                        else if (lock && mode == MODE_INJECTION && !fallback_path)
+                            begin_calibration();
+                        else if (!lock) begin
                             lock_run <= inwin_s ? lock_run + 7'd1 : 7'd0;
                             if (lock_run == 7'(LOCK_CYCLES - 1) && inwin_s) begin
-                                if (mode == MODE_INJECTION && auto_recal && !cal_fail) begin
-                                    st <= CAL;
-                                    cal_phase <= FIRST;
-                                end else begin
+                                if (mode == MODE_INJECTION && (!fallback_path || (auto_recal && !cal_fail)))
+                                    begin_calibration();
+                                else
                                     lock <= 1'b1;
-                                    inwin_history <= '1;
-                                end
                             end
                         end else if (misses >= 4'd4) begin
                             lock <= 1'b0;
@@ -648,31 +670,38 @@ module jamclk_seq (
                         end
                     end
 
-                    // lock and injection are already off on entry
                     STEP: begin
                         hold_next <= 1'b1;
                         inj_next <= 1'b0;
                         track_next <= 1'b0;
-                        preset <= step_up;
+                        preset <= step_up | retreat;
 
                         // a faster band waits at count 4 until preset has settled
                         if (timer != 11'd4 || !step_up || preset_ok)
                             timer <= timer + 11'd1;
                         if (timer == 11'd4 && (!step_up || preset_ok)) begin
-                            if (step_up && band != 5'd31)
+                            moved_up <= 1'b0;
+                            if (step_up && band != 5'd31) begin
                                 band <= band + 5'd1;
-                            else if (!step_up && band != 5'd0)
+                                moved_up <= 1'b1;
+                            end else if (!step_up && band != 5'd0)
                                 band <= band - 5'd1;
                             else
                                 band_fail <= 1'b1;
                         end
                         if (timer == 11'(4 + BAND_SETTLE)) begin
-                            st <= ACQUIRE;
-                            preset <= 1'b0;
-                            hold_next <= 1'b0;
                             timer <= '0;
-                            lock_run <= '0;
-                            retried <= 1'b0;
+                            if (retreat)
+                                enter_fallback();
+                            else begin
+                                st <= ACQUIRE;
+                                preset <= 1'b0;
+                                hold_next <= 1'b0;
+                                lock_run <= '0;
+                                retried <= 1'b0;
+                                after_step <= 1'b1;
+                            end
+                            retreat <= 1'b0;
                         end
                     end
 
@@ -686,13 +715,24 @@ module jamclk_seq (
                             st <= FALLBACK;
                             hold_next <= 1'b0;
                             lock_run <= '0;
-                            low_run <= '0;
-                            high_run <= '0;
                         end
                     end
 
                     default: st <= IDLE;
                 endcase
+
+            // A change between modes 0 and 1 takes effect in every state after idle. It keeps the band and
+            // vctrl, and a change to mode 0 asks for a new calibration once the loop is locked.
+            if (start && mode_change && st != IDLE) begin
+                fallback_path <= mode == MODE_FALLBACK;
+                if (mode == MODE_FALLBACK)
+                    fallback <= 1'b1;
+                else begin
+                    cal_fail <= 1'b0;
+                    if (st == BIAS || st == SEARCH)
+                        fallback <= 1'b0;
+                end
+            end
         end
 
     always_comb begin
