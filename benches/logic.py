@@ -24,12 +24,17 @@ CASES = (
     "window_run_warm_up", "window_fallback_drift", "reference_stopped", "reference_stopped_fallback", "manual_codes",
     "bad_n_write",
     "reset_mid_sequence", "random_div4_phase", "phase_hit_mode1_auto_recal", "phase_hit_mode0_auto_recal",
+    "alpha_slow_corner", "mode_1_then_0_in_bias", "mode_0_then_1_in_bias", "mode_change_from_run",
+    "dead_pump_after_step_warming", "dead_pump_after_step_cooling", "reference_outage_status",
 )
 
 CASE_LINE = re.compile(r"logic\.case (\w+) (pass|miss (\d+))$")
 FAIL_LINE = re.compile(r"logic\.fail (\w+): .+$")
+FIGURE_LINE = re.compile(r"logic\.figure (\w+) (-?\d+(?:\.\d+)?)$")
 SUMMARY_LINE = re.compile(r"logic\.summary cases=(\d+) failures=(\d+)$")
-RESET_LINE = re.compile(r"logic\.reset checks=(\d+) unknown_outputs=(\d+)$")
+RESET_LINE = re.compile(r"logic\.reset checks=(\d+) unknown_outputs=(\d+) states=([0-8]*)$")
+# states the reset test must pass through after its release: idle, bias, search, acquire, calibration, run
+RESET_STATES = "012345"
 
 
 class BenchError(Exception):
@@ -37,9 +42,10 @@ class BenchError(Exception):
 
 
 def parse_bench(text, expected=CASES):
-    """Cases, failed checks and missed cases from the testbench's output."""
+    """Cases, failed checks, missed cases and figures from the testbench's output."""
     outcome = {}
     fails = {}
+    figures = {}
     summary = None
     for line in text.splitlines():
         line = line.strip()
@@ -52,6 +58,10 @@ def parse_bench(text, expected=CASES):
             if name in outcome:
                 raise BenchError(f"case {name} reported twice")
             outcome[name] = int(match.group(3) or 0)
+        elif match := FIGURE_LINE.match(line):
+            if match.group(1) in figures:
+                raise BenchError(f"figure {match.group(1)} reported twice")
+            figures[match.group(1)] = match.group(2)
         elif match := FAIL_LINE.match(line):
             fails[match.group(1)] = fails.get(match.group(1), 0) + 1
         elif match := SUMMARY_LINE.match(line):
@@ -81,6 +91,7 @@ def parse_bench(text, expected=CASES):
         "cases": len(outcome),
         "failures": summary[1],
         "missed": [name for name in expected if outcome[name]],
+        "figures": figures,
     }
 
 
@@ -89,10 +100,12 @@ def parse_reset(text):
     found = [RESET_LINE.match(line.strip()) for line in text.splitlines() if line.strip().startswith("logic.reset checks")]
     if len(found) != 1 or found[0] is None:
         raise BenchError("no single reset summary line")
-    checks, unknown = (int(value) for value in found[0].groups())
-    if checks == 0:
+    checks, unknown, states = found[0].groups()
+    if int(checks) == 0:
         raise BenchError("the reset test sampled nothing")
-    return unknown
+    if not set(RESET_STATES) <= set(states):
+        raise BenchError(f"the reset test passed through states {states or 'none'}, not all of {RESET_STATES}")
+    return int(unknown)
 
 
 def simulate(folder, name, sources):
@@ -132,6 +145,8 @@ def main():
     print(f"cases = {bench['cases']}")
     print(f"missed_cases = {len(bench['missed'])}")
     print(f"unknown_outputs = {unknown}")
+    for name, value in bench["figures"].items():
+        print(f"{name} = {value}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -5,6 +5,7 @@ module logic_tb;
 
     localparam int IDLE = 0, BIAS = 1, SEARCH = 2, ACQUIRE = 3, CAL = 4, RUN = 5, FALLBACK = 6, STEP = 7, REFLOST = 8;
     localparam int CYCLE = 8000;
+    localparam real REF_PERIOD_TB = 8e-9;
 
     logic        ref_clk;
     logic        rst_n;
@@ -55,6 +56,10 @@ module logic_tb;
     int    states [$];
     bit    in_case;
 
+    task automatic figure(input string name, input real value, input int digits);
+        $display("logic.figure %s %s", name, $sformatf($sformatf("%%0.%0df", digits), value));
+    endtask
+
     task automatic check(input bit condition, input string message);
         if (!condition) begin
             failures++;
@@ -99,6 +104,7 @@ module logic_tb;
     int  preset_cycles;
     int  band_steps_up;
     int  band_steps_down;
+    int  steps_down_with_preset;
     int  step_count;
     bit  inj_seen;
 
@@ -126,12 +132,25 @@ module logic_tb;
             check(preset === 1'b1 && preset_cycles >= 500,
                   $sformatf("band %0d to %0d with preset on for only %0d cycles", band_before, band, preset_cycles));
             band_steps_up++;
-        end else if (in_case && rst_n === 1'b1 && band < band_before)
+        end else if (in_case && rst_n === 1'b1 && band < band_before) begin
             band_steps_down++;
+            if (preset === 1'b1)
+                steps_down_with_preset++;
+        end
 
     always @(posedge inj_en)
         if (in_case)
             inj_seen = 1'b1;
+
+    // the peak output counts from the first lock on, preset or not
+    always @(posedge lock)
+        if (in_case)
+            model.peak_armed = 1'b1;
+
+    int preset_rises;
+    always @(posedge preset)
+        if (in_case && rst_n === 1'b1)
+            preset_rises++;
 
     // coarse walk never jumps more than one stride, except the restart at code 64
     logic [9:0] dcode_before;
@@ -234,6 +253,8 @@ module logic_tb;
         band_steps_up = 0;
         band_steps_down = 0;
         inj_seen = 1'b0;
+        preset_rises = 0;
+        steps_down_with_preset = 0;
         trim_moves = 0;
         counts_checked = 0;
         highest_coarse = 0;
@@ -253,6 +274,14 @@ module logic_tb;
             misses = {misses, " ", case_name};
         end
     endtask
+
+    // where the pull's centre leaves the ring at N f_ref, behind the lock point
+    function automatic real pull_offset(input int divide);
+        real period;
+        period = REF_PERIOD_TB / divide;
+        return period / (2.0 * 3.14159265)
+               * $asin(PULL_CENTRE / PULL_PERIOD / (model.alpha / (2.0 * 3.14159265)));
+    endfunction
 
     // nearest band by the count that the model would give at the preset
     function automatic real ideal_count(input int b, input int divide);
@@ -311,12 +340,14 @@ module logic_tb;
     endtask
 
     // cases
-    task automatic case_cold(input int divide);
+    task automatic case_cold(input int divide, input string name, input string label, input real pull_alpha);
         real lock_us, largest;
         int gated;
-        begin_case($sformatf("cold_start_n%0d", divide));
+        begin_case(name);
+        model.alpha = pull_alpha;
         cold_start(divide, 40, lock_us);
-        $display("logic.info %s: run after %0.2f us, band %0d, dcode %0d", case_name, lock_us, band, dcode);
+        $display("logic.info %s: run after %0.2f us, band %0d, dcode %0d, alpha %0.3f", case_name, lock_us, band, dcode, pull_alpha);
+        figure({"run_after_us_", label}, lock_us, 2);
         check(lock_us <= 30.0, $sformatf("run after %0.2f us, over 30 us", lock_us));
         cycles(2000);
         check_run("2000 cycles after run");
@@ -328,6 +359,7 @@ module logic_tb;
         check(gated == 100, $sformatf("%0d pulses left out in 1600 cycles, not 100", gated));
         residue(1000, largest);
         $display("logic.info %s: largest injected phase error %0.2f ps", case_name, largest * 1e12);
+        figure({"residue_ps_", label}, largest * 1e12, 2);
         check(largest < 2.0 * FINE_STEP + 1e-12, $sformatf("injected phase error %0.2f ps after calibration", largest * 1e12));
         check(!visited(FALLBACK) && !visited(STEP), "fallback or band step during a cold start");
         end_case();
@@ -364,10 +396,10 @@ module logic_tb;
     task automatic case_zero_end();
         real lock_us, largest;
         begin_case("zero_near_code_end");
-        // 2.5 ps coarse steps put the zero near code 126 (128.5 less the pull of the held frequency
-        // error), so the walk of 4 meets the end at 124 and goes on in smaller strides
+        // 2.5 ps coarse steps put the zero near code 126, so the walk of 4 meets the end at 124 and goes on
+        // in smaller strides
         model.coarse_scale = 0.40;
-        model.path_offset = -64.5 * 0.40 * COARSE_STEP;
+        model.path_offset = -62.0 * 0.40 * COARSE_STEP - pull_offset(16);
         cold_start(16, 40, lock_us);
         $display("logic.info %s: calibration at coarse %0d fine %0d", case_name, dcode[9:3], dcode[2:0]);
         check(dcode[9:3] >= 124, $sformatf("calibration at coarse %0d, the zero is near 126", dcode[9:3]));
@@ -387,7 +419,7 @@ module logic_tb;
         // the zero starts at code 90; the path then shortens by 0.4 ps a microsecond, the trim follows it
         // to the end of the code, and calibration starts again from 64, where the next zero lies one 2 GHz
         // period below the end of the code
-        model.path_offset = -26.0 * COARSE_STEP;
+        model.path_offset = -26.0 * COARSE_STEP - pull_offset(16);
         cold_start(16, 40, lock_us);
         $display("logic.info %s: first calibration at coarse %0d fine %0d", case_name, dcode[9:3], dcode[2:0]);
         check(dcode[9:3] >= 89 && dcode[9:3] <= 91, $sformatf("first calibration at coarse %0d, the zero is at 90", dcode[9:3]));
@@ -473,8 +505,9 @@ module logic_tb;
         end
         model.freq_scale = model.freq_scale * model.drift_factor($realtime * 1e-12);
         model.drift_per_us = 0.0;
-        $display("logic.info %s: band %0d to %0d, peak output %0.4f of N f_ref with preset off, at %0.2f us",
+        $display("logic.info %s: band %0d to %0d, peak output %0.4f of N f_ref, at %0.2f us",
                  case_name, start_band, band, model.peak_ratio, model.peak_time * 1e6);
+        figure("peak_output_ratio_run_steps", model.peak_ratio, 4);
         check(band == start_band + 3, $sformatf("band %0d after three steps from %0d", band, start_band));
         check(visited_in_order("573457345734"), "a step not followed by acquire, calibration and run");
         check(band_steps_up == 3 && band_steps_down == 0, "not three steps to faster bands");
@@ -505,8 +538,9 @@ module logic_tb;
         wait_state(FALLBACK, 40 * 125, reached);
         cycles(200);
         word = status();
-        $display("logic.info %s: band %0d to %0d, %0d steps, peak output %0.4f of N f_ref with preset off, at %0.2f us",
+        $display("logic.info %s: band %0d to %0d, %0d steps, peak output %0.4f of N f_ref, at %0.2f us",
                  case_name, start_band, band, step_count, model.peak_ratio, model.peak_time * 1e6);
+        figure("peak_output_ratio_fallback_steps", model.peak_ratio, 4);
         check(model.peak_ratio <= 1.01, $sformatf("output reached %0.4f of N f_ref through the band steps", model.peak_ratio));
         check(band >= start_band + 3 && step_count >= 3, $sformatf("band %0d after a 40 %% slowdown from %0d", band, start_band));
         check(word[F_LOCK] && word[F_FALLBACK] && lock === 1'b1, $sformatf("no lock in fallback after the drift (status %h)", word));
@@ -567,6 +601,10 @@ module logic_tb;
         #1;
         $display("logic.info %s: hold %0.0f ns after the last edge, vint fell %0.1f mV by then", case_name,
                  ($realtime - stopped) * 1e-3, (vint_before - model.vint) * 1e3);
+        figure("hold_after_stop_ns_fallback", ($realtime - stopped) * 1e-3, 0);
+        figure("vint_drop_mv_fallback", (vint_before - model.vint) * 1e3, 1);
+        word = status();
+        check(word[F_REF_LOST] && !word[F_LOCK], $sformatf("ref_lost clear or lock set with the reference stopped (status %h)", word));
         check(hold === 1'b1 && $realtime - stopped < 4e5, "hold not asserted within 400 ns of a stopped reference");
         check(lock === 1'b0, "lock not cleared with the reference stopped");
         #3000000;
@@ -693,6 +731,7 @@ module logic_tb;
             $display("logic.info %s: n %0d scale %0.3f band %0d", case_name, divide, model.freq_scale, band);
         end
         $display("logic.info %s: %0d counts checked", case_name, counts_checked);
+        figure("counts_checked", counts_checked, 0);
         check(counts_checked >= 40, $sformatf("only %0d counts checked", counts_checked));
         end_case();
     endtask
@@ -728,6 +767,159 @@ module logic_tb;
         end_case();
     endtask
 
+    // A change of mode written in the bias wait, in either order, must rule the whole start.
+    task automatic case_mode_in_bias(input logic [15:0] first, input logic [15:0] second, input string name);
+        bit reached;
+        logic [15:0] word;
+        begin_case(name);
+        write_register(3'd1, 16'd24);
+        write_register(3'd0, first);
+        cycles(3);
+        check(state_now() == BIAS, $sformatf("second write not in the bias wait (state %0d)", state_now()));
+        write_register(3'd0, second);
+        read_register(3'd0, word);
+        check(word == second, $sformatf("CTRL reads %h after writing %h", word, second));
+        if (second[2:1] == 2'd0) begin
+            wait_state(RUN, 40 * 125, reached);
+            check(reached, "no run after mode 0 was written in the bias wait");
+            cycles(200);
+            check_run("mode 0 written in the bias wait");
+            check(visited_in_order("12345") && !visited(FALLBACK), "not a plain cold start with calibration");
+        end else begin
+            wait_state(FALLBACK, 40 * 125, reached);
+            check(reached, "no fallback after mode 1 was written in the bias wait");
+            cycles(600);
+            word = status();
+            check(word[F_FALLBACK] && fallback === 1'b1, $sformatf("fallback flag clear in the fallback state (status %h)", word));
+            check(word[F_LOCK] && lock === 1'b1 && !word[F_CAL_DONE], $sformatf("no lock in fallback, or cal_done set (status %h)", word));
+            check(!inj_seen && !visited(CAL), "calibration or injection after mode 1 was written");
+        end
+        end_case();
+    endtask
+
+    // mode 1 and back to mode 0 from the run state, at the same band and with vctrl held
+    task automatic case_mode_from_run();
+        real lock_us;
+        bit reached;
+        int start_band, rises;
+        logic [15:0] word;
+        begin_case("mode_change_from_run");
+        cold_start(32, 40, lock_us);
+        cycles(500);
+        start_band = band;
+        rises = preset_rises;
+        model.peak_ratio = 0.0;
+        write_register(3'd0, 16'h0003);
+        cycles(4);
+        check(state_now() == FALLBACK && inj_en === 1'b0 && fallback === 1'b1, "mode 1 did not turn injection off and enter fallback");
+        cycles(800);
+        word = status();
+        check(word[F_LOCK] && word[F_FALLBACK] && !word[F_INJ_LOCK] && lock === 1'b1, $sformatf("no lock in fallback after mode 1 (status %h)", word));
+        write_register(3'd0, 16'h0001);
+        wait_state(RUN, 40 * 125, reached);
+        check(reached && times_entered(CAL) == 2, "no calibration after mode 0 was written in fallback");
+        cycles(500);
+        check_run("after mode 1 and back to mode 0");
+        $display("logic.info %s: band %0d to %0d, peak output %0.4f of N f_ref", case_name, start_band, band, model.peak_ratio);
+        figure("peak_output_ratio_mode_change", model.peak_ratio, 4);
+        check(band == start_band && times_entered(SEARCH) == 1 && !visited(STEP), "the band moved or was searched on a change of mode");
+        check(preset_rises == rises, "preset asserted on a change of mode");
+        check(model.peak_ratio <= 1.01, $sformatf("output reached %0.4f of N f_ref through the change of mode", model.peak_ratio));
+        end_case();
+    endtask
+
+    // Move the run state close to a rail at once. The ring keeps its frequency, as if it had drifted there
+    // while tracking followed, which a real drift would take a millisecond of tracking to do.
+    task automatic move_to_rail(input real volts);
+        model.freq_scale = model.freq_scale * $exp(-band_k(band) * (volts - model.vint));
+        model.vint = volts;
+        model.vctrl = volts;
+    endtask
+
+    // the pump dies as the band steps, so the acquire in the new band times out
+    task automatic case_dead_pump(input bit warming, input string name);
+        real lock_us;
+        bit reached;
+        int start_band;
+        logic [15:0] word;
+        begin_case(name);
+        cold_start(32, 40, lock_us);
+        cycles(200);
+        start_band = band;
+        model.peak_ratio = 0.0;
+        band_steps_up = 0;
+        band_steps_down = 0;
+        steps_down_with_preset = 0;
+        move_to_rail(warming ? WINDOW_HIGH - 0.004 : WINDOW_LOW + 0.004);
+        model.drift_start = $realtime * 1e-12;
+        model.drift_per_us = warming ? -1e-4 : 1e-4;
+        wait_state(STEP, 200 * 125, reached);
+        check(reached, "no band step at the rail");
+        model.freq_scale = model.freq_scale * model.drift_factor($realtime * 1e-12);
+        model.drift_per_us = 0.0;
+        model.pump_scale = 0.0;
+        wait_state(FALLBACK, 40 * 125, reached);
+        check(reached, "no fallback after the acquire timed out");
+        cycles(1000);
+        word = status();
+        $display("logic.info %s: band %0d to %0d, %0d up and %0d down (%0d under preset), peak output %0.4f of N f_ref at %0.2f us",
+                 case_name, start_band, band, band_steps_up, band_steps_down, steps_down_with_preset,
+                 model.peak_ratio, model.peak_time * 1e6);
+        figure({"peak_output_ratio_", warming ? "dead_pump_warming" : "dead_pump_cooling"}, model.peak_ratio, 4);
+        check(word[F_BAND_FAIL] && word[F_FALLBACK] && !word[F_LOCK] && lock === 1'b0,
+              $sformatf("band_fail, fallback or lock wrong after the timeout (status %h)", word));
+        check(state_now() == FALLBACK, $sformatf("state %0d after the timeout, not fallback", state_now()));
+        check(times_entered(SEARCH) == 1, "the bands were searched again on a live clock");
+        if (warming) begin
+            check(band == start_band && band_steps_up == 1 && band_steps_down == 1 && steps_down_with_preset == 1,
+                  "not one step up and one step back under preset to the slower band");
+        end else
+            check(band == start_band - 1 && band_steps_down == 1 && band_steps_up == 0, "did not stay in the slower band");
+        check(model.peak_ratio <= 1.01, $sformatf("output reached %0.4f of N f_ref", model.peak_ratio));
+        end_case();
+    endtask
+
+    // STATUS while the reference is missing, read without a reference clock
+    task automatic case_outage_status();
+        real lock_us, stopped, shown;
+        bit reached, flicker;
+        logic [15:0] word;
+        begin_case("reference_outage_status");
+        cold_start(16, 40, lock_us);
+        cycles(200);
+        ref_stopped = 1'b1;
+        stopped = $realtime;
+        shown = 0.0;
+        for (int step = 0; step < 500 && shown == 0.0; step++) begin
+            #10000;
+            read_register(3'd4, word);
+            if (word[F_REF_LOST])
+                shown = $realtime - stopped;
+        end
+        $display("logic.info %s: ref_lost shown %0.0f ns after the last edge", case_name, shown * 1e-3);
+        figure("ref_lost_after_stop_ns", shown * 1e-3, 0);
+        check(shown > 0.0, "ref_lost not shown within 5 us of a stopped reference");
+        for (int step = 0; step < 4; step++) begin
+            #1000000;
+            read_register(3'd4, word);
+            check(word[F_REF_LOST] && !word[F_INJ_LOCK] && !word[F_LOCK],
+                  $sformatf("ref_lost clear, or inj_lock or lock set, with the reference stopped (status %h)", word));
+        end
+        ref_stopped = 1'b0;
+        flicker = 1'b0;
+        repeat (300) begin
+            @(posedge ref_clk);
+            #1;
+            word = status();
+            flicker = flicker | !word[F_REF_LOST];
+        end
+        check(!flicker, "ref_lost fell after the reference returned");
+        wait_state(FALLBACK, 2000, reached);
+        word = status();
+        check(word[F_REF_LOST] && word[F_FALLBACK], $sformatf("ref_lost or fallback clear after the return (status %h)", word));
+        end_case();
+    endtask
+
     // a hung case ends the run without its summary, which the bench script refuses
     initial begin
         #10_000_000_000;
@@ -743,9 +935,10 @@ module logic_tb;
         write = 1'b0;
         addr = 3'd4;
         wdata = '0;
-        case_cold(16);
-        case_cold(24);
-        case_cold(32);
+        case_cold(16, "cold_start_n16", "n16", ALPHA);
+        case_cold(24, "cold_start_n24", "n24", ALPHA);
+        case_cold(32, "cold_start_n32", "n32", ALPHA);
+        case_cold(32, "alpha_slow_corner", "alpha_slow", ALPHA_SLOW);
         case_cal_fail();
         case_zero_end();
         case_trim_end();
@@ -761,6 +954,12 @@ module logic_tb;
         case_random_div4();
         case_phase_hit(16'h000b, 1'b0, "phase_hit_mode1_auto_recal");
         case_phase_hit(16'h0009, 1'b1, "phase_hit_mode0_auto_recal");
+        case_mode_in_bias(16'h0003, 16'h0001, "mode_1_then_0_in_bias");
+        case_mode_in_bias(16'h0001, 16'h0003, "mode_0_then_1_in_bias");
+        case_mode_from_run();
+        case_dead_pump(1'b1, "dead_pump_after_step_warming");
+        case_dead_pump(1'b0, "dead_pump_after_step_cooling");
+        case_outage_status();
         if (misses == "")
             misses = " none";
         $display("logic.misses%s", misses);

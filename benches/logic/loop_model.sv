@@ -30,6 +30,8 @@ module loop_model
     real path_drift_per_us;
     real coarse_scale;
     real pump_scale;
+    real alpha;
+    bit  peak_armed;
     int  seed;
 
     // loop state
@@ -83,6 +85,8 @@ module loop_model
         path_drift_per_us = 0.0;
         coarse_scale = 1.0;
         pump_scale = 1.0;
+        alpha = ALPHA;
+        peak_armed = 1'b0;
         vint = 0.0;
         vctrl = 0.0;
         phase_error = 0.0;
@@ -111,7 +115,7 @@ module loop_model
 
     // one step of the loop at each reference edge
     always @(posedge ref_clk) begin : edge_step
-        real now, span, target, free_step, lock_point, ring_period, pull, detune, charge;
+        real now, span, target, free_step, lock_point, ring_period, half_range, centre, offset, settled, charge;
         int  turns;
         now = $realtime * 1e-12;
         span = now - last_edge;
@@ -123,17 +127,21 @@ module loop_model
         if (ring_on(now)) begin
             frequency = ring_frequency(band, vctrl, now);
             target = real'(n) / REF_PERIOD;
-            detune = frequency / target - 1.0;
             ring_period = 1.0 / frequency;
             free_step = real'(n) / frequency - span;
 
-            // injection sets the ring's phase to the nearest lock point of the last pulse
-            if (last_pulse && (detune < LOCK_RANGE && detune > -LOCK_RANGE)) begin
-                pull = PEAK_PULL * ring_period / PULL_PERIOD;
+            // The pull map is a sine of peak alpha T / 2 pi about its centre, both scaled from 4 GHz by the
+            // ring period. The pulse delays the ring by the map's value, so the ring settles where the map
+            // cancels the free step, and an error from there falls by (1 - alpha) a pulse.
+            half_range = alpha * ring_period / (2.0 * 3.14159265);
+            centre = PULL_CENTRE * ring_period / PULL_PERIOD;
+            if (last_pulse && centre + free_step < half_range && centre + free_step > -half_range) begin
                 lock_point = last_delay;
-                turns = $rtoi($floor((phase_error + free_step - lock_point) / ring_period + 0.5));
-                phase_error = lock_point + turns * ring_period
-                              - ring_period / (2.0 * 3.14159265) * $asin(clip(detune * REF_PERIOD / pull, -1.0, 1.0));
+                offset = phase_error + free_step - lock_point;
+                turns = $rtoi($floor(offset / ring_period + 0.5));
+                offset = offset - turns * ring_period;
+                settled = ring_period / (2.0 * 3.14159265) * $asin((centre + free_step) / half_range);
+                phase_error = lock_point + turns * ring_period + settled - free_step + (offset - settled) * (1.0 - alpha);
                 injected = 1'b1;
             end else begin
                 phase_error = phase_error + free_step;
@@ -144,7 +152,7 @@ module loop_model
                 while (phase_error < -REF_PERIOD)
                     phase_error = phase_error + REF_PERIOD;
             end
-            if (frequency / target > peak_ratio && !preset) begin
+            if (peak_armed && frequency / target > peak_ratio) begin
                 peak_ratio = frequency / target;
                 peak_time = now;
             end
@@ -152,7 +160,7 @@ module loop_model
             // pump: tracking pulse from the previous early, or the detector
             if (!hold && !preset) begin
                 if (track) begin
-                    charge = TRACK_CHARGE * (early ? -1.0 : 1.0);
+                    charge = early ? -TRACK_DOWN : TRACK_UP;
                     vint = vint + charge / FILTER_C1;
                     vctrl = vint;
                 end else begin
