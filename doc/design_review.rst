@@ -77,7 +77,7 @@ Plan
      - moderate
      - A missing-reference counter in the div4 domain asserts hold, clears lock and sets ref_lost (the architecture, section Sequences).
      - logic bench case with the reference stopped
-     - the logic bench passes its cases with the reference stopped in the run state and in fallback, where hold comes 237 ns after the last edge (runs/logic.txt)
+     - the logic bench passes its cases with the reference stopped in the run state and in fallback, where hold comes 254 ns after the last edge, and STATUS shows ref_lost during the outage (runs/logic.txt)
    * - 11
      - The calibration walk stepped from coarse code 124 to 128, which wraps to 0 in 7 bits and moves the injection by about 500 ps.
      - moderate

@@ -46,7 +46,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | rms jitter 10 kHz to 62.5 MHz with injection, at alpha 0.5 | 7.62 ps | 9.07 ps | 6.86 ps | at most 5 ps | model bench (noise budget) | estimate from the schematic |
 | the same in fallback | 20.5 ps | 23.3 ps | 18.7 ps | at most 10 ps | model bench (noise budget) | estimate from the schematic |
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
-| logic bench: failed checks, cases, unknown outputs after reset | 0, 18, 0 | | | 0, at least 6, 0 | logic bench | RTL |
+| logic bench: failed checks, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
 Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit f015b25, recorded in `runs/loop.*.txt` (attempt 4) and read from the same run's model-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
 

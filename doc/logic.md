@@ -34,13 +34,13 @@ dcode, inj_en, hold and track are registered on the falling edge of ref_clk. The
 
 | address | register | bits | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | 0 start, 2:1 mode, 3 auto_recal | 0 | start low holds the logic in idle with en low. Mode 0 is injection, 1 fallback only, 2 manual codes, and 3 is stored as 1. A write that changes the mode restarts from the band search. |
+| 0 | CTRL | 0 start, 2:1 mode, 3 auto_recal | 0 | start low holds the logic in idle with en low. Mode 0 is injection, 1 fallback only, 2 manual codes, and 3 is stored as 1. A change of mode takes effect in every state (see Mode changes). |
 | 1 | NDIV | 5:0 n | 32 | a value from 16 to 32 (bits 15:6 clear) is taken, clears n_error and restarts from the band search; any other value sets n_error and keeps n |
 | 2 | BAND | 4:0 band | 16 | write: the manual band, which restarts the sequence in mode 2. Read: the manual band in mode 2, otherwise the band in use. |
 | 3 | DCODE | 9:0 dcode | 512 | write: the manual code, taken at once in the run state of mode 2. Read: the manual code in mode 2, otherwise the code in use. |
-| 4 | STATUS | 0 lock, 1 inj_lock, 2 fallback, 3 cal_done, 4 cal_fail, 5 band_fail, 6 ref_lost, 7 n_error, 11:8 state | 0 | read only |
+| 4 | STATUS | 0 lock, 1 inj_lock, 2 fallback, 3 cal_done, 4 cal_fail, 5 band_fail, 6 ref_lost, 7 n_error, 11:8 state | 0 | read only; while the reference is missing, past the band search, ref_lost reads 1 and lock and inj_lock read 0 from the div4-domain watch |
 
-Addresses 5 to 7 read as zero. A write in the first two ref_clk cycles after rst_n rises is lost, because the register file is still held by the reset release. cal_fail, band_fail and ref_lost are cleared by a start from idle and by a restart.
+Addresses 5 to 7 read as zero. A write in the first two ref_clk cycles after rst_n rises is lost, because the register file is still held by the reset release. cal_fail, band_fail and ref_lost are cleared by a start from idle and by a restart, and cal_fail also by a change to mode 0.
 
 ## States
 
@@ -49,14 +49,14 @@ Addresses 5 to 7 read as zero. A write in the first two ref_clk cycles after rst
 | 0 | idle | 0 | 1 | 0 | 0 | 0 | bias when start is set |
 | 1 | bias | 1 | 1 | 0 | 0 | 0 | search after 8 toggles of div4 |
 | 2 | search | 1 | 1 | 0 | 0 | 0 | acquire with the chosen band |
-| 3 | acquire | 1 | 0 | 0 | 0 | 0 | calibration, run (mode 2) or fallback on lock; search or fallback on time-out |
-| 4 | calibration | 1 | 0 | 1 | 1 | 0 | run, or fallback with cal_fail |
-| 5 | run | 1 | 0 | 1, 0 one cycle in 16 | 1, 0 one cycle in 16 | 1 | step, fallback, calibration (trim at an end) |
-| 6 | fallback | 1 | 0 | 0 | 0 | 0 | step, calibration (auto_recal) |
-| 7 | step | 1 | 1 toward a faster band | 1 | 0 | 0 | acquire |
+| 3 | acquire | 1 | 0 | 0 | 0 | 0 | calibration, run (mode 2) or fallback on lock; on time-out search or fallback, or after a band step fallback or step back |
+| 4 | calibration | 1 | 0 | 1 | 1 | 0 | run, or fallback with cal_fail or on mode 1 |
+| 5 | run | 1 | 0 | 1, 0 one cycle in 16 | 1, 0 one cycle in 16 | 1 | step, fallback (loss of lock, mode 1), calibration (trim at an end, mode 0 written) |
+| 6 | fallback | 1 | 0 | 0 | 0 | 0 | step, calibration (auto_recal, mode 0 written) |
+| 7 | step | 1 | 1 toward a faster band and on a step back | 1 | 0 | 0 | acquire, or fallback after a step back |
 | 8 | reference lost | 1 | 0 | 1 | 0 | 0 | fallback when div4 sees the reference again |
 
-lock is set in run and in fallback once the loop is locked, and inj_lock in run. fallback is set in mode 1 from the start, after cal_fail, after a loss of lock, after band_fail and after a lost reference, and is cleared by a successful calibration. A low start returns every state to idle, and a restart (valid n, new mode, manual band in mode 2) sends every state after bias to the band search.
+lock is set in run and in fallback once the loop is locked, and inj_lock in run. fallback is set in mode 1 from the start, after cal_fail, after a loss of lock, after band_fail and after a lost reference, and is cleared by a successful calibration. A low start returns every state to idle, and a restart (valid n, a change to mode 2, a manual band in mode 2) sends every state after bias to the band search. In mode 2 the search state only sets the manual band under preset, without counting.
 
 ## Cold start
 
@@ -70,7 +70,20 @@ lock is set in run and in fallback once the loop is locked, and inj_lock in run.
 
 Each count opens the div4 counter for 256 cycles. The enable crosses into the div4 domain through two flops, and its first edge there clears the counter to one. When the enable falls, the counter stops and toggles done, which returns through two flops. The count is read only after that toggle, so the binary value is stable when it crosses. A count whose done toggle has not returned after 128 cycles reads as zero. Every band change waits 16 cycles before the count, and the chosen band is kept under preset for 16 more cycles.
 
-An acquire that does not lock within 1500 cycles (12 us) restarts the band search. A second time-out sets band_fail and leaves the loop in fallback, where it keeps trying to lock with no time-out.
+An acquire of a cold start or restart that does not lock within 1500 cycles (12 us) restarts the band search. A second time-out sets band_fail and leaves the loop in fallback, where it keeps trying to lock with no time-out.
+
+An acquire that times out after a band step never searches, because the clock is live and the search visits faster bands with lock clear. It sets band_fail and enters fallback with lock clear in the slower of the two bands. After a step to a slower band it stays there. After a step to a faster band it steps back under preset first, because the band it left at vhi is the slower one. Returning to a faster band left at vlo would start the ring about one band reach above N f_ref (about 1.12 N f_ref under preset), so that is never done.
+
+## Mode changes
+
+A write of CTRL that changes the mode between 0 and 1 takes effect in every state after idle, the bias wait included, and keeps the band and vctrl. Only a cold start, a write of n or a change to mode 2 goes through the band search.
+
+| new mode | bias, search, acquire, step, reference lost | calibration, run | fallback |
+|---|---|---|---|
+| 1 | fallback set; the first lock enters fallback | injection off, fallback, lock cleared until the detector shows it again | stays |
+| 0 | cal_fail cleared (and fallback in bias and search); the first lock starts the calibration | a run entered in mode 2 calibrates at the same band | calibration at once if locked, otherwise after the relock |
+
+A change from mode 2 to mode 0 or 1 keeps the manual band in the same way.
 
 ## Calibration
 
@@ -91,8 +104,8 @@ The watches act in run and fallback. The missing-reference watch also acts in ac
 | watch | trigger | action |
 |---|---|---|
 | loss of lock | inwin low on 4 of the last 8 cycles | run: injection and tracking off, hold off, lock and inj_lock cleared, fallback set. Fallback: lock cleared until 64 cycles of inwin. With auto_recal set, in mode 0 and with cal_fail clear, calibration follows the relock. |
-| vctrl window | vlo or vhi on 16 consecutive cycles (not in mode 2) | band step toward the centre (vhi to a faster band), then acquire, then calibration unless in fallback. At band 0 or 31 the band stays and band_fail is set. |
-| missing reference | 6 div4 cycles with no change of a heartbeat that toggles every 8 reference cycles | hold asserted and lock cleared directly from the div4 domain; when the reference returns, ref_lost and fallback are set and the loop relocks in fallback |
+| vctrl window | vlo or vhi on 16 consecutive cycles (not in mode 2, not while band_fail is set) | band step toward the centre (vhi to a faster band), then acquire, then calibration unless in fallback. At band 0 or 31 the band stays and band_fail is set. |
+| missing reference | 6 div4 cycles with no change of a heartbeat that toggles every 8 reference cycles | hold asserted, lock cleared and, past the band search, STATUS ref_lost set and inj_lock cleared directly from the div4 domain; when the reference returns, the sequencer sets ref_lost and fallback and the loop relocks in fallback |
 
 A band step clears lock and inj_lock and turns injection off on the cycle it starts. The band moves 4 cycles later, after inj_en has fallen. A step to a faster band first asserts preset and waits until it has been on for 512 cycles, so the new band starts below N f_ref.
 
@@ -112,24 +125,32 @@ Near lock div4 runs at f_ref/4, so the 64 ns heartbeat levels are all seen there
 
 ## Verification
 
-The logic bench (`python3 benches/logic.py`, bench logic of signoff/jamclk.toml) compiles the RTL with a behavioural loop model and a self-checking testbench in Icarus (`iverilog -g2012`), runs every case in one simulation, and then runs a separate reset test. It prints failures, cases, missed_cases and unknown_outputs, and lists missed cases on stderr.
+The logic bench (`python3 benches/logic.py`, bench logic of signoff/jamclk.toml) compiles the RTL with a behavioural loop model and a self-checking testbench in Icarus (`iverilog -g2012`), runs every case in one simulation, and then runs a separate reset test. It prints failures, cases, missed_cases, unknown_outputs and every figure that the testbench reports (a `logic.figure` line), and lists missed cases on stderr. A case that misses stays in the list and raises failures.
 
-The model (benches/logic/loop_model.sv) takes one step at each reference edge. The ring frequency of each band follows f_low · exp(k (vctrl − 0.35 V)) with f_low and k interpolated from the ring record. Phase error is carried from edge to edge, the detector and pump move vint and vctrl through the filter, and injection sets the phase to the nearest lock point of the last pulse's delay (dcdl record), shifted by the pull that the free-running error needs (injlock record). early, inwin, vlo and vhi follow from the phase error and vctrl, and a stopped reference leaves the pump's down current on. Its numbers are written by benches/logic/fits.py into tests/cases/logic_fits_pkg.sv from runs/ring.tt.txt, runs/injlock.tt.txt, runs/pump.tt.txt and runs/dcdl.tt.txt, with the filter and preset resistor of ip/filter.sp and ip/pump.sp, the tracking charge of the pump's tracking pair and the detector's tracking pulse (12.5 uA for 250 ps) and the detector's measured window (±60 ps). The bench refuses to run when the package is not what fits.py writes from the current records.
+The model (benches/logic/loop_model.sv) takes one step at each reference edge. The ring frequency of each band follows f_low · exp(k (vctrl − 0.35 V)) with f_low and k interpolated from the ring record. Phase error is carried from edge to edge, and the detector and pump move vint and vctrl through the filter. The pull of an injection pulse is a sine of peak α T/2π about its centre, both scaled from 4 GHz by the ring period, with its lock point at the last pulse's delay (dcdl record). The ring settles where the pull cancels the free-running step, and a phase error from there falls by (1 − α) with each pulse. A pulse is lost, and the ring runs free, when the free-running step and the centre together exceed the peak pull. early, inwin, vlo and vhi follow from the phase error and vctrl, and a stopped reference leaves the pump's down current on. The peak output frequency is recorded on every cycle after the first lock of a case, under preset or not.
+
+The model's numbers are written by benches/logic/fits.py into tests/cases/logic_fits_pkg.sv, which says so in its first line. The tracking charges (4.48 fC up, 4.33 fC down) and the pull's α (1.66) and centre (15.4 ps at 4 GHz) come from the model bench's typical fits (runs/model.tt.fits.json), the slow corner's α (1.10) from runs/injlock.slow.txt, and the bands, pump and delay line from runs/ring.tt.txt, runs/pump.tt.txt and runs/dcdl.tt.txt. The filter and preset resistor are those of ip/filter.sp and ip/pump.sp, and the lock window is the detector's measured ±60 ps. The bench refuses to run when the package is not what fits.py writes from the current records. Note that the fits' α of 1.66 comes from the steepest slope of a pull map fitted with five coefficients, and the transistor step response at typical gives about 0.41, so the bench runs at a stronger pull than the transistors show.
 
 Every case also checks three invariants on every change: dcode and inj_en move only while ref_clk is low; lock and inj_en are low whenever the band moves; and preset has been on for at least 500 cycles whenever the band moves to a faster one.
 
 | case | what is checked |
 |---|---|
-| cold_start_n16, n24, n32 | states bias, search, acquire, calibration, run in order; nearest band; run within 30 us; lock, inj_lock and cal_done; 100 gaps in 1600 cycles; injected phase error under two fine steps |
+| cold_start_n16, n24, n32 | states bias, search, acquire, calibration, run in order; nearest band; run within 30 us; lock, inj_lock and cal_done; 100 gaps in 1600 cycles; injected phase error under two fine steps plus 1 ps |
+| alpha_slow_corner | the cold start at N = 32 with the slow corner's α |
 | calibration_cannot_succeed | 1.55 ps coarse steps and zeros half a ring period away: cal_fail at coarse 0 or 127, fallback with lock, no step over 4 codes, no second calibration after a phase hit with auto_recal set |
-| zero_near_code_end | zero near code 126: the walk reaches 126 and the phase error after calibration is under two fine steps |
-| trim_end_recalibration | path delay drifting by 0.4 ps/us: the trim follows one fine step at a time to the end of the code, calibration restarts from 64 and lands on the next zero near code 47 |
+| zero_near_code_end | zero near code 126: the walk reaches 126 and the phase error after calibration is under two fine steps plus 1 ps |
+| trim_end_recalibration | path delay drifting by 0.4 ps/us: the trim follows one fine step at a time to the end of the code, calibration restarts from 64 and lands on the next zero, one 2 GHz period below the end (near code 52) |
 | late_vcc | vcc 6 us after start: bias waits, then a normal cold start |
-| acquire_timeout | dead pump: the search restarts after 12 us, the second time-out sets band_fail and fallback, injection never turns on |
+| acquire_timeout | dead pump from a cold start: the search restarts after 12 us, the second time-out sets band_fail and fallback, injection never turns on |
 | window_run_warm_up | ring slowing in run: three band steps, each followed by acquire, calibration and run; peak output at most 1.01 N f_ref |
 | window_fallback_drift | mode 1, ring slowing by 40 % and then speeding up by 60 %: steps up and down, lock again after each, no calibration or injection, peak output at most 1.01 N f_ref |
+| dead_pump_after_step_warming | run at N = 32 near vhi, the ring slowing, and the pump dead from the step on: one step up, a time-out, one step back under preset, then fallback with band_fail and lock clear, no search, peak output at most 1.01 N f_ref |
+| dead_pump_after_step_cooling | the same near vlo with the ring speeding up: one step down, a time-out, fallback in the slower band with band_fail and lock clear, no search |
+| mode_1_then_0_in_bias, mode_0_then_1_in_bias | n = 24, CTRL with start and one mode, the other mode three cycles later in the bias wait: mode 0 last ends in run after calibration with fallback clear; mode 1 last ends locked in fallback with the fallback flag and output set, no calibration or injection |
+| mode_change_from_run | run at N = 32, then mode 1: fallback with injection off at once and lock again; then mode 0: calibration and run; the band, no search, no step and no preset throughout, peak output at most 1.01 N f_ref |
 | reference_stopped | reference stopped for 5 us in run: hold on and lock off within 1.5 us, vint held, ref_lost and fallback after the return |
-| reference_stopped_fallback | the same in fallback, where the pump's down current runs until hold: hold within 400 ns and vint within 80 mV |
+| reference_stopped_fallback | the same in fallback, where the pump's down current runs until hold: hold within 400 ns, ref_lost set and lock clear in STATUS then, and vint within 80 mV |
+| reference_outage_status | reference stopped in run: STATUS, read with no reference clock, shows ref_lost with lock and inj_lock clear within 5 us and for 4 us more; after the return ref_lost stays set on every cycle and the loop ends in fallback |
 | manual_codes | mode 2: written band and code used, no calibration or trim, a written code taken in run, a written band restarts |
 | bad_n_write | n of 15, 33, 0 and 63: n_error set, n and the run state kept; then n of 20 restarts and lands on the right band |
 | reset_mid_sequence | reset in calibration: reset values at once, idle until start, then a normal cold start |
@@ -137,18 +158,26 @@ Every case also checks three invariants on every change: dcode and inj_en move o
 | phase_hit_mode1_auto_recal | 2 ns reference phase step in mode 1 with auto_recal: lock cleared, relock in fallback, never calibration or injection |
 | phase_hit_mode0_auto_recal | the same in mode 0: calibration once after the relock, then run |
 
-The drift cases are compressed in time. In the run-state window case the ring slows by 0.01 % a microsecond, 6.5 times the rate of a die warming by 5 K/ms, and tracking with the pump's tracking charge (12.5 uA for 250 ps, 3.1 fC) keeps up with it. The fallback case drifts by 0.05 % and 0.2 % a microsecond. The model has no noise, no early-flop offset and no mean pull of the pulse.
+The drift cases are compressed in time. In the run-state window case the ring slows by 0.01 % a microsecond, 6.5 times the rate of a die warming by 5 K/ms, and tracking with the fitted tracking charges keeps up with it. The fallback case drifts by 0.05 % and 0.2 % a microsecond. The dead-pump cases start from run with vctrl 4 mV inside its window, and the ring frequency is held as it moves there, as if tracking had followed a slow drift. The model has no noise and no early-flop offset.
 
-The reset test (benches/logic/reset_tb.sv) starts the RTL with every flop unknown, unknown analog inputs and a still div4. It checks every output at every address while rst_n is low and for 50 cycles after its release, and counts the output ports that were ever unknown.
+The reset test (benches/logic/reset_tb.sv) starts the RTL with every flop unknown, unknown analog inputs and a still div4. It checks every output at every address while rst_n is low and after its release, first with div4 still and then with div4 running at f_ref/4, inwin high and early given by a zero at code 560. It then writes n and start and follows the sequence through bias, search, acquire and calibration to run. The div4-domain count, done toggle and missing-reference flag are checked with the outputs. It counts the ports that were ever unknown, and the bench refuses a reset test that did not pass through states 0 to 5.
 
-| figure | value | run |
-|---|---|---|
-| failed checks | 0 | logic bench, RTL with the behavioural model (runs/logic.txt) |
-| cases | 18, none missed | the same |
-| unknown outputs after reset | 0 | the same |
-| cold start to run, N = 16 / 24 / 32 | 20.8 / 21.1 / 19.0 us | the same, model at typical fits |
-| peak output through band steps, run / fallback | 1.0081 / 1.0083 N f_ref | the same |
-| hold after a stopped reference in fallback | 236 ns, vint 44 mV lower | the same |
-| CPU time | 25 s (Icarus 13.0), 32 s (Icarus 12.0) | the same |
+| figure | value |
+|---|---|
+| failed checks | 0 |
+| cases | 25, none missed |
+| unknown outputs after reset | 0 |
+| cold start to run, N = 16 / 24 / 32 | 20.58 / 21.32 / 18.79 us |
+| injected phase error after calibration, N = 16 / 24 / 32 | 2.97 / 2.03 / 3.46 ps |
+| cold start to run and phase error at the slow corner's α, N = 32 | 19.46 us, 1.22 ps |
+| peak output through band steps, run / fallback | 1.0084 / 1.0083 N f_ref |
+| peak output with a dead pump after a step, warming / cooling | 1.0003 / 1.0003 N f_ref |
+| peak output through a change of mode from run | 1.0000 N f_ref |
+| hold after a stopped reference in fallback | 254 ns, vint 46.4 mV lower |
+| ref_lost in STATUS after a stopped reference in run | 280 ns |
+| counts checked against the model | 40 |
+| CPU time | 29.5 s (Icarus 13.0), 35.6 s (Icarus 12.0) |
 
-Yosys (`read_slang rtl/*.sv --top jamclk_ctrl; synth -top jamclk_ctrl; stat`) maps the design to 1791 generic cells, 262 of them flip-flops, with no latch and no warning. The design has not been through the OpenROAD flow.
+Every figure is from one run (`signoff sim signoff/jamclk.toml logic --corner tt --samples 0 -j 1 --out build/logic/run1`, runs/logic.txt). The phase error after calibration is larger at α = 1.66 than at 1.10 because the pulse after each gated cycle overshoots, and tracking against the trim's fine step lets the frequency wander by up to about 2.5e-4.
+
+Yosys (`read_slang rtl/*.sv --top jamclk_ctrl; synth -top jamclk_ctrl; stat`) maps the design to 1934 generic cells, 267 of them flip-flops, with no latch and no warning from the SystemVerilog reader. The design has not been through the OpenROAD flow.
