@@ -45,201 +45,144 @@ module loop_ctrl (
 
   // Every flop is forced to its run-state value until the first rising edge of refclk and released there.
   // The release runs in the active region of that edge, ahead of the flops' own updates, so the edge is
-  // taken by the RTL from the held values.
+  // taken by the RTL from the held values. Each list below is applied once with force and once with
+  // release, so the two cannot drift apart.
+  `define LOOP_CTRL_HOLD(path, value) force path = value;
+  `define LOOP_CTRL_FREE(path, value) release path;
+
+  // reset releases
+  `define LOOP_CTRL_RESETS(apply) \
+    `apply(ctrl.reset_sync.meta, 1'b1) \
+    `apply(ctrl.reset_sync.rst_n_sync, 1'b1) \
+    `apply(ctrl.counter.reset_sync.meta, 1'b1) \
+    `apply(ctrl.counter.reset_sync.rst_n_sync, 1'b1) \
+    `apply(ctrl.watch.reset_sync.meta, 1'b1) \
+    `apply(ctrl.watch.reset_sync.rst_n_sync, 1'b1)
+
+  // input flops as in lock, div4 and early followed
+  `define LOOP_CTRL_INPUTS(apply) \
+    `apply(ctrl.flag_flops.meta, flags_in_lock) \
+    `apply(ctrl.flag_flops.q, flags_in_lock) \
+    `apply(ctrl.return_flops.meta, 2'b00) \
+    `apply(ctrl.return_flops.q, 2'b00)
+
+  // falling-edge output register
+  `define LOOP_CTRL_OUTPUTS(apply) \
+    `apply(ctrl.dcode, dcode_preset) \
+    `apply(ctrl.inj_en, 1'b1) \
+    `apply(ctrl.hold_q, 1'b1) \
+    `apply(ctrl.track, 1'b1)
+
+  // registers: started in mode 0 at n = DIVIDE
+  `define LOOP_CTRL_REGISTERS(apply) \
+    `apply(ctrl.regs.start, 1'b1) \
+    `apply(ctrl.regs.mode, 2'd0) \
+    `apply(ctrl.regs.auto_recal, 1'b0) \
+    `apply(ctrl.regs.n, 6'(DIVIDE)) \
+    `apply(ctrl.regs.band_manual, 5'd16) \
+    `apply(ctrl.regs.dcode_manual, 10'd512) \
+    `apply(ctrl.regs.n_error, 1'b0) \
+    `apply(ctrl.regs.restart, 1'b0) \
+    `apply(ctrl.regs.mode_change, 1'b0)
+
+  // sequencer in run after calibration
+  `define LOOP_CTRL_SEQUENCER(apply) \
+    `apply(ctrl.seq.st, ctrl.seq.RUN) \
+    `apply(ctrl.seq.search_phase, ctrl.seq.SETTLE) \
+    `apply(ctrl.seq.cal_phase, ctrl.seq.FIRST) \
+    `apply(ctrl.seq.cal_after_wait, ctrl.seq.FINE) \
+    `apply(ctrl.seq.timer, 11'd0) \
+    `apply(ctrl.seq.div4_last, div4) \
+    `apply(ctrl.seq.toggles, 4'd8) \
+    `apply(ctrl.seq.bit_index, 3'd0) \
+    `apply(ctrl.seq.search_final, 2'd0) \
+    `apply(ctrl.seq.base, 5'(BAND)) \
+    `apply(ctrl.seq.kept_valid, 1'b1) \
+    `apply(ctrl.seq.kept_count, 9'd64) \
+    `apply(ctrl.seq.above_valid, 1'b0) \
+    `apply(ctrl.seq.above_band, 5'd0) \
+    `apply(ctrl.seq.above_count, 9'd0) \
+    `apply(ctrl.seq.done_last, 1'b0) \
+    `apply(ctrl.seq.retried, 1'b0) \
+    `apply(ctrl.seq.fallback_path, 1'b0) \
+    `apply(ctrl.seq.lock_run, 7'd0) \
+    `apply(ctrl.seq.step_up, 1'b0) \
+    `apply(ctrl.seq.moved_up, 1'b0) \
+    `apply(ctrl.seq.after_step, 1'b0) \
+    `apply(ctrl.seq.retreat, 1'b0) \
+    `apply(ctrl.seq.stride, 3'd1) \
+    `apply(ctrl.seq.walk_up, 1'b0) \
+    `apply(ctrl.seq.last_early, 1'b0) \
+    `apply(ctrl.seq.fine_bit, 2'd0) \
+    `apply(ctrl.seq.early_votes, 5'd0) \
+    `apply(ctrl.seq.trim_samples, 8'd0) \
+    `apply(ctrl.seq.trim_early, 9'd0) \
+    `apply(ctrl.seq.count_enable, 1'b0) \
+    `apply(ctrl.seq.en, 1'b1) \
+    `apply(ctrl.seq.band, 5'(BAND)) \
+    `apply(ctrl.seq.preset, 1'b0) \
+    `apply(ctrl.seq.hold_next, 1'b1) \
+    `apply(ctrl.seq.inj_next, 1'b1) \
+    `apply(ctrl.seq.track_next, 1'b1) \
+    `apply(ctrl.seq.dcode_next, dcode_preset) \
+    `apply(ctrl.seq.lock, 1'b1) \
+    `apply(ctrl.seq.inj_lock, 1'b1) \
+    `apply(ctrl.seq.fallback, 1'b0) \
+    `apply(ctrl.seq.cal_done, 1'b1) \
+    `apply(ctrl.seq.cal_fail, 1'b0) \
+    `apply(ctrl.seq.band_fail, 1'b0) \
+    `apply(ctrl.seq.ref_lost, 1'b0) \
+    `apply(ctrl.seq.preset_time, 10'd0) \
+    `apply(ctrl.seq.pulse_pipe, 4'b1111) \
+    `apply(ctrl.seq.inwin_history, 8'hff) \
+    `apply(ctrl.seq.low_run, 5'd0) \
+    `apply(ctrl.seq.high_run, 5'd0)
+
+  // Gating: the slot starts at 0 with the gate at FIRST_GATE, so edge FIRST_GATE is the first left out
+  // and its tracking edge follows two later. From the slot's wrap at edge 15 the LFSR, started at its
+  // reset value, places one gate in each window of 16 as in the product.
+  `define LOOP_CTRL_GATING(apply) \
+    `apply(ctrl.seq.slot, 4'd0) \
+    `apply(ctrl.seq.gate_slot, 4'(FIRST_GATE)) \
+    `apply(ctrl.seq.lfsr, 8'h5a)
+
+  // The heartbeat toggles on the first edge, and the missing-reference watch is held quiet until then,
+  // because the reference is absent while div4 already runs.
+  `define LOOP_CTRL_WATCH(apply) \
+    `apply(ctrl.seq.beat_count, 4'd7) \
+    `apply(ctrl.watch.beat_flops.meta, 1'b0) \
+    `apply(ctrl.watch.beat_flops.q, 1'b0) \
+    `apply(ctrl.watch.beat_last, 1'b0) \
+    `apply(ctrl.watch.quiet, 3'd0) \
+    `apply(ctrl.watch.missing, 1'b0)
+
+  // band-search counter idle
+  `define LOOP_CTRL_COUNTER(apply) \
+    `apply(ctrl.counter.enable_flops.meta, 1'b0) \
+    `apply(ctrl.counter.enable_flops.q, 1'b0) \
+    `apply(ctrl.counter.enable_last, 1'b0) \
+    `apply(ctrl.counter.count, 9'd64) \
+    `apply(ctrl.counter.done, 1'b0)
+
+  `define LOOP_CTRL_RUN_STATE(apply) \
+    `LOOP_CTRL_RESETS(apply) `LOOP_CTRL_INPUTS(apply) `LOOP_CTRL_OUTPUTS(apply) `LOOP_CTRL_REGISTERS(apply) \
+    `LOOP_CTRL_SEQUENCER(apply) `LOOP_CTRL_GATING(apply) `LOOP_CTRL_WATCH(apply) `LOOP_CTRL_COUNTER(apply)
+
   initial begin
-    // reset releases
-    force ctrl.reset_sync.meta = 1'b1;
-    force ctrl.reset_sync.rst_n_sync = 1'b1;
-    force ctrl.counter.reset_sync.meta = 1'b1;
-    force ctrl.counter.reset_sync.rst_n_sync = 1'b1;
-    force ctrl.watch.reset_sync.meta = 1'b1;
-    force ctrl.watch.reset_sync.rst_n_sync = 1'b1;
-
-    // input flops as in lock, div4 and early followed
-    force ctrl.flag_flops.meta = flags_in_lock;
-    force ctrl.flag_flops.q = flags_in_lock;
-    force ctrl.return_flops.meta = 2'b00;
-    force ctrl.return_flops.q = 2'b00;
-
-    // falling-edge output register
-    force ctrl.dcode = dcode_preset;
-    force ctrl.inj_en = 1'b1;
-    force ctrl.hold_q = 1'b1;
-    force ctrl.track = 1'b1;
-
-    // registers: started in mode 0 at n = DIVIDE
-    force ctrl.regs.start = 1'b1;
-    force ctrl.regs.mode = 2'd0;
-    force ctrl.regs.auto_recal = 1'b0;
-    force ctrl.regs.n = 6'(DIVIDE);
-    force ctrl.regs.band_manual = 5'd16;
-    force ctrl.regs.dcode_manual = 10'd512;
-    force ctrl.regs.n_error = 1'b0;
-    force ctrl.regs.restart = 1'b0;
-    force ctrl.regs.mode_change = 1'b0;
-
-    // sequencer in run after calibration
-    force ctrl.seq.st = ctrl.seq.RUN;
-    force ctrl.seq.search_phase = ctrl.seq.SETTLE;
-    force ctrl.seq.cal_phase = ctrl.seq.FIRST;
-    force ctrl.seq.cal_after_wait = ctrl.seq.FINE;
-    force ctrl.seq.timer = 11'd0;
-    force ctrl.seq.div4_last = div4;
-    force ctrl.seq.toggles = 4'd8;
-    force ctrl.seq.bit_index = 3'd0;
-    force ctrl.seq.search_final = 2'd0;
-    force ctrl.seq.base = 5'(BAND);
-    force ctrl.seq.kept_valid = 1'b1;
-    force ctrl.seq.kept_count = 9'd64;
-    force ctrl.seq.above_valid = 1'b0;
-    force ctrl.seq.above_band = 5'd0;
-    force ctrl.seq.above_count = 9'd0;
-    force ctrl.seq.done_last = 1'b0;
-    force ctrl.seq.retried = 1'b0;
-    force ctrl.seq.fallback_path = 1'b0;
-    force ctrl.seq.lock_run = 7'd0;
-    force ctrl.seq.step_up = 1'b0;
-    force ctrl.seq.moved_up = 1'b0;
-    force ctrl.seq.after_step = 1'b0;
-    force ctrl.seq.retreat = 1'b0;
-    force ctrl.seq.stride = 3'd1;
-    force ctrl.seq.walk_up = 1'b0;
-    force ctrl.seq.last_early = 1'b0;
-    force ctrl.seq.fine_bit = 2'd0;
-    force ctrl.seq.early_votes = 5'd0;
-    force ctrl.seq.trim_samples = 8'd0;
-    force ctrl.seq.trim_early = 9'd0;
-    force ctrl.seq.count_enable = 1'b0;
-    force ctrl.seq.en = 1'b1;
-    force ctrl.seq.band = 5'(BAND);
-    force ctrl.seq.preset = 1'b0;
-    force ctrl.seq.hold_next = 1'b1;
-    force ctrl.seq.inj_next = 1'b1;
-    force ctrl.seq.track_next = 1'b1;
-    force ctrl.seq.dcode_next = dcode_preset;
-    force ctrl.seq.lock = 1'b1;
-    force ctrl.seq.inj_lock = 1'b1;
-    force ctrl.seq.fallback = 1'b0;
-    force ctrl.seq.cal_done = 1'b1;
-    force ctrl.seq.cal_fail = 1'b0;
-    force ctrl.seq.band_fail = 1'b0;
-    force ctrl.seq.ref_lost = 1'b0;
-    force ctrl.seq.preset_time = 10'd0;
-    force ctrl.seq.pulse_pipe = 4'b1111;
-    force ctrl.seq.inwin_history = 8'hff;
-    force ctrl.seq.low_run = 5'd0;
-    force ctrl.seq.high_run = 5'd0;
-
-    // Gating: the slot starts at 0 with the gate at FIRST_GATE, so edge FIRST_GATE is the first left out
-    // and its tracking edge follows two later. From the slot's wrap at edge 15 the LFSR, started at its
-    // reset value, places one gate in each window of 16 as in the product.
-    force ctrl.seq.slot = 4'd0;
-    force ctrl.seq.gate_slot = 4'(FIRST_GATE);
-    force ctrl.seq.lfsr = 8'h5a;
-
-    // The heartbeat toggles on the first edge, and the missing-reference watch is held quiet until then,
-    // because the reference is absent while div4 already runs.
-    force ctrl.seq.beat_count = 4'd7;
-    force ctrl.watch.beat_flops.meta = 1'b0;
-    force ctrl.watch.beat_flops.q = 1'b0;
-    force ctrl.watch.beat_last = 1'b0;
-    force ctrl.watch.quiet = 3'd0;
-    force ctrl.watch.missing = 1'b0;
-
-    // band-search counter idle
-    force ctrl.counter.enable_flops.meta = 1'b0;
-    force ctrl.counter.enable_flops.q = 1'b0;
-    force ctrl.counter.enable_last = 1'b0;
-    force ctrl.counter.count = 9'd64;
-    force ctrl.counter.done = 1'b0;
-
+    `LOOP_CTRL_RUN_STATE(LOOP_CTRL_HOLD)
     @(posedge refclk);
-    release ctrl.reset_sync.meta;
-    release ctrl.reset_sync.rst_n_sync;
-    release ctrl.counter.reset_sync.meta;
-    release ctrl.counter.reset_sync.rst_n_sync;
-    release ctrl.watch.reset_sync.meta;
-    release ctrl.watch.reset_sync.rst_n_sync;
-    release ctrl.flag_flops.meta;
-    release ctrl.flag_flops.q;
-    release ctrl.return_flops.meta;
-    release ctrl.return_flops.q;
-    release ctrl.dcode;
-    release ctrl.inj_en;
-    release ctrl.hold_q;
-    release ctrl.track;
-    release ctrl.regs.start;
-    release ctrl.regs.mode;
-    release ctrl.regs.auto_recal;
-    release ctrl.regs.n;
-    release ctrl.regs.band_manual;
-    release ctrl.regs.dcode_manual;
-    release ctrl.regs.n_error;
-    release ctrl.regs.restart;
-    release ctrl.regs.mode_change;
-    release ctrl.seq.st;
-    release ctrl.seq.search_phase;
-    release ctrl.seq.cal_phase;
-    release ctrl.seq.cal_after_wait;
-    release ctrl.seq.timer;
-    release ctrl.seq.div4_last;
-    release ctrl.seq.toggles;
-    release ctrl.seq.bit_index;
-    release ctrl.seq.search_final;
-    release ctrl.seq.base;
-    release ctrl.seq.kept_valid;
-    release ctrl.seq.kept_count;
-    release ctrl.seq.above_valid;
-    release ctrl.seq.above_band;
-    release ctrl.seq.above_count;
-    release ctrl.seq.done_last;
-    release ctrl.seq.retried;
-    release ctrl.seq.fallback_path;
-    release ctrl.seq.lock_run;
-    release ctrl.seq.step_up;
-    release ctrl.seq.moved_up;
-    release ctrl.seq.after_step;
-    release ctrl.seq.retreat;
-    release ctrl.seq.stride;
-    release ctrl.seq.walk_up;
-    release ctrl.seq.last_early;
-    release ctrl.seq.fine_bit;
-    release ctrl.seq.early_votes;
-    release ctrl.seq.trim_samples;
-    release ctrl.seq.trim_early;
-    release ctrl.seq.count_enable;
-    release ctrl.seq.en;
-    release ctrl.seq.band;
-    release ctrl.seq.preset;
-    release ctrl.seq.hold_next;
-    release ctrl.seq.inj_next;
-    release ctrl.seq.track_next;
-    release ctrl.seq.dcode_next;
-    release ctrl.seq.lock;
-    release ctrl.seq.inj_lock;
-    release ctrl.seq.fallback;
-    release ctrl.seq.cal_done;
-    release ctrl.seq.cal_fail;
-    release ctrl.seq.band_fail;
-    release ctrl.seq.ref_lost;
-    release ctrl.seq.preset_time;
-    release ctrl.seq.pulse_pipe;
-    release ctrl.seq.inwin_history;
-    release ctrl.seq.low_run;
-    release ctrl.seq.high_run;
-    release ctrl.seq.slot;
-    release ctrl.seq.gate_slot;
-    release ctrl.seq.lfsr;
-    release ctrl.seq.beat_count;
-    release ctrl.watch.beat_flops.meta;
-    release ctrl.watch.beat_flops.q;
-    release ctrl.watch.beat_last;
-    release ctrl.watch.quiet;
-    release ctrl.watch.missing;
-    release ctrl.counter.enable_flops.meta;
-    release ctrl.counter.enable_flops.q;
-    release ctrl.counter.enable_last;
-    release ctrl.counter.count;
-    release ctrl.counter.done;
+    `LOOP_CTRL_RUN_STATE(LOOP_CTRL_FREE)
   end
 endmodule
+
+`undef LOOP_CTRL_HOLD
+`undef LOOP_CTRL_FREE
+`undef LOOP_CTRL_RUN_STATE
+`undef LOOP_CTRL_RESETS
+`undef LOOP_CTRL_INPUTS
+`undef LOOP_CTRL_OUTPUTS
+`undef LOOP_CTRL_REGISTERS
+`undef LOOP_CTRL_SEQUENCER
+`undef LOOP_CTRL_GATING
+`undef LOOP_CTRL_WATCH
+`undef LOOP_CTRL_COUNTER
