@@ -123,6 +123,23 @@ Near lock div4 runs at f_ref/4, so the 64 ns heartbeat levels are all seen there
 | dcode, inj_en, hold, track | ref_clk rising | ref_clk falling | one register |
 | rst_n | pin | ref_clk, div4 | asynchronous assert, release through two flops in each domain |
 
+## Transistor loop wrapper
+
+The transistor loop bench runs jamclk_ctrl through ngspice's d_cosim (simulation="ivlng") in the wrapper loop_ctrl of benches/loop/ctrl_run.sv. The wrapper has one input and one output vector, because vlnggen reorders separate ports. The bench writes loop_params.svh (`localparam int BAND = 22; localparam int DIVIDE = 32;`) into a folder and builds the wrapper with `iverilog -g2012 -I <folder> -s loop_ctrl -o ctrl.vvp rtl/*.sv benches/loop/ctrl_run.sv`.
+
+| vector | bits, msb first |
+|---|---|
+| din[15:0] | refclk, div4, early, inwin, vlo, vhi, dcode_preset[9:0] |
+| dout[25:0] | band[4:0], n[5:0], dcode[9:0], en, preset, hold, inj_en, track |
+
+The node list of each vector in the deck starts at its msb. ngspice does not check the node count against the vector width, and a 27-bit dout on 26 nodes ran with every output shifted by one bit, so the lists must have exactly 16 and 26 nodes.
+
+From time 0 the wrapper forces every flop of jamclk_ctrl to the run state of mode 0 as a finished calibration leaves it: band BAND, n DIVIDE, lock, inj_lock and cal_done set, inj_en, hold and track high, and dcode following dcode_preset. It releases them at the first rising edge of refclk, and the RTL runs freely from that edge on. With d_cosim's output delay of 1 ns the deck sees these values from 1 ns. Before the first edge the reference is absent while div4 runs, so the missing-reference watch is held quiet until then. Without that hold, and with div4 at f_ref/4 from time 0, it fired when the first edge came 120 ns after time 0 and did not at 100 ns. The product RTL has no test input for any of this.
+
+Reference edges are counted from 0 at the first rising edge. The wrapper places the first gated edge at 12 by starting the slot counter at 0 with the gate place at 12, and a define of LOOP_FIRST_GATE in loop_params.svh moves it to any edge from 1 to 13. From the slot's wrap at edge 15 the LFSR, started at its reset value 0x5a, places one gate in each window of 16 as in the product. The first 64 edges then have their pulses left out at edges 12, 22, 40 and 53, and the pump opens for the tracking pulse at edges 14, 24, 42 and 55. In a run of 14 cycles (edges 0 to 13) the one gate is at edge 12, and its tracking edge falls just after the run.
+
+tests/test_loop_ctrl.py checks these outputs and edges with an Icarus testbench (benches/loop/ctrl_run_tb.sv) and with the wrapper in a small d_cosim deck, and checks that the watch stays quiet with the first edge 5 ns and 400 ns after time 0.
+
 ## Verification
 
 The logic bench (`python3 benches/logic.py`, bench logic of signoff/jamclk.toml) compiles the RTL with a behavioural loop model and a self-checking testbench in Icarus (`iverilog -g2012`), runs every case in one simulation, and then runs a separate reset test. It prints failures, cases, missed_cases, unknown_outputs and every figure that the testbench reports (a `logic.figure` line), and lists missed cases on stderr. A case that misses stays in the list and raises failures.
