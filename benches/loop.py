@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,22 +12,54 @@ BENCHES = Path(__file__).resolve().parent
 sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 from model import measure, ratings, spice
 from model.blocks import (PRESET_DCODE, SPINE_LOAD, START, DelayFit, RingBench, filter_preset,
-                          largest_step, rated_devices, reference_edges, reference_pwl)
-from model.spice import EDGE, F_REF, T_REF, Codes, SimulationFailed, printed
+                          largest_step, rated_devices, reference_pwl)
+from model.spice import EDGE, F_REF, T_REF, Codes, Session, SimulationFailed, printed
 
 PHASE_STEP = 20e-12
 TEN_CYCLES = 10
-LOCK_CYCLES = 4
 LOCK_RANGE = 0.0025
 LOCK_RANGE_SHARE = 1 / 3
-FREE_RUNS = 3
-# the free run's window of ring edges before its reference edge
-FREE_WINDOW = 3e-9
-# div may lie this far from the reference edge when the ten cycles start
-ALIGNMENT = 5e-12
+# the ring may still move this much in the cycle before the step
+PRE_STEP_DRIFT = 1e-12
+# a cycle whose ring moves less than this against the one before counts as settled for the spur
+SETTLED_MOVE = 1e-12
+
+# the whole deck has no operating point that Newton finds (doc/notes/loop-operating-point.md), so it
+# starts from zero with vdd ramping fast, so that the filter keeps its preset; the bias cell, the ring's
+# tail lines and the divider settle over 25 to 40 ns, and the run stops from FREE_FIRST on after each div
+# edge until two div periods in a row differ by FREE_DRIFT at most
+FREE_FIRST = 30e-9
+FREE_LAST = 64e-9
+FREE_DRIFT = 3e-5
+# The logic leaves out one injection in 16 at a pseudo-random edge. The bench's wrapper puts the first one
+# on edge 13, the last edge of the pull-in cycles and ten cycles at most, which the run stops before, so the
+# run holds the cycles between two gates of the product; the pull-in is capped to keep it there.
+FIRST_GATE = 13
+MAX_PULL_IN = FIRST_GATE - TEN_CYCLES
+# the first reference edge comes at least this long after the stop, so that the source's change is no step
+REFERENCE_LEAD = 0.3e-9
 
 SETTLE_DECK = BENCHES / "loop" / "settle.sp"
 BEHAVIOURAL = BENCHES / "loop" / "behavioural.sp"
+WHOLE_DECK = BENCHES / "loop" / "whole.sp"
+
+
+def reference_points(vdd, edges, period):
+    """Points of the reference source's pwl: low until each rising edge, high for half a period."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+    return points
+
+
+def pull_in_cycles(alpha, error=5e-12, drift=0.5e-12):
+    """Reference cycles before the step for a start error to fall below the given drift a cycle, at the
+    share alpha of the error removed each cycle; two at least, six at most."""
+    share = min(max(alpha, 0.05), 1.0)
+    if share * error <= drift or share >= 1.0:
+        return 2
+    cycles = math.ceil(math.log(drift / (share * error)) / math.log(1 - share))
+    return min(max(cycles, 2), 6)
 
 
 def cycle_counts(ring, injections, period):
@@ -63,21 +96,69 @@ def locked(counts, moves, divide, step, drift=0.0):
     """N ring cycles in every reference cycle, a ring settled before the step, and a first correction and a
     settled shift toward the step."""
     counted = bool(counts) and min(counts) == max(counts) == divide
-    settled = abs(drift) < 0.25 * abs(step)
+    settled = abs(drift) < PRE_STEP_DRIFT
     toward = moves[0] * step > 0 and 0.5 * abs(step) < np.mean(moves[-2:]) * np.sign(step) < 1.5 * abs(step)
     return bool(counted and settled and toward)
 
 
 
+def free_drift(div):
+    """Relative change between the last two div periods, each the mean of exactly N ring periods, so that the
+    ring's modulation by the divider's own cycle drops out."""
+    if div.size < 3:
+        return math.inf
+    periods = np.diff(div[-3:])
+    return periods[1] / periods[0] - 1
+
+
+def spur_window(moves, injections, step_at, stop, settled_before):
+    """Time window for the spur: from the first cycle after the step from which the ring moves less than
+    SETTLED_MOVE a cycle, when at least two such cycles remain, else the pull-in cycles before the step when
+    the ring had settled there, else the last two cycles. Also gives the window's first cycle, counted from
+    the first injection."""
+    steps = np.abs(np.diff(moves))
+    moving = np.flatnonzero(steps >= SETTLED_MOVE)
+    first = step_at + (int(moving[-1]) + 2 if moving.size else 1)
+    if first + 2 <= injections.size:
+        return (injections[first], stop), first
+    if settled_before and step_at >= 3:
+        return (injections[1], injections[step_at]), 1
+    return (injections[-2], stop), injections.size - 2
+
+
+def plan_start(ring, div, lock_phase, refbuf_delay, delays, dcode, stop, divide):
+    """First reference edge and dcode for a ring whose free edges are known up to stop. The buffered reference
+    edge lands on a div edge, as calibration leaves early balanced, and the injection lands at lock_phase of a
+    ring period after a ring edge. Ring edges repeat with the div period, because the divider's own cycle
+    modulates the ring, so the edges of the last whole div cycle foretell those to come. The fine residue of
+    the code moves the reference edge."""
+    div_period = div[-1] - div[-2]
+    period = div_period / divide
+    earliest = stop + REFERENCE_LEAD + refbuf_delay
+    cycles = math.ceil((earliest - div[-1]) / div_period)
+    target_div = div[-1] + cycles * div_period
+    first = target_div - refbuf_delay
+    last = ring[(ring >= div[-2]) & (ring < div[-1])]
+    if last.size < divide // 2:
+        raise SimulationFailed(f"whole: {last.size} ring edges in the last div cycle")
+    coming = np.concatenate([last + (cycles + shift) * div_period for shift in (0, 1, 2)])
+    landing = coming + lock_phase * period
+    wanted = landing[np.argmin(np.abs(landing - first - delays.delay(dcode)))]
+    code, residue = delays.code_for(wanted - first)
+    return first + residue, code, residue
+
+
 class LoopBench(RingBench):
     def __init__(self, sim, divide):
         super().__init__(sim, divide)
+        self.reference_period = T_REF
+        self.lock_cycles = 4
         self.free_edges = np.array([])
         self.devices = []
-        # vctrl steps down while vdd ramps, through the pump, and then creeps back toward vint over about
-        # 100 ns; the whole-deck runs preset vctrl higher by the step seen in the run before
+        self.refbuf_delay = 0.0
+        # vctrl steps down while vdd ramps, through the pump, so the whole deck presets vctrl higher by the
+        # step that the settling run saw
         self.kick = 0.0
-        self.free_kick = 0.0
 
     def trim_to_pull_centre(self, band, vctrl, points):
         """The ring's injection pull at the corner sets the trim, the lock spacing and the behavioural ring: the
@@ -88,10 +169,7 @@ class LoopBench(RingBench):
             vctrl, points = self.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE, target, points)
         return vctrl, points, target
 
-    # delay line fit
-
-
-    # whole transistor deck, from zero
+    # whole transistor deck from zero, for the full settling runs of loop_full.py
 
     def transistor_deck(self, name, codes, tstop, vctrl, edges, vectors, kick=0.0):
         ports = codes.ports()
@@ -120,119 +198,167 @@ class LoopBench(RingBench):
         deck = self.sim.deck(f"* loop bench {name}", "\n".join(body + [".endc"]))
         return deck
 
-    def free_run(self, codes, vctrl, name):
-        """The ten cycles' deck up to its first injection: the ring's and the divider's free-running edges on the
-        whole deck once its tail lines have settled, and the delay from a reference edge to dly as the whole
-        deck loads the line. The reference edge comes late enough that the injection it starts ends the
-        window."""
-        codes = codes.replace(hold=0, inj_en=1, track=1)
-        edges = reference_edges(START + FREE_WINDOW, 1)
-        tstop = edges[0] + 3e-9
-        vectors = ["v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(xdut.vctrl)"]
-        self.free_kick = self.kick
-        folder, log = self.sim.run(name, self.transistor_deck(name, codes, tstop, vctrl, edges, vectors, self.kick))
-        self.check_preset(name, log, vctrl)
-        self.figures["vctrl_start_free_v"] = printed(log, "vctrl_start")
-        self.kick += vctrl - printed(log, "vctrl_start")
-        time, data = self.sim.table(folder)
-        div = measure.crossings(time, data[:, 0], self.vdd / 2)
-        ring = measure.crossings(time, data[:, 1], 0.0)
-        dly = measure.crossings(time, data[:, 2], self.vdd / 2)
-        dly = dly[dly > edges[0]]
-        if dly.size == 0:
-            raise SimulationFailed(f"{name}: no dly edge after the reference edge")
-        free = (time > START) & (time < dly[0] - 0.1e-9)
-        ring = ring[(ring > START) & (ring < dly[0] - 0.1e-9)]
-        div = div[(div > START - 5e-9) & (div < dly[0] - 0.1e-9)]
-        if div.size == 0:
-            raise SimulationFailed(f"{name}: no div edge before the injection")
-        period = measure.mean_period(ring)
-        runs = self.figures.get("free_runs", 0) + 1
-        self.figures["free_runs"] = runs
-        self.figures["free_ghz"] = 1e-9 / period
-        self.figures["free_error_pct"] = (self.period / period - 1) * 100
-        # what the ring still drifts over the window
-        half = ring.size // 2
-        self.figures["free_drift_pct"] = (measure.mean_period(ring[:half + 1]) / measure.mean_period(ring[half:]) - 1) * 100
-        self.figures["dcdl_delay_ps"] = (dly[0] - edges[0]) * 1e12
-        self.figures["free_vctrl_v"] = float(np.mean(data[free, 3]))
-        self.free_edges = ring
-        return ring[-1], period, div[-1], dly[0] - edges[0]
+    # whole transistor deck: one run from zero, stopped once the ring runs steady and again at the end
 
-    def plan(self, free, delays, dcode, lock_period=None):
-        """First reference edge that puts the first injection on the ring's lock point with the free run's own
-        dcode, nearest a div edge, and the dcode that would put that div edge on the reference edge, as a
-        finished calibration leaves them. The ring's start-up phase in a run from zero changes with any tie
-        in the deck, so only a ten-cycle run with the free run's very codes starts as the free run did. A ring
-        about to be trimmed again takes the lock point of its new period."""
-        edge, period, div, delay = free
-        delays = DelayFit(delay - (dcode & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, dcode >> 3)
-        phase = self.lock_phase(lock_period or period)
-        div_period = self.divide * period
-        target_div = div + div_period * math.ceil((START + 1e-9 - div) / div_period)
-        inject = edge + period * (phase + round((target_div + delays.delay(dcode) - edge) / period - phase))
-        first = inject - delays.delay(dcode)
-        ideal, left = delays.code_for(inject - target_div)
-        self.figures["dcode"] = dcode
-        self.figures["dcode_ideal"] = ideal
-        self.figures["div_offset_planned_ps"] = (target_div - first) * 1e12
-        self.figures["dcode_residue_ps"] = abs(left) * 1e12
-        return ideal, first
+    def logic_lines(self, dcode):
+        """jamclk_ctrl in the bench's wrapper through Icarus, held in the run state until the first reference
+        edge: the buffered reference clocks it, the detector's flags reach it through adc bridges, and dcode,
+        hold, inj_en and track leave it through dac bridges into kit buffers. The sources of dcode_preset are
+        set between stop and resume."""
+        outputs = ([f"lb{bit}" for bit in range(4, -1, -1)] + [f"ln{bit}" for bit in range(5, -1, -1)]
+                   + [f"ldc{bit}" for bit in range(9, -1, -1)] + ["len", "lpreset", "lhold", "linj_en", "ltrack"])
+        driven = [f"dc{bit}" for bit in range(9, -1, -1)] + ["hold", "inj_en", "track"]
+        inputs = ["xdut.ref", "div4", "early", "inwin", "vlo", "vhi"] + [f"preset{bit}" for bit in range(9, -1, -1)]
+        lines = [f"vpreset{bit} preset{bit} 0 dc {((dcode >> bit) & 1) * self.vdd:.4g}" for bit in range(10)]
+        lines += [
+            f"alogicin [{' '.join(inputs)}] [{' '.join('d' + name.replace('.', '_') for name in inputs)}] logicin",
+            f".model logicin adc_bridge in_low={self.vdd / 2:.4g} in_high={self.vdd / 2:.4g} rise_delay=1e-12 "
+            "fall_delay=1e-12",
+            f"actrl [{' '.join('d' + name.replace('.', '_') for name in inputs)}] [{' '.join(outputs)}] controller",
+            # outputs leave d_cosim 1 ns after their Icarus event, because with a shorter delay the shim runs
+            # ahead of ngspice's time on a rejected step; the logic changes them while ref is low
+            '.model controller d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1e-9',
+            f"alogicout [{' '.join('l' + name for name in driven)}] [{' '.join('a' + name for name in driven)}] logicout",
+            f".model logicout dac_bridge out_low=0 out_high={self.vdd:.4g} out_undef={self.vdd / 2:.4g} "
+            "t_rise=50e-12 t_fall=50e-12",
+        ]
+        for name in driven:
+            lines += [f"r_{name} a{name} g{name} 1k", f"x_{name} {name} g{name} vdd 0 sg13g2_buf_1"]
+        return lines
 
-    def ten_cycles(self, codes, vctrl, first):
-        """Track on, started in lock; the reference steps by 20 ps, and ten cycles follow."""
-        codes = codes.replace(hold=0, inj_en=1, track=1)
-        cycles = LOCK_CYCLES + TEN_CYCLES
-        edges = reference_edges(first, cycles + 1, LOCK_CYCLES, PHASE_STEP)
-        tstop = edges[-1] - 0.4 * T_REF
-        vectors = ["v(xdut.ref)", "v(div)", "v(xdut.ringp,xdut.ringn)", "v(xdut.dly)", "v(clkp_far,clkn_far)",
-                   "v(xdut.vint)"]
-        deck = self.transistor_deck("ten", codes, tstop, vctrl, edges, vectors, self.free_kick)
-        self.devices = rated_devices(self.sim, deck)
+    def compile_logic(self, folder, band, first_gate):
+        """Icarus build of the wrapper and the RTL into the run folder, for d_cosim."""
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "loop_params.svh").write_text(f"localparam int BAND = {band};\nlocalparam int DIVIDE = {self.divide};\n"
+                                                f"`define LOOP_FIRST_GATE {first_gate}\n")
+        sources = sorted((spice.ROOT / "rtl").glob("*.sv")) + [BENCHES / "loop" / "ctrl_run.sv"]
+        result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "loop_ctrl", "-o", str(folder / "ctrl.vvp")]
+                                + [str(path) for path in sources], capture_output=True, text=True)
+        if result.returncode:
+            raise SimulationFailed(f"iverilog: {result.stderr.strip()[-400:]}")
 
-        # the rated nodes go to a raw file, because a let and a print line for each pair cost ngspice
-        # far more than the transient itself
+    def whole_deck(self, codes, vctrl, tstop, nodes):
+        values = dict(VDD=self.vdd, VCC=self.vcc, BAND=" ".join(spice.tie(bit) for bit in spice.bits(codes.band, 5)),
+                      DIVIDE=" ".join(spice.tie(bit) for bit in spice.bits(codes.divide, 6)),
+                      REFERENCE=f"0 0 {tstop + 1e-9:.6e} 0",
+                      LOGIC="\n".join(self.logic_lines(codes.dcode)), SPINE_LOAD=SPINE_LOAD.strip(),
+                      INITIAL=filter_preset("xdut.", vctrl + self.kick, vctrl),
+                      SAVE="\n".join(spice.save_lines(nodes)), TSTOP=f"{tstop:.6e}",
+                      STEP=f"{largest_step(1.01 * self.target):.4e}")
+        return self.sim.deck("* loop bench whole deck", spice.fill(WHOLE_DECK.read_text(), values))
+
+    def whole_run(self, codes, vctrl, delays):
+        """The free window and the ten cycles in one run. The run stops every few nanoseconds until the ring's
+        period holds steady, the bench then sets the reference period, the first edge and dcode from the ring's
+        period and phase, and the run goes on through the pull-in cycles, the 20 ps step and ten cycles."""
+        # the first gated cycle of the logic falls past the run's last reference edge (see FIRST_GATE)
+        self.compile_logic(self.sim.folder / "whole", codes.band, FIRST_GATE)
+        # room for the longest start, six pull-in cycles and a reference 1 % slow
+        bound = FREE_LAST + T_REF + REFERENCE_LEAD + 2 * T_REF + (6 + TEN_CYCLES + 1) * T_REF * 1.01
+        self.devices = rated_devices(self.sim, self.whole_deck(codes, vctrl, bound, []))
         nodes = {f"v({node})" for node in ratings.nodes(self.devices)}
         nodes |= {"v(xdut.ref)", "v(div)", "v(xdut.ringp)", "v(xdut.ringn)", "v(xdut.dly)", "v(clkp_far)",
-                  "v(clkn_far)", "v(xdut.vint)", "v(xdut.vctrl)", "i(vdd)", "i(vcc)"}
-        nodes = sorted(nodes)
-        deck = deck.replace(".control\nrun", "\n".join(spice.save_lines(nodes)) + "\n.control\nrun\nwrite ten.raw", 1)
-        folder, log = self.sim.run("ten", deck)
-        self.check_preset("ten", log, vctrl)
-        self.figures["vctrl_start_ten_v"] = printed(log, "vctrl_start")
-        self.figures["vctrl_first_edge_v"] = printed(log, "vctrl_first_edge")
-        time, data = self.sim.table(folder)
-        raw_time, waves = spice.read_raw(folder / "ten.raw")
-        (folder / "ten.raw").unlink()
-        self.report_ratings(raw_time, waves, edges[0])
-        return log, time, data, tstop, edges[0]
+                  "v(clkn_far)", "v(xdut.vint)", "v(xdut.vctrl)", "v(early)", "i(vdd)", "i(vcc)"}
+        deck = self.whole_deck(codes, vctrl, bound, sorted(nodes))
 
-    def judge(self, log, time, data, tstop, first_edge):
+        session = Session(self.sim, "whole", deck)
+        try:
+            stop = FREE_FIRST
+            session.send("set noaskquit", f"stop when time = {stop:.6e}", "run")
+            while True:
+                session.send("wrdata free.txt v(div) v(xdut.ringp,xdut.ringn) v(xdut.vctrl)")
+                time, data = self.sim.table(session.folder, "free.txt")
+                div = measure.crossings(time, data[:, 0], self.vdd / 2)
+                drift = free_drift(div)
+                if abs(drift) <= FREE_DRIFT or stop >= FREE_LAST:
+                    break
+                # on to just past the next div edge
+                stop = max((div[-1] if div.size else stop) + T_REF + 0.5e-9, stop + 1e-9)
+                session.send(f"stop when time = {stop:.6e}", "resume")
+            self.figures["free_stop_ns"] = stop * 1e9
+            self.figures["free_drift"] = drift
+            first, code, edges, tstop = self.plan_run(time, data, delays, codes.dcode, stop)
+            reference = reference_points(self.vdd, edges, self.reference_period)
+            points = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in reference)
+            session.send(*[f"alter vpreset{bit} dc = {((code >> bit) & 1) * self.vdd:.4g}" for bit in range(10)],
+                         f"alter @vref[pwl] = [ {points} ]", f"stop when time = {tstop:.6e}", "resume")
+            start = max(0.0, tstop - 4 * self.reference_period)
+            log = session.send(
+                "wrdata wave.txt v(xdut.ref) v(div) v(xdut.ringp,xdut.ringn) v(xdut.dly) v(clkp_far,clkn_far) "
+                "v(xdut.vint) v(early) v(xdut.vctrl)",
+                "write whole.raw",
+                "meas tran vctrl_start find v(xdut.vctrl) at=2e-9",
+                f"meas tran vctrl_first_edge find v(xdut.vctrl) at={edges[0]:.6e}",
+                "let clkd = v(clkp_far) - v(clkn_far)",
+                f"meas tran idd avg i(vdd) from={start:.6e} to={tstop:.6e}",
+                f"meas tran icc avg i(vcc) from={start:.6e} to={tstop:.6e}",
+                f"meas tran clk_max max clkd from={start:.6e} to={tstop:.6e}",
+                f"meas tran clk_min min clkd from={start:.6e} to={tstop:.6e}")
+        finally:
+            session.close()
+        self.check_preset("whole", log, vctrl)
+        self.figures["vctrl_start_v"] = printed(log, "vctrl_start")
+        self.figures["vctrl_first_edge_v"] = printed(log, "vctrl_first_edge")
+        time, data = self.sim.table(session.folder)
+        self.sim.steps["whole"] = time.size
+        raw_time, waves = spice.read_raw(session.folder / "whole.raw")
+        (session.folder / "whole.raw").unlink()
+        self.report_ratings(raw_time, waves, edges[0])
+        return log, time, data, tstop, edges
+
+    def plan_run(self, time, data, delays, dcode, stop):
+        """Reference period, first edge, dcode and edges from the free window."""
+        div = measure.crossings(time, data[:, 0], self.vdd / 2)
+        ring = measure.crossings(time, data[:, 1], 0.0)
+        div, ring = div[div < stop], ring[ring < stop]
+        if div.size < 3:
+            raise SimulationFailed(f"whole: {div.size} div edges before {stop * 1e9:.1f} ns")
+        div_period = div[-1] - div[-2]
+        period = div_period / self.divide
+        self.figures["free_ghz"] = 1e-9 / period
+        self.figures["whole_deck_offset_pct"] = (self.period / period - 1) * 100
+        self.figures["free_vctrl_v"] = float(np.mean(data[(time > div[-2]) & (time < div[-1]), 2]))
+        self.free_edges = ring
+
+        # the reference period puts the free ring at the pull map's centre, where the lock point is steepest;
+        # the trim error left is the drift of the div period while the ring ran free
+        centre = self.pull["centre"]
+        self.reference_period = div_period + centre
+        self.figures["reference_mhz"] = 1e-6 / self.reference_period
+        self.figures["trim_delta"] = abs(self.figures["free_drift"])
+        phase = self.lock_phase((T_REF - centre) / self.divide)
+        ends = measure.pull_curve(self.pull["coefficients"], np.array([phase - 1e-3, phase + 1e-3]))
+        self.figures["alpha_lock"] = float(ends[1] - ends[0]) / 2e-3 / period
+        self.lock_cycles = min(pull_in_cycles(self.figures["alpha_lock"]), MAX_PULL_IN)
+        self.figures["lock_cycles"] = self.lock_cycles
+
+        first, code, residue = plan_start(ring, div, phase, self.refbuf_delay, delays, dcode, stop, self.divide)
+        self.figures["dcode"] = code
+        self.figures["dcode_residue_ps"] = residue * 1e12
+        self.figures["dcdl_delay_planned_ps"] = delays.delay(code) * 1e12
+        edges = first + self.reference_period * np.arange(self.lock_cycles + TEN_CYCLES + 1)
+        edges[self.lock_cycles:] += PHASE_STEP
+        return first, code, edges, edges[-1] - 0.4 * self.reference_period
+
+    def judge(self, log, time, data, tstop, edges):
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         ring = measure.crossings(time, data[:, 2], 0.0)
         dly = measure.crossings(time, data[:, 3], self.vdd / 2)
         clock = measure.crossings(time, data[:, 4], 0.0)
-        dly = dly[dly > first_edge]
-        if dly.size < LOCK_CYCLES + TEN_CYCLES:
-            raise SimulationFailed(f"ten: {dly.size} injections")
-
-        # the free run must have foretold the ten cycles' ring up to the first injection, or the plan is void
-        end = min(dly[0] - 0.1e-9, self.free_edges[-1] + self.period / 2) if self.free_edges.size else START
-        lead = ring[(ring > START) & (ring < end)]
-        if lead.size:
-            gaps = lead[:, None] - self.free_edges[None, :]
-            nearest = gaps[np.arange(lead.size), np.abs(gaps).argmin(axis=1)]
-            self.figures["lead_in_offset_ps"] = float(np.median(nearest)) * 1e12
+        dly = dly[dly > edges[0]]
+        step = self.lock_cycles
+        if dly.size < step + TEN_CYCLES:
+            raise SimulationFailed(f"whole: {dly.size} injections")
+        self.figures["dcdl_delay_ps"] = (dly[0] - edges[0]) * 1e12
         before = np.searchsorted(ring, dly) - 1
         phases = ((dly[before >= 0] - ring[before[before >= 0]]) / self.period) % 1.0
         self.figures["injection_phase_first"] = phases[0]
-        self.figures["injection_phase_locked"] = phases[min(LOCK_CYCLES, phases.size) - 1]
+        self.figures["injection_phase_locked"] = phases[min(step, phases.size) - 1]
 
         counts = cycle_counts(ring, dly, self.period)
         self.figures["ring_cycles_min"] = min(counts)
         self.figures["ring_cycles_max"] = max(counts)
-        step = LOCK_CYCLES
         drift = corrections(ring, dly, step - 1, self.period, tstop)[0]
         moves = corrections(ring, dly, step, self.period, tstop)
         self.figures["pre_step_drift_ps"] = drift * 1e12
@@ -241,40 +367,53 @@ class LoopBench(RingBench):
         self.figures["alpha_step"] = moves[0] / PHASE_STEP
         self.figures["locked"] = int(locked(counts, moves, self.divide, PHASE_STEP, drift))
 
-        # a ring off N f_ref has no reference spur to speak of, so the figure is left out and its row fails
-        settled = clock[clock > dly[step + 3]]
+        # the spur over the cycles after the step in which the ring no longer moves, or else over the pull-in
+        # cycles before it; a ring off N f_ref has no reference spur to speak of, and the row then fails
+        window, settled_from = spur_window(moves, dly, step, tstop, abs(drift) < SETTLED_MOVE)
+        self.figures["spur_settled_from_cycle"] = settled_from
+        self.figures["spur_cycles"] = round((window[1] - window[0]) / self.reference_period, 2)
+        settled = clock[(clock > window[0]) & (clock < window[1])]
         try:
-            spur, offset = measure.reference_spur(settled, F_REF, self.target)
+            spur, offset = measure.reference_spur(settled, 1 / self.reference_period, self.divide / self.reference_period)
             self.figures["ref_spur_dbc"] = spur
             self.figures["ref_spur_offset_mhz"] = offset / 1e6
         except measure.MeasureError as error:
-            print(f"ten: no reference spur: {error}", file=sys.stderr)
+            print(f"whole: no reference spur: {error}", file=sys.stderr)
             self.figures["clock_ghz"] = 1e-9 / measure.mean_period(settled)
-        late = ref[ref > dly[-3] - T_REF]
+
+        # div against the buffered reference, and how often the early flop held early
+        late = ref[ref > dly[-3] - self.reference_period]
         self.figures["static_offset_ps"] = float(np.mean(measure.lag(div, late[:2]))) * 1e12
+        samples = ref[(ref > edges[0]) & (ref < tstop - self.reference_period / 2)] + self.reference_period / 2
+        self.figures["early_share"] = float(np.mean(np.interp(samples, time, data[:, 6]) > self.vdd / 2))
+        self.figures["vint_change_uv"] = float(np.interp(tstop, time, data[:, 5]) - np.interp(edges[0], time, data[:, 5])) * 1e6
 
         idd, icc = printed(log, "idd"), printed(log, "icc")
         self.figures["power_mw"] = (abs(idd) * self.vdd + abs(icc) * self.vcc) * 1e3
         self.figures["spine_swing_mv"] = (printed(log, "clk_max") - printed(log, "clk_min")) * 1e3
 
-    def model_agreement(self, time, data, first_edge, delay, vctrl):
+    def model_agreement(self, time, data, edges, vctrl):
         """The loop model's answer to the same reference step, from this bench's own fits, against the ten
         transistor cycles: how far div has followed the step at each reference edge, as an rms error in % of
         the step. Without a model that runs, no figure is printed and the row is not met."""
+        step = self.lock_cycles
         try:
             from model.figures import response_error_pct
             from model.loopmodel import phase_step_response, step_moves
             ref = measure.crossings(time, data[:, 0], self.vdd / 2)
             div = measure.crossings(time, data[:, 1], self.vdd / 2)
-            ref = ref[ref > first_edge][:LOCK_CYCLES + TEN_CYCLES]
-            transistor = step_moves(measure.lag(div, ref), LOCK_CYCLES, PHASE_STEP)
-            fits = {"ring_hz": self.figures["free_ghz"] * 1e9, "k_per_v": self.figures["ring_k_per_v"],
-                    "vctrl_v": vctrl, "pull": list(self.pull["coefficients"]), "delay_s": delay, "vdd": self.vdd}
+            ref = ref[ref > edges[0]][:step + TEN_CYCLES]
+            transistor = step_moves(measure.lag(div, ref), step, PHASE_STEP)
+            # the model runs on 8 ns, so its ring keeps the transistor ring's ratio to the reference
+            ring_hz = self.figures["free_ghz"] * 1e9 * self.reference_period / T_REF
+            fits = {"ring_hz": ring_hz, "k_per_v": self.figures["ring_k_per_v"], "vctrl_v": vctrl,
+                    "pull": list(self.pull["coefficients"]), "delay_s": self.figures["dcdl_delay_ps"] * 1e-12,
+                    "vdd": self.vdd}
             folder = self.sim.folder / "model"
             folder.mkdir(parents=True, exist_ok=True)
-            offsets = phase_step_response(fits, divide=self.divide, step=PHASE_STEP, step_at=LOCK_CYCLES,
-                                          cycles=TEN_CYCLES, first=first_edge, folder=folder)
-            model = step_moves(offsets, LOCK_CYCLES, PHASE_STEP)[:transistor.size]
+            offsets = phase_step_response(fits, divide=self.divide, step=PHASE_STEP, step_at=step,
+                                          cycles=TEN_CYCLES, first=edges[0], folder=folder)
+            model = step_moves(offsets, step, PHASE_STEP)[:transistor.size]
             error = response_error_pct(model, transistor, PHASE_STEP)
         except (ImportError, ValueError, RuntimeError, OSError) as failure:
             print(f"model agreement: {failure!r}", file=sys.stderr)
@@ -339,7 +478,7 @@ class LoopBench(RingBench):
         return self.sim.deck("* loop bench settling run", body, parents=False, 
                              behavioural=BEHAVIOURAL.read_text().replace("@FIT@", self.steering_fit(points)))
 
-    def settling_run(self, vctrl, points, delays, fallback_cycles=60, inject_cycles=50, detune=1.5e-3):
+    def settling_run(self, vctrl, points, delays, fallback_cycles=48, inject_cycles=40, detune=1.5e-3):
         """Acquisition through the transistor pump from a frequency and phase error with injection off, then
         injection and tracking on, with a known detuning of each sign in turn, against which tracking must
         move vint the right way."""
@@ -361,6 +500,7 @@ class LoopBench(RingBench):
         self.refbuf_delay = float(ref[ref > edge][0] - edge)
         self.figures["settle_probe_error_ps"] = (delay - delays.delay(code)) * 1e12
         delays = DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
+        self.probed_delays = delays
         dcode = self.settle_code(delays, 0.0, width)
         self.figures["settle_dcode"] = dcode
 
@@ -399,7 +539,8 @@ class LoopBench(RingBench):
         self.figures["settle_vctrl_span_mv"] = float(np.ptp(data[acquiring, 3])) * 1e3
 
         # acquisition through the transistor pump, injection off
-        acquired = ref[(ref > t_switch - 32 * T_REF) & (ref < t_switch - T_REF)]
+        # the pump locks within about 20 cycles of the start at every corner; the last 24 must hold
+        acquired = ref[(ref > t_switch - 24 * T_REF) & (ref < t_switch - T_REF)]
         lags = measure.lag(div, acquired)
         self.figures["settle_fallback_offset_ps"] = float(np.max(np.abs(lags))) * 1e12
         window = np.abs(measure.lag(div, ref[ref < t_switch - T_REF])) < 150e-12
@@ -421,6 +562,7 @@ class LoopBench(RingBench):
         self.figures["settle_tracking_uv_per_cycle"] = (slopes[1] - slopes[0]) / 2
         tracking_right = slopes[0] < slopes[1]
         self.figures["settle_locked"] = int(fallback_locked and tracking_right)
+        return self.probed_delays
 
 
 def run_loop(bench, band=None, settle=True):
@@ -431,43 +573,24 @@ def run_loop(bench, band=None, settle=True):
     vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
     bench.figures["vctrl_trim_v"] = vctrl
     delays = bench.fit_delay_line()
+    bench.fit_pull_map(band, vctrl, points[-1][1])
 
-    vctrl, points, target = bench.trim_to_pull_centre(band, vctrl, points)
-    bench.figures["vctrl_trim_v"] = vctrl
-
-    # the settling run goes first, so that its figures stand even when a whole-deck run stops
+    # the settling run goes first, so that its figures stand even when the whole deck stops
     if settle:
         # half the locking range that the pull map measured: it moves div by about a twelfth of a ring period
         # either way, well past the early flop's offset of some 18 ps, and stays inside the range at every corner
-        bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
+        delays = bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
 
-    # the whole deck runs off the ring deck's trim, so the free run trims it again with the ring deck's gain,
-    # and it is run again with the dcode that puts div on ref, because the ten cycles must share its codes
-    dcode = codes.dcode
-    for attempt in range(FREE_RUNS):
-        free = bench.free_run(codes.replace(dcode=dcode), vctrl, f"free{attempt}" if attempt else "free")
-        error = math.log(bench.figures["free_ghz"] * 1e9 / target)
-        if not attempt:
-            bench.figures["whole_deck_offset_pct"] = math.expm1(error) * 100
-        trimmed = abs(error) <= LOCK_RANGE_SHARE * LOCK_RANGE
-        ideal, first = bench.plan(free, delays, dcode, None if trimmed else 1 / target)
-        aligned = abs(bench.figures["div_offset_planned_ps"]) <= ALIGNMENT * 1e12
-        if (trimmed and aligned) or attempt == FREE_RUNS - 1:
-            break
-        if not trimmed:
-            vctrl = bench.figures["free_vctrl_v"] - error / bench.figures["ring_k_per_v"]
-            bench.figures["vctrl_trim_v"] = vctrl
-        dcode = ideal
-    log, time, data, tstop, first_edge = bench.ten_cycles(codes.replace(dcode=dcode), vctrl, first)
-    bench.judge(log, time, data, tstop, first_edge)
-    bench.model_agreement(time, data, first_edge, free[3], vctrl)
+    log, time, data, tstop, edges = bench.whole_run(codes, vctrl, delays)
+    bench.judge(log, time, data, tstop, edges)
+    bench.model_agreement(time, data, edges, vctrl)
     if settle:
         # the two runs stand for one settling run on transistors, so lock needs both
         bench.figures["locked"] = int(bench.figures["locked"] and bench.figures["settle_locked"])
-    steps = bench.sim.steps.get("ten", 0)
-    bench.figures["ten_cycle_steps"] = steps
+    steps = bench.sim.steps.get("whole", 0)
+    bench.figures["whole_steps"] = steps
     if steps:
-        bench.figures["cpu_ms_per_step"] = bench.sim.cpu["ten"] / steps * 1e3
+        bench.figures["cpu_ms_per_step"] = bench.sim.cpu["whole"] / steps * 1e3
 
 
 def main():

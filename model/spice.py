@@ -128,6 +128,14 @@ def read_raw(path):
     return vectors["time"], waves
 
 
+def read_vectors(path):
+    """Every vector of ngspice's binary raw file, by the name ngspice gives it."""
+    try:
+        return deck.read_raw(path)
+    except ModelError as error:
+        raise SimulationFailed(str(error)) from None
+
+
 def fill(text, values):
     """A deck template with each @NAME@ replaced by its value; a name left over is an error."""
     for name, value in values.items():

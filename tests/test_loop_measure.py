@@ -100,6 +100,7 @@ def test_a_ring_still_moving_before_the_step_is_not_lock():
     ring, injections = ring_after_step(0.7, 20e-12)
     moves = corrections(ring, injections, 3, PERIOD, injections[-1])
     counts = cycle_counts(ring, injections, PERIOD)
-    assert locked(counts, moves, DIVIDE, 20e-12, drift=1e-12)
+    assert locked(counts, moves, DIVIDE, 20e-12, drift=0.5e-12)
+    assert not locked(counts, moves, DIVIDE, 20e-12, drift=1.5e-12)
     assert not locked(counts, moves, DIVIDE, 20e-12, drift=8e-12)
     assert not locked(counts, moves, DIVIDE, 20e-12, drift=-8e-12)

@@ -28,6 +28,11 @@ xpfd ref div track hi up dn tup tdn early inwin vdd 0 pfd
 xpump up dn tup tdn lo lo ib_cp vctrl vint vlo vhi vdd 0 pump
 xfilter vctrl vint 0 filter
 
+* wire loads of the long nets, as in the top level
+cwref ref 0 20f
+cwdly dly 0 10f
+cwvctrl vctrl 0 20f
+
 * the logic's switch from acquisition to injection
 vmode mode_src 0 pwl(0 0 @T_SWITCH@ 0 @T_SWITCH_END@ @VDD@)
 rmode mode_src mode 1k
