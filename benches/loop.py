@@ -113,13 +113,13 @@ def free_drift(div):
 
 def spur_window(moves, injections, step_at, stop, settled_before):
     """Time window for the spur: from the first cycle after the step from which the ring moves less than
-    SETTLED_MOVE a cycle, when at least two such cycles remain, else the pull-in cycles before the step when
+    SETTLED_MOVE a cycle, when two reference periods or more remain, else the pull-in cycles before the step when
     the ring had settled there, else the last two cycles. Also gives the window's first cycle, counted from
     the first injection."""
     steps = np.abs(np.diff(moves))
     moving = np.flatnonzero(steps >= SETTLED_MOVE)
     first = step_at + (int(moving[-1]) + 2 if moving.size else 1)
-    if first + 2 <= injections.size:
+    if first < injections.size and stop - injections[first] >= 2 * (injections[-1] - injections[-2]):
         return (injections[first], stop), first
     if settled_before and step_at >= 3:
         return (injections[1], injections[step_at]), 1
@@ -197,6 +197,33 @@ class LoopBench(RingBench):
                  f"meas tran clk_min min clkd from={start:.6e} to={tstop:.6e}"]
         deck = self.sim.deck(f"* loop bench {name}", "\n".join(body + [".endc"]))
         return deck
+
+    def probe_delay(self, delays, code=PRESET_DCODE):
+        """refbuf and the delay line at one code, loaded as the top level loads them (wire loads on ref and dly,
+        the pulser's input gates), at the whole deck's largest step; the fit's steps then carry the delay to
+        other codes. The fit's own deck and the settling run's coarse step both miss the whole deck's delay by
+        some 30 to 40 ps."""
+        ties = " ".join(spice.tie(bit) for bit in spice.bits(code, 10))
+        edge = 12e-9
+        lines = self.supplies(True) + [
+            "xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
+            reference_pwl(self.vdd, np.array([4e-9, edge])),
+            "xrefbuf ref_in ref vdd 0 refbuf", "cwref ref 0 20f",
+            f"xdcdl ref {ties} dly vdd 0 dcdl", "cwdly dly 0 10f",
+            "xpulsein pulsein dly vdd 0 sg13g2_inv_2", "xpulsenext pulsenext pulsein vdd 0 sg13g2_inv_1",
+            f".tran 0.5p {edge + 3e-9:.6e} 0 {largest_step(1.01 * self.target):.4e} uic",
+            ".control", "run", "wrdata wave.txt v(ref) v(dly)", ".endc"]
+        folder, _ = self.sim.run("delay_probe", self.sim.deck("* loop bench delay probe", "\n".join(lines), parents=False))
+        time, data = self.sim.table(folder)
+        ref = measure.crossings(time, data[:, 0], self.vdd / 2)
+        dly = measure.crossings(time, data[:, 1], self.vdd / 2)
+        if not np.any(ref > edge) or not np.any(dly > edge):
+            raise SimulationFailed("delay_probe: no ref or dly edge after the second reference edge")
+        self.refbuf_delay = float(ref[ref > edge][0] - edge)
+        delay = float(dly[dly > edge][0] - edge)
+        self.figures["delay_probe_ps"] = delay * 1e12
+        self.figures["refbuf_delay_ps"] = self.refbuf_delay * 1e12
+        return DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
 
     # whole transistor deck: one run from zero, stopped once the ring runs steady and again at the end
 
@@ -500,7 +527,6 @@ class LoopBench(RingBench):
         self.refbuf_delay = float(ref[ref > edge][0] - edge)
         self.figures["settle_probe_error_ps"] = (delay - delays.delay(code)) * 1e12
         delays = DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
-        self.probed_delays = delays
         dcode = self.settle_code(delays, 0.0, width)
         self.figures["settle_dcode"] = dcode
 
@@ -562,7 +588,6 @@ class LoopBench(RingBench):
         self.figures["settle_tracking_uv_per_cycle"] = (slopes[1] - slopes[0]) / 2
         tracking_right = slopes[0] < slopes[1]
         self.figures["settle_locked"] = int(fallback_locked and tracking_right)
-        return self.probed_delays
 
 
 def run_loop(bench, band=None, settle=True):
@@ -579,8 +604,9 @@ def run_loop(bench, band=None, settle=True):
     if settle:
         # half the locking range that the pull map measured: it moves div by about a twelfth of a ring period
         # either way, well past the early flop's offset of some 18 ps, and stays inside the range at every corner
-        delays = bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
+        bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
 
+    delays = bench.probe_delay(delays)
     log, time, data, tstop, edges = bench.whole_run(codes, vctrl, delays)
     bench.judge(log, time, data, tstop, edges)
     bench.model_agreement(time, data, edges, vctrl)

@@ -1,0 +1,34 @@
+# Loop bench: one whole-deck run
+
+## Failure
+
+The loop bench took 60 to 78 CPU-minutes a corner in the CI run of f015b25, three quarters of it in the whole transistor deck. Two or three free runs and the ten cycles each started from zero and spent about 36 ns (7,300 steps at the 4.95 ps largest step) on the start-up of the bias cell, the ring's tail lines and the divider. The free runs also trimmed vctrl on a ring that the divider modulates within its own cycle, so the trim moved by the window's place in that cycle.
+
+## Start from an operating point
+
+The ring deck (bias, vtoi, ilro, spine, cmlbuf and filter) has an operating point, which ngspice finds in 1.5 s. Its 855 node voltages were put on the whole deck as .ic lines. Under uic the first time point failed (timestep too small at xbias.xqbg), because the devices' internal nodes, which .ic cannot name, start at zero beside terminals at their operating point. Without uic the operating point of the whole deck was not found in 277 s of gmin and source stepping at typical, as loop-operating-point.md records. The whole deck therefore still starts from zero, but only once.
+
+## Fix
+
+The free window and the ten cycles are one run, driven through ngspice's pipe mode (model/spice.py, Session).
+
+- The run stops at 30 ns and then after each div edge, until two div periods in a row differ by at most 3e-5. Each div period holds exactly N ring periods, so the divider's modulation of the ring drops out. Over 4 ns windows the ring's frequency wandered by ±4e-5 at typical, while consecutive div periods agreed within 2e-5 from 34 ns on.
+- The reference period is set to the last div period plus the pull map's centre, so that the free ring sits at N f_ref (1 + centre/T_ref) of its own reference. The trim error left is the drift of the div period (trim_delta). The reference lies within a few tenths of a percent of 125 MHz (reference_mhz).
+- The first reference edge is placed so that the buffered reference meets a div edge, as a finished calibration leaves early balanced. dcode puts the first injection at the lock phase after the ring edge that the last div cycle foretells, and the fine residue of the code moves the reference edge. The delay of refbuf and the line comes from the settling run's probe, whose deck now carries the top level's wire loads on ref, dly and vctrl.
+- jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim, from the run state of mode 0 that the bench's wrapper holds until the first reference edge (doc/logic.md). The preset dcode enters the wrapper from sources that the bench sets at the stop.
+- The logic leaves out one injection in 16 at a pseudo-random edge. The wrapper puts the first gated edge on edge 13, and the run ends before it, so the ten cycles are the cycles between two gates of the product, with the pump on hold and no tracking pulse. The gated cycle and its tracking pulse are covered by the logic bench and the model.
+- The pull-in before the step takes as many cycles as α at the lock point needs for a 5 ps start error to move less than 0.5 ps in a cycle, at most three, so that edge 13 stays past the run's end. Lock needs the ring to move by under 1 ps in the cycle before the step.
+- The spur is taken over the cycles after the step from which the ring moves less than 1 ps a cycle, when at least two remain, and over the pull-in cycles otherwise.
+
+## Cost by block
+
+Short runs of 4 ns from zero at typical (825 steps at 5 ps, outside signoff, schematic):
+
+| deck | CPU a step |
+|---|---|
+| whole deck | 27 ms |
+| divider chain with cmlbuf, cml2cmos, div4 and bias, clocked at 4 GHz | 9.6 ms |
+| bias, refbuf, dcdl, pfd, pump and filter | 12.3 ms |
+| ring deck (bias, vtoi, ilro, spine, cmlbuf), from the trim runs | 8 to 11 ms |
+
+Device evaluation takes 82 % of the whole deck's time (18.3 of 22.3 s), at 2.65 Newton iterations a step. The detector's and the delay line's kit cells cost more than the divider's npn13G2 cells. Later in a run, with every block switching, the whole deck costs 31 to 35 ms a step at typical on this machine. XSPICE bridges make ngspice lower trtol to 1, which did not add steps in the typical runs, where nearly every step stays at the largest step.
