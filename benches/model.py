@@ -146,9 +146,10 @@ class Bench:
 
     def polarity(self, fits):
         divide = 32
-        pull = fits["pull"]
+        pull = deck.pull_at(fits["pull"], divide)
         grid = np.linspace(0, 1, 721, endpoint=False)
-        curve = measure.pull_curve(np.array(pull["coefficients"]), grid)
+        coefficients = [pull[name] for name in ("centre", "cos1", "cos2", "sin1", "sin2")]
+        curve = measure.pull_curve(coefficients, grid)
         detune = POLARITY_SHARE * (curve.max() - pull["centre"]) / T_REF
         self.figures["polarity_detune_pct"] = detune * 100
         held = {}
@@ -178,7 +179,8 @@ class Bench:
                   for target in TARGETS}
         pump = fits["pump"]
         values = budget(self.sim.folder, self.sim.header, self.sim.netlist,
-                        {"ring": points, "alpha": fits["pull"]["alpha"], "i_cp_a": (pump["i_up"] + pump["i_dn"]) / 2,
+                        {"ring": points, "alpha": {entry["target_hz"]: entry["alpha_lock"] for entry in fits["pull"]["maps"]},
+                         "i_cp_a": (pump["i_up"] + pump["i_dn"]) / 2,
                          "pump_on_s": pump["overlap"]})
         self.figures |= {f"noise_{name}": value for name, value in values.items()
                          if name not in ("jitter_inj_ps", "jitter_pll_ps")}

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,11 +13,25 @@ PRESET_DCODE = 64 << 3
 # a ring deck without an operating point starts from zero, and its tail lines settle by about 36 ns at slow
 START = 36e-9
 STEPS_PER_CYCLE = 50
-PULL_PULSES = 7
-PULL_STRIDE = 3 / 7
+# twelve pulses, each 5/12 of a ring period later than the last, cover twelve phases evenly; a second run of
+# eight at 3/8 is added when the map needs its second harmonic
+PULL_PULSES = 12
+PULL_STRIDE = 5 / 12
+PULL_MORE_PULSES = 8
+# free ring cycles before the first pulse, four of them for the ring to leave its faster starting mode, and
+# after the last once its charge has gone
+PULL_LEAD_CYCLES = 16
+PULL_TAIL = 1e-9
+PULL_TAIL_CYCLES = 6
 PRESET_TOLERANCE = 5e-3
 # bands lie several percent apart, so a band needs a shorter count than a trim
 BAND_WINDOW = 4.5e-9
+# the delay-line fit's reference rises at 2 and 8 ns and falls at 4 ns, so that the falling edge has left
+# the slow corner's longest code (2.6 ns) before the measured edge enters; a 20 ps step moved the fine step
+# by 5%, so the step stays at 5 ps
+DELAY_EDGES = (2e-9, 4e-9, 8e-9)
+DELAY_STOP = 11.5e-9
+DELAY_STEP = 5e-12
 
 
 def largest_step(frequency):
@@ -115,10 +130,10 @@ class RingBench:
     # open-loop ring: bias, vtoi and ilro with their loads, vctrl held on the filter
 
     def ring_deck(self, name, band, vctrl, tstop, step, from_zero=False, reference=None):
-        """The ring with its loads; with reference edges, they reach the pulser through refbuf and the
-        delay line at the preset code, and injection is on."""
+        """The ring with its loads; with reference edges, injection is on and each edge reaches the pulser
+        through an inv_2 and the inv_1 that ends the delay line, as in the injlock bench. The idle delay line
+        and refbuf would cost more than a third of each step of the 100 ns pull map."""
         inject = reference is not None
-        ties = " ".join(spice.tie(bit) for bit in spice.bits(PRESET_DCODE, 10))
         lines = self.supplies(from_zero) + [
             "xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
             "xbias hi ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias",
@@ -135,8 +150,8 @@ class RingBench:
         ]
         vectors = "v(ringp,ringn) v(tsw) v(tcc)"
         if inject:
-            lines += [reference_pwl(self.vdd, reference), "xrefbuf ref_in ref vdd 0 refbuf",
-                      f"xdcdl ref {ties} dly vdd 0 dcdl", "cwdly dly 0 10f"]
+            lines += [reference_pwl(self.vdd, reference), "xlinein refn ref_in vdd 0 sg13g2_inv_2",
+                      "xlineout dly refn vdd 0 sg13g2_inv_1", "cwdly dly 0 2f"]
             vectors += " v(dly)"
         lines += [f".tran 0.5p {tstop:.6e} 0 {step:.4e}" + (" uic" if from_zero else ""), ".control", "run",
                   f"meas tran vctrl_start find v(vctrl) at={min(2e-9, tstop / 2):.3e}",
@@ -217,33 +232,87 @@ class RingBench:
             raise SimulationFailed(f"trim: {frequency / 1e9:.4f} GHz after {len(points)} runs")
         return vctrl, points
 
-    def _pull_map_run(self, name, band, vctrl, frequency, spacing, from_zero):
-        settle = START + 4e-9 if from_zero else 2.5e-9
-        edges = settle + 12 / frequency + spacing * np.arange(PULL_PULSES)
-        # the injections trail the source edges by the delay line, up to 2.3 ns at slow
-        tstop = edges[-1] + 6e-9
-        return settle, self.ring_deck(name, band, vctrl, tstop, largest_step(1.05 * frequency), from_zero, edges)
-
-    def fit_pull_map(self, band, vctrl, frequency):
-        """Pull of single injections on the free-running ring, one every reference period, each 3/7 of a ring
-        period later than the last, so that seven pulses map one ring period evenly. The stride must exceed
-        the peak pull, or the ring locks to the pulses and the sweep stalls."""
+    def _pull_map_run(self, name, band, vctrl, frequency, plan, from_zero=False):
+        """Pulses from plan(first edge), about one reference period apart, on the free-running ring; the phase
+        of each at the pulser, the shift it leaves on the ring's edges, the free ring's period before the first
+        pulse and the start of the run (the first edge and whether it started from zero)."""
         period = 1 / frequency
-        spacing = self.divide * period + PULL_STRIDE * period
-        try:
-            settle, folder = self._pull_map_run("pull_map", band, vctrl, frequency, spacing, False)
-        except SimulationFailed:
-            settle, folder = self._pull_map_run("pull_map_zero", band, vctrl, frequency, spacing, True)
+        for zero in ((True,) if from_zero else (False, True)):
+            settle = START + 4e-9 if zero else 1e-9
+            first = settle + PULL_LEAD_CYCLES * period
+            edges = plan(first)
+            tstop = edges[-1] + PULL_TAIL + PULL_TAIL_CYCLES * period + 0.2e-9
+            try:
+                folder = self.ring_deck(name + ("_zero" if zero else ""), band, vctrl, tstop,
+                                        largest_step(1.01 * frequency), zero, edges)
+                break
+            except SimulationFailed:
+                if zero:
+                    raise
         time, data = self.sim.table(folder)
         ring = measure.crossings(time, data[:, 0], 0.0)
         dly = measure.crossings(time, data[:, 3], self.vdd / 2)
-        phases, pulls = measure.injection_pulls(ring[ring > settle], np.append(dly, time[-1]))
+        if dly.size != edges.size:
+            raise SimulationFailed(f"{name}: {dly.size} injections for {edges.size} reference edges")
+        ring = ring[ring > settle]
+        try:
+            free = measure.settled_edges(ring[ring < dly[0]])
+        except measure.MeasureError as error:
+            raise SimulationFailed(f"{name}: before the first injection, {error}") from None
+        phases, pulls = measure.injection_pulls(ring[ring >= free[0]], np.append(dly, time[-1]), settle=PULL_TAIL)
+        return phases, pulls, measure.mean_period(free), (first, zero)
+
+    def pulse_plan(self, first, first_phase, targets, coefficients, period):
+        """Reference edges that put each pulse at its target phase: the first moved from the first run's first
+        edge, whose pulse met the ring at first_phase, and each later one a reference period and the part of a
+        ring period that the expected pull of the one before leaves to its target."""
+        edge = first + ((targets[0] - first_phase) % 1.0) * period
+        edges, phase = [edge], targets[0]
+        for target in targets[1:]:
+            pull = measure.pull_curve(coefficients, [phase])[0]
+            edge += (self.divide + (target - phase + pull / period) % 1.0) * period
+            edges.append(edge)
+            phase = target
+        return np.array(edges)
+
+    def fit_pull_map(self, band, vctrl, frequency, tag=""):
+        """Pull of single injections on the free-running ring, one every reference period. The stride must exceed
+        the peak pull, or the ring locks to the pulses and the sweep stalls. One harmonic is fitted unless its
+        residual needs a second, and a second run then brings the pulses to twenty."""
+        period = 1 / frequency
+        spacing = (self.divide + PULL_STRIDE) * period
+        phases, pulls, free, (first, zero) = self._pull_map_run(
+            f"pull_map{tag}", band, vctrl, frequency, lambda start: start + spacing * np.arange(PULL_PULSES))
         fit = measure.pull_map(phases, pulls, period)
+        if fit["needs_second"]:
+            # the pulls move the later pulses' phases, so that the first run leaves gaps; the second run
+            # starts as the first did and aims a pulse at the middle of each of the widest
+            targets = measure.gap_phases(phases, PULL_MORE_PULSES)
+            plan = self.pulse_plan(first, phases[0], targets, fit["coefficients"], free)
+            more = self._pull_map_run(f"pull_map{tag}_more", band, vctrl, frequency, lambda start: plan, zero)
+            phases, pulls = np.concatenate((phases, more[0])), np.concatenate((pulls, more[1]))
+            fit = measure.pull_map(phases, pulls, period)
+        fit["period"] = period
+        # the trimmed ring runs at N f_ref (1 + centre / T_ref), where the needed pull is the centre
+        fit["lock_phase"] = measure.lock_phase(fit["coefficients"], fit["centre"])
+        fit["alpha_lock"] = measure.alpha_at(fit["coefficients"], fit["lock_phase"], period)
+        # the same slope read from the pulses near the lock phase, without the Fourier form
+        try:
+            fit["alpha_local"] = measure.local_alpha(phases, pulls, fit["lock_phase"], period)
+        except measure.MeasureError as error:
+            print(f"pull map{tag}: no local alpha: {error}", file=sys.stderr)
+            fit["alpha_local"] = None
         first, second = np.hypot(*fit["coefficients"][[1, 3]]), np.hypot(*fit["coefficients"][[2, 4]])
-        self.figures["pull_centre_ps"] = fit["centre"] * 1e12
-        self.figures["pull_half_range_ps"] = fit["half_range"] * 1e12
-        self.figures["pull_range_pct"] = fit["half_range"] / T_REF * 100
-        self.figures["alpha_map"] = fit["alpha"]
+        self.figures[f"pull{tag}_pulses"] = fit["pulses"]
+        self.figures[f"pull{tag}_harmonics"] = fit["harmonics"]
+        self.figures[f"pull{tag}_residual_ps"] = fit["residual"] * 1e12
+        self.figures[f"pull{tag}_centre_ps"] = fit["centre"] * 1e12
+        self.figures[f"pull{tag}_half_range_ps"] = fit["half_range"] * 1e12
+        self.figures[f"pull{tag}_range_pct"] = fit["half_range"] / T_REF * 100
+        self.figures[f"alpha{tag}_lock"] = fit["alpha_lock"]
+        self.figures[f"alpha{tag}_peak"] = fit["alpha_peak"]
+        if fit["alpha_local"] is not None:
+            self.figures[f"alpha{tag}_local"] = fit["alpha_local"]
         # lock points repeat every ring period when one output is pulled, every half period from the tail
         self.lock_spacing = period if first >= second else period / 2
         self.pull = fit
@@ -254,8 +323,12 @@ class RingBench:
     def fit_delay_line(self):
         """Delay of the transistor line at three coarse codes and at the top fine code, each behind its own refbuf."""
         codes = [32 << 3, 64 << 3, 96 << 3, (64 << 3) | 7]
+        rise, fall, measured = DELAY_EDGES
+        points = [(0.0, 0.0), (rise, 0.0), (rise + EDGE, self.vdd), (fall, self.vdd), (fall + EDGE, 0.0),
+                  (measured, 0.0), (measured + EDGE, self.vdd)]
+        source = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points)
         lines = self.supplies(True) + ["xhi hi vdd 0 sg13g2_tiehi", "xlo lo vdd 0 sg13g2_tielo",
-                                       reference_pwl(self.vdd, reference_edges(4e-9, 2))]
+                                       f"vref vref_src 0 pwl({source})", "rvref vref_src ref_in 50"]
         vectors = []
         for index, code in enumerate(codes):
             ties = " ".join(spice.tie(bit) for bit in spice.bits(code, 10))
@@ -264,12 +337,12 @@ class RingBench:
                       f"xpulse{index} load{index} dly{index} vdd 0 sg13g2_inv_2",
                       f"xnext{index} next{index} load{index} vdd 0 sg13g2_inv_1"]
             vectors += [f"v(ref{index})", f"v(dly{index})"]
-        lines += [".tran 0.5p 18n 0 5p uic", ".control", "run", "wrdata wave.txt " + " ".join(vectors), ".endc"]
+        lines += [f".tran 0.5p {DELAY_STOP:.3e} 0 {DELAY_STEP:.3e} uic", ".control", "run", "wrdata wave.txt " + " ".join(vectors), ".endc"]
         folder, _ = self.sim.run("fit_dcdl", self.sim.deck("* loop bench dcdl fit", "\n".join(lines), parents=False))
         time, data = self.sim.table(folder)
         delays = []
         # from the source edge of the second reference edge, so that refbuf is inside the fitted delay
-        start = 12e-9
+        start = measured
         buffered = measure.crossings(time, data[:, 0], self.vdd / 2)
         self.refbuf_delay = float(buffered[buffered > start][0] - start)
         for index in range(len(codes)):
@@ -284,16 +357,12 @@ class RingBench:
 
     def lock_phase(self, period):
         """Ring phase at the injection where the pull map gives the delay that the free ring needs each
-        reference period, on the map's rising side."""
+        reference period, on the map's rising side, and alpha there."""
         needed = T_REF - self.divide * period
-        grid = np.linspace(0.0, 1.0, 2000, endpoint=False)
-        curve = measure.pull_curve(self.pull["coefficients"], grid)
-        rising = np.flatnonzero((curve < needed) & (np.roll(curve, -1) >= needed))
         self.figures["needed_pull_ps"] = needed * 1e12
-        if rising.size == 0:
+        phase = measure.lock_phase(self.pull["coefficients"], needed)
+        if phase is None:
             raise SimulationFailed(f"the free ring needs {needed * 1e12:.1f} ps a period, outside the pull map")
-        slope = np.roll(curve, -1)[rising] - np.roll(curve, 1)[rising]
-        phase = float(grid[rising[np.argmax(slope)]])
         self.figures["lock_phase"] = phase
+        self.figures["alpha_lock_run"] = measure.alpha_at(self.pull["coefficients"], phase, period)
         return phase
-

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -97,6 +98,24 @@ def reference_file(path, edges, stop, line_edges=None):
     Path(path).write_text("\n".join(rows) + "\n")
 
 
+PULL_TERMS = ("centre", "cos1", "sin1", "cos2", "sin2")
+
+
+def pull_at(pull, divide):
+    """The pull map for a ring at divide times f_ref. Of maps fitted at several targets the one nearest on a log
+    axis is taken, scaled with the ring period, because a pull scales with it; a single map is taken as it is."""
+    maps = pull.get("maps")
+    try:
+        if not maps:
+            return {name: float(pull[name]) for name in PULL_TERMS}
+        frequency = divide * F_REF
+        nearest = min(maps, key=lambda entry: abs(math.log(float(entry["target_hz"]) / frequency)))
+        scale = float(nearest["target_hz"]) / frequency
+        return {name: float(nearest[name]) * scale for name in PULL_TERMS}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"pull map: {error!r}") from None
+
+
 def ring_parameters(fits, divide):
     ring, pull = fits["ring"], fits["pull"]
     codes, frequencies = ring["codes"], ring["freq"]
@@ -105,10 +124,9 @@ def ring_parameters(fits, divide):
     values = {f"code{index}": code for index, code in enumerate(codes)}
     values |= {f"f{index}": frequency for index, frequency in enumerate(frequencies)}
     values |= {"vmid": ring["vmid"], "kcode_low": ring["k_codes"][0], "kcode_high": ring["k_codes"][1],
-               "k_low": ring["k"][0], "k_high": ring["k"][1], "width": pull["width_s"], "centre": pull["centre"],
-               "cos1": pull["cos1"], "sin1": pull["sin1"], "cos2": pull["cos2"], "sin2": pull["sin2"],
+               "k_low": ring["k"][0], "k_high": ring["k"][1], "width": pull["width_s"],
                "fnom": divide * F_REF, "divide": divide}
-    return values
+    return values | pull_at(pull, divide)
 
 
 def delay_line(fits):

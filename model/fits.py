@@ -4,13 +4,23 @@ import numpy as np
 
 from model import measure
 from model.blocks import START, RingBench, reference_pwl
-from model.spice import EDGE, T_REF, SimulationFailed
+from model.spice import EDGE, F_REF, T_REF, SimulationFailed
 
 ANCHORS = (0, 8, 16, 24, 31)
 TARGETS = (2.0e9, 4.0e9)
 K_SPAN = 0.08
-SETTLE = 2e-9
-MEASURE = 4e-9
+# the ring deck starts from its operating point, and its ring starts in a mode of about twice its frequency
+# that it leaves after two to four of its own cycles (3 ns in band 0 at slow); only the edges after that
+# are timed
+SETTLE = 1e-9
+START_CYCLES = 5
+WINDOW_CYCLES = 9
+# bound of the largest step over the expected frequency; a ring that comes out faster is run again
+STEP_MARGIN = 1.15
+# the first anchor runs before any frequency is known: band 0 lies near 1.0, 1.45 and 2.2 GHz at slow,
+# typical and fast
+FIRST_GUESS = 2.6e9
+FIRST_LOWEST = 0.9e9
 
 # filter as drawn in ip/filter.sp
 FILTER = {"r": 5e3, "c1": 160e-12, "c2": 6.4e-12}
@@ -28,6 +38,10 @@ def nearest_band(codes, frequencies, target):
     return int(bands[np.argmin(spread)])
 
 
+def target_tag(target):
+    return f"{target / 1e9:.0f}g"
+
+
 class BlockFits:
     """The block fits of the loop model at one corner, on the transistor cells through the signoff header."""
 
@@ -39,12 +53,14 @@ class BlockFits:
 
     # ring
 
-    def ring_run(self, band, vctrl, guess, name):
-        """Open-loop ring frequency, 50 steps a cycle of 1.5 times the guess; a run whose ring came out faster
-        is made again with a finer step, and a run without an operating point starts from zero."""
-        bound = 1.5 * guess
-        # at least eight cycles of a ring at half the guess
-        window = max(MEASURE, 16 / guess)
+    def ring_run(self, band, vctrl, guess, name, lowest=None):
+        """Open-loop ring frequency at 50 steps a cycle of STEP_MARGIN times the guess, over WINDOW_CYCLES
+        settled cycles of the lowest frequency expected; a run whose ring came out faster is made again with a
+        finer step, one too short to settle again for longer, and a run without an operating point starts
+        from zero."""
+        bound = STEP_MARGIN * guess
+        lowest = lowest or guess / STEP_MARGIN
+        window = (START_CYCLES + WINDOW_CYCLES) / lowest
         for attempt in range(3):
             step = 1 / (50 * bound)
             folder = None
@@ -59,9 +75,14 @@ class BlockFits:
                 folder = self.bench.ring_deck(name + "_zero", band, vctrl, settle + window, step, from_zero=True)
             time, data = self.sim.table(folder)
             edges = measure.crossings(time, data[:, 0], 0.0)
-            edges = edges[edges > settle]
-            if edges.size < 6:
-                raise SimulationFailed(f"{name}: the ring gave {edges.size} edges after {settle * 1e9:.0f} ns")
+            try:
+                edges = measure.settled_edges(edges[edges > settle])
+            except measure.MeasureError as error:
+                if attempt == 2:
+                    raise SimulationFailed(f"{name}: {error}") from None
+                window *= 2
+                name += "_long"
+                continue
             frequency = 1 / measure.mean_period(edges)
             if frequency <= bound:
                 return frequency
@@ -71,22 +92,27 @@ class BlockFits:
 
     def ring(self):
         vmid = self.sim.vdd / 2
-        frequencies, guess = [], 2e9
+        frequencies = []
         for band in ANCHORS:
-            frequencies.append(self.ring_run(band, vmid, guess, f"band{band}"))
-            self.figures[f"fit_band{band}_ghz"] = frequencies[-1] / 1e9
-            if len(frequencies) >= 2:
-                ratio = frequencies[-1] / frequencies[-2]
-                guess = frequencies[-1] * ratio
+            if not frequencies:
+                found = self.ring_run(band, vmid, FIRST_GUESS / STEP_MARGIN, f"band{band}", FIRST_LOWEST)
             else:
-                guess = 1.8 * frequencies[-1]
+                # the next anchor's ratio is below the last one's, because the bands' steps shrink upward
+                ratio = frequencies[-1] / frequencies[-2] if len(frequencies) >= 2 else 1.6
+                guess = frequencies[-1] * ratio ** ((band - previous) / 8)
+                found = self.ring_run(band, vmid, guess, f"band{band}")
+            frequencies.append(found)
+            previous = band
+            self.figures[f"fit_band{band}_ghz"] = found / 1e9
         points = {}
         for target in TARGETS:
             band = nearest_band(ANCHORS, frequencies, target)
             guess = log_interpolate(ANCHORS, frequencies, band)
-            tag = f"{target / 1e9:.0f}g"
-            low = self.ring_run(band, vmid - K_SPAN, guess, f"k{tag}_low")
-            high = self.ring_run(band, vmid + K_SPAN, guess * 1.2, f"k{tag}_high")
+            tag = target_tag(target)
+            # both runs of a pair take one step, so that the step's own small effect on the frequency cancels in k
+            high_guess = guess * math.exp(1.3 * K_SPAN)
+            low = self.ring_run(band, vmid - K_SPAN, high_guess, f"k{tag}_low", guess * math.exp(-1.5 * K_SPAN))
+            high = self.ring_run(band, vmid + K_SPAN, high_guess, f"k{tag}_high", guess)
             k = math.log(high / low) / (2 * K_SPAN)
             middle = math.sqrt(low * high)
             vctrl = vmid + math.log(target / middle) / k
@@ -98,17 +124,33 @@ class BlockFits:
         return {"codes": list(ANCHORS), "freq": frequencies, "vmid": vmid,
                 "k_codes": [low["band"], high["band"]], "k": [low["k_per_v"], high["k_per_v"]], "points": points}
 
-    # injection pull, with pulses 8 ns apart, at the 4.0 GHz operating point
+    # injection pull, with pulses 8 ns apart, at the 2.0 and 4.0 GHz operating points
 
     def pull(self, ring):
-        point = ring["points"][4.0e9]
-        fit = self.bench.fit_pull_map(point["band"], point["vctrl_v"], 4.0e9)
-        centre, cos1, cos2, sin1, sin2 = (float(value) for value in fit["coefficients"])
-        self.figures["fit_pull_centre_ps"] = centre * 1e12
-        self.figures["fit_pull_half_range_ps"] = fit["half_range"] * 1e12
-        self.figures["fit_alpha_map"] = fit["alpha"]
-        return {"width_s": 30e-12, "centre": centre, "cos1": cos1, "sin1": sin1, "cos2": cos2, "sin2": sin2,
-                "alpha": fit["alpha"], "coefficients": [centre, cos1, cos2, sin1, sin2]}
+        maps = []
+        for target in TARGETS:
+            point = ring["points"][target]
+            tag = target_tag(target)
+            bench = RingBench(self.sim, round(target / F_REF))
+            fit = bench.fit_pull_map(point["band"], point["vctrl_v"], target, tag=f"_{tag}")
+            centre, cos1, cos2, sin1, sin2 = (float(value) for value in fit["coefficients"])
+            maps.append({"target_hz": target, "centre": centre, "cos1": cos1, "sin1": sin1, "cos2": cos2,
+                         "sin2": sin2, "coefficients": [centre, cos1, cos2, sin1, sin2], "pulses": fit["pulses"],
+                         "harmonics": fit["harmonics"], "residual_s": fit["residual"],
+                         "lock_phase": fit["lock_phase"], "alpha_lock": fit["alpha_lock"],
+                         "alpha_peak": fit["alpha_peak"], "alpha_local": fit["alpha_local"]})
+            self.figures |= {f"fit_pull_pulses_{tag}": fit["pulses"], f"fit_pull_harmonics_{tag}": fit["harmonics"],
+                             f"fit_pull_residual_ps_{tag}": fit["residual"] * 1e12,
+                             f"fit_pull_centre_ps_{tag}": centre * 1e12,
+                             f"fit_pull_half_range_ps_{tag}": fit["half_range"] * 1e12,
+                             f"fit_lock_phase_{tag}": fit["lock_phase"],
+                             f"fit_alpha_lock_{tag}": fit["alpha_lock"], f"fit_alpha_peak_{tag}": fit["alpha_peak"]}
+            if fit["alpha_local"] is not None:
+                self.figures[f"fit_alpha_local_{tag}"] = fit["alpha_local"]
+        # the 4.0 GHz map stands at the top level for readers of a single map
+        top = maps[-1]
+        return {"width_s": 30e-12, "maps": maps, **{name: top[name] for name in ("centre", "cos1", "sin1", "cos2", "sin2")},
+                "coefficients": top["coefficients"]}
 
     # delay line, from the reference edge to dly at code 64 << 3, with coarse and fine steps
 
@@ -129,6 +171,8 @@ class BlockFits:
 # edge times, then tracking on with div early twice and late twice
 PUMP_OFFSETS = (0.0, 300e-12, 100e-12, -100e-12, -300e-12, 0.0, -1e-9, -1e-9, 1e-9, 1e-9)
 PUMP_FIRST = 1e-9
+# largest step of the pump run, which carries only the 125 MHz reference and div
+PUMP_STEP = 20e-12
 TRACK_ON = PUMP_FIRST + 5 * T_REF + 6e-9
 
 
@@ -162,7 +206,7 @@ def pump_deck(sim):
         "xloadl vlo_l vlo vdd 0 sg13g2_inv_1", "xloadh vhi_l vhi vdd 0 sg13g2_inv_1",
         f".ic v(vctrl)={vdd / 2:.6f} v(vint)={vdd / 2:.6f} v(pctrl)={vdd / 2:.6f} v(pint)={vdd / 2:.6f} "
         f"v(xfilter.xc1.1)={vdd / 2:.6f} v(xfilter.xc2.1)={vdd / 2:.6f}",
-        f".tran 1p {tstop:.6e} 0 20p",
+        f".tran 1p {tstop:.6e} 0 {PUMP_STEP:.3e}",
         ".control", "run",
         "wrdata wave.txt v(ref) v(div) v(up) v(dn) i(vsensec) i(vsensei)",
         ".endc",

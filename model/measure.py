@@ -85,6 +85,19 @@ def mean_period(edges):
     return _fit(_edges(edges))[0]
 
 
+def settled_edges(edges, tolerance=0.02, minimum=MIN_EDGES):
+    """The edges from which on every period lies within tolerance of the final period (the median of the last
+    four), so that a ring that started in a faster mode is timed only once it has left it."""
+    edges = _edges(edges, minimum)
+    periods = np.diff(edges)
+    final = float(np.median(periods[-4:]))
+    off = np.flatnonzero(np.abs(periods / final - 1) > tolerance)
+    settled = edges[off[-1] + 1:] if off.size else edges
+    if settled.size < minimum:
+        raise MeasureError(f"{settled.size} edges after the ring settled, at least {minimum} needed")
+    return settled
+
+
 def phase_error(edges):
     """Time error of every edge against an ideal clock of the mean period, trend removed; positive is late."""
     return _fit(_edges(edges))[1]
@@ -227,27 +240,144 @@ def injection_pulls(ring, injections, settle=1e-9, guard=0.1e-9):
     return np.array(phases), np.array(pulls)
 
 
+# a map takes at least this many pulses for each coefficient it fits
+PULSES_PER_COEFFICIENT = 4
+# a one-harmonic fit whose rms residual exceeds this share of its half-range needs the second harmonic
+RESIDUAL_SHARE = 0.1
+
+
 def _fourier_design(phases, harmonics):
     angle = 2 * np.pi * np.outer(phases, np.arange(1, harmonics + 1))
     return np.column_stack((np.ones(np.size(phases)), np.cos(angle), np.sin(angle)))
 
 
+def _coefficients(coefficients):
+    coefficients = _samples(coefficients, "coefficients", 3)
+    if coefficients.size % 2 == 0:
+        raise MeasureError(f"coefficients must be a centre and cosine and sine pairs, got {coefficients.size}")
+    return coefficients
+
+
 def pull_curve(coefficients, phases):
     """Pull at the given ring phases from pull_map's coefficients (centre, cosines, sines)."""
-    return _fourier_design(phases, (np.size(coefficients) - 1) // 2) @ coefficients
+    coefficients = _coefficients(coefficients)
+    return _fourier_design(phases, (coefficients.size - 1) // 2) @ coefficients
 
 
-def pull_map(phases, pulls, period, harmonics=2):
-    """Fourier fit of the pull against the ring's phase: its centre (mean pull), half-range and alpha, the
-    largest share of a small timing error that one injection removes (the steepest rising slope)."""
-    phases = _samples(phases, "phases", 2 * harmonics + 2)
-    pulls = _samples(pulls, "pulls", 2 * harmonics + 2)
+def pull_slope(coefficients, phases):
+    """Derivative of the pull curve with respect to the ring phase in cycles, in seconds a cycle."""
+    coefficients = _coefficients(coefficients)
+    harmonics = (coefficients.size - 1) // 2
+    orders = 2 * np.pi * np.arange(1, harmonics + 1)
+    angle = np.outer(np.atleast_1d(np.asarray(phases, dtype=float)), orders)
+    cosines, sines = coefficients[1:harmonics + 1], coefficients[harmonics + 1:]
+    return (np.cos(angle) * orders) @ sines - (np.sin(angle) * orders) @ cosines
+
+
+def alpha_at(coefficients, phase, period):
+    """Share of a small timing error that one injection removes at the given ring phase: the local slope of the
+    pull map over the ring period."""
+    period = _positive(period, "period")
+    try:
+        phase = float(phase)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phase is not a number: {phase!r}") from None
+    if not np.isfinite(phase):
+        raise MeasureError("phase is not finite")
+    return float(pull_slope(coefficients, phase)[0] / period)
+
+
+def lock_phase(coefficients, needed, points=2000):
+    """Ring phase, in cycles, where the pull map gives the delay needed each reference period, on its rising
+    side; of several rising crossings, the steepest. None when the map never reaches the needed pull."""
+    coefficients = _coefficients(coefficients)
+    try:
+        needed = float(needed)
+    except (TypeError, ValueError):
+        raise MeasureError(f"needed pull is not a number: {needed!r}") from None
+    grid = np.linspace(0.0, 1.0, points, endpoint=False)
+    curve = pull_curve(coefficients, grid)
+    rising = np.flatnonzero((curve < needed) & (np.roll(curve, -1) >= needed))
+    if rising.size == 0:
+        return None
+    # the crossing itself, between its two grid points
+    after = np.roll(curve, -1)[rising]
+    phases = (grid[rising] + (needed - curve[rising]) / (after - curve[rising]) / points) % 1.0
+    return float(phases[np.argmax(pull_slope(coefficients, phases))])
+
+
+def local_alpha(phases, pulls, phase, period, half_width=0.125, minimum=3):
+    """alpha from the measured pulls alone: the least-squares slope of the pull against the phase over the
+    pulses within half_width of a cycle of the given phase, over the ring period."""
+    phases = _samples(phases, "phases", minimum)
+    pulls = _samples(pulls, "pulls", minimum)
     if phases.size != pulls.size:
         raise MeasureError(f"phases has {phases.size} points and pulls {pulls.size}")
     period = _positive(period, "period")
-    coefficients, *_ = np.linalg.lstsq(_fourier_design(phases, harmonics), pulls, rcond=None)
-    grid = np.linspace(0.0, 1.0, 721, endpoint=False)
-    curve = pull_curve(coefficients, grid)
-    slope = np.gradient(np.concatenate((curve[-1:], curve, curve[:1])), grid[1] - grid[0])[1:-1] / period
-    return {"centre": float(coefficients[0]), "half_range": float((curve.max() - curve.min()) / 2),
-            "alpha": float(slope.max()), "coefficients": coefficients}
+    try:
+        phase = float(phase)
+    except (TypeError, ValueError):
+        raise MeasureError(f"phase is not a number: {phase!r}") from None
+    distance = (phases - phase + 0.5) % 1.0 - 0.5
+    near = np.abs(distance) <= half_width
+    if np.count_nonzero(near) < minimum:
+        raise MeasureError(f"{np.count_nonzero(near)} pulses within {half_width} of a cycle of phase {phase:.3f}")
+    slope = np.polyfit(distance[near], pulls[near], 1)[0]
+    return float(slope / period)
+
+
+def gap_phases(phases, count):
+    """Phases in cycles that fill the widest gaps of a set of phases, each one splitting the widest gap left."""
+    points = list(np.asarray(_samples(phases, "phases", 1)) % 1.0)
+    try:
+        count = int(count)
+    except (TypeError, ValueError):
+        raise MeasureError(f"count is not a number: {count!r}") from None
+    chosen = []
+    for _ in range(count):
+        ordered = np.sort(points)
+        gaps = np.diff(np.append(ordered, ordered[0] + 1.0))
+        widest = int(np.argmax(gaps))
+        chosen.append(float((ordered[widest] + gaps[widest] / 2) % 1.0))
+        points.append(chosen[-1])
+    return np.array(chosen)
+
+
+def pull_map(phases, pulls, period, harmonics=None):
+    """Fourier fit of the pull against the ring's phase: its centre (mean pull), half-range, rms residual and
+    peak alpha (the steepest rising slope over the ring period). Without harmonics given, one harmonic is kept
+    unless its residual exceeds RESIDUAL_SHARE of its half-range and the pulses carry a second; needs_second
+    then tells whether more pulses are needed. The coefficients are always five: centre, cos1, cos2, sin1,
+    sin2, with zeros for a harmonic not fitted."""
+    phases = _samples(phases, "phases", 1)
+    pulls = _samples(pulls, "pulls", 1)
+    if phases.size != pulls.size:
+        raise MeasureError(f"phases has {phases.size} points and pulls {pulls.size}")
+    period = _positive(period, "period")
+    if harmonics not in (None, 1, 2):
+        raise MeasureError(f"harmonics must be 1 or 2, got {harmonics!r}")
+    needed = PULSES_PER_COEFFICIENT * (2 * (harmonics or 1) + 1)
+    if phases.size < needed:
+        raise MeasureError(f"{phases.size} pulses for {2 * (harmonics or 1) + 1} coefficients, at least {needed} needed")
+
+    def fit(order):
+        found, *_ = np.linalg.lstsq(_fourier_design(phases, order), pulls, rcond=None)
+        residual = float(np.sqrt(np.mean((pulls - _fourier_design(phases, order) @ found) ** 2)))
+        if order == 1:
+            found = np.array([found[0], found[1], 0.0, found[2], 0.0])
+        return found, residual
+
+    kept = harmonics or 1
+    coefficients, residual = fit(kept)
+    grid = np.linspace(0.0, 1.0, 720, endpoint=False)
+    half_range = float(np.ptp(pull_curve(coefficients, grid)) / 2)
+    needs_second = harmonics is None and residual > RESIDUAL_SHARE * half_range
+    if needs_second and phases.size >= PULSES_PER_COEFFICIENT * 5:
+        kept = 2
+        coefficients, residual = fit(kept)
+        half_range = float(np.ptp(pull_curve(coefficients, grid)) / 2)
+        needs_second = False
+    slope = pull_slope(coefficients, grid) / period
+    return {"centre": float(coefficients[0]), "half_range": half_range, "alpha_peak": float(slope.max()),
+            "residual": residual, "harmonics": kept, "pulses": int(phases.size),
+            "needs_second": bool(needs_second), "coefficients": coefficients}

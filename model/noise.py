@@ -790,8 +790,15 @@ def _fits(fits):
             points[f_out] = (band, float(entry["vctrl_v"]), _positive(entry["k_per_v"], "k"))
         except (KeyError, TypeError, ValueError) as error:
             raise NoiseError(f"ring point for {f_out / 1e9:.1f} GHz is garbled: {error!r}") from None
+    # alpha at the lock point, one for every output frequency or one for all
     alpha = fits.get("alpha")
-    alpha = None if alpha is None else _positive(alpha, "measured alpha")
+    if isinstance(alpha, dict):
+        try:
+            alpha = {f_out: _positive(alpha[f_out], f"measured alpha at {f_out / 1e9:.1f} GHz") for f_out in OUTPUTS}
+        except KeyError as missing:
+            raise NoiseError(f"no measured alpha for {float(missing.args[0]) / 1e9:.1f} GHz") from None
+    elif alpha is not None:
+        alpha = dict.fromkeys(OUTPUTS, _positive(alpha, "measured alpha"))
     i_cp = fits.get("i_cp_a")
     i_cp = None if i_cp is None else _positive(i_cp, "I_cp")
     pump_on = _positive(fits.get("pump_on_s", PUMP_ON_S), "pump on-time")
@@ -809,7 +816,7 @@ def budget(folder, header, netlist, fits):
     figures = {"alpha_used": ALPHA_WEAKEST, "f_inj_mhz": injection_corner(ALPHA_WEAKEST) / 1e6,
                "pump_on_ps": pump_on * 1e12, "reference_dbc": REFERENCE_DBC}
     if alpha_measured is not None:
-        figures["alpha_measured"] = alpha_measured
+        figures |= {f"alpha_measured_{_tag(f_out)}": value for f_out, value in alpha_measured.items()}
 
     r, c1, c2, freq, s_filter = filter_noise(runner, "filter")
     s_filter = _on_grid(freq, s_filter, "filter")
@@ -867,8 +874,9 @@ def budget(folder, header, netlist, fits):
             figures[f"jitter_{mode}_ref_ps_{tag}"] = integrate_jitter(GRID, with_reference, f_out) * 1e12
             spectra[(tag, mode)] = parts
         if alpha_measured is not None:
-            measured = sum(psd * injection_highpass(GRID, alpha_measured) for psd in free.values())
-            measured += sum((2 * math.pi * f_out) ** 2 * psd * injection_lowpass(GRID, alpha_measured)
+            alpha = alpha_measured[f_target]
+            measured = sum(psd * injection_highpass(GRID, alpha) for psd in free.values())
+            measured += sum((2 * math.pi * f_out) ** 2 * psd * injection_lowpass(GRID, alpha)
                             for psd in timing.values())
             figures[f"jitter_inj_alpha_measured_ps_{tag}"] = integrate_jitter(GRID, measured, f_out) * 1e12
 

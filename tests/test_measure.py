@@ -337,3 +337,24 @@ def test_lag_refuses_garbled_reference(kind):
 def test_bad_reference_frequency_raises(f_ref):
     with pytest.raises(MeasureError):
         measure.reference_spur(clock(2048, sine(amplitude_for(-40.0), F_REF)), f_ref, F_OUT)
+
+
+def test_settled_edges_drop_a_faster_start():
+    # a ring that starts at twice its frequency for three cycles, then runs at 1 ns
+    start = np.cumsum([0.5e-9, 0.5e-9, 0.55e-9, 0.7e-9])
+    edges = np.concatenate((start, start[-1] + 1e-9 * np.arange(1, 11)))
+    settled = measure.settled_edges(edges)
+    assert settled[0] == pytest.approx(start[-1])
+    assert settled.size == 11
+    assert measure.mean_period(settled) == pytest.approx(1e-9)
+    assert measure.settled_edges(settled).size == 11
+
+
+def test_settled_edges_refuse_a_ring_that_never_settles():
+    edges = np.cumsum(1e-9 * (1 + 0.05 * (-1) ** np.arange(12)))
+    with pytest.raises(measure.MeasureError):
+        measure.settled_edges(edges)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_edges(1e-9 * np.arange(5))
+    with pytest.raises(measure.MeasureError):
+        measure.settled_edges([1e-9, np.nan] + [2e-9] * 8)

@@ -265,7 +265,18 @@ def test_fits_need_both_ring_points():
     with pytest.raises(NoiseError):
         noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": -0.5})
     points, alpha, i_cp, pump_on = noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": 0.57})
-    assert points[4.0e9] == (22, 0.6, 0.9) and alpha == 0.57 and i_cp is None and pump_on == noise.PUMP_ON_S
+    assert points[4.0e9] == (22, 0.6, 0.9) and alpha == {2.0e9: 0.57, 4.0e9: 0.57}
+    assert i_cp is None and pump_on == noise.PUMP_ON_S
+
+
+def test_alpha_for_each_output():
+    point = {"band": 22, "vctrl_v": 0.6, "k_per_v": 0.9}
+    _, alpha, _, _ = noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {2.0e9: 0.4, 4.0e9: 0.8}})
+    assert alpha == {2.0e9: 0.4, 4.0e9: 0.8}
+    with pytest.raises(NoiseError):
+        noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {4.0e9: 0.8}})
+    with pytest.raises(NoiseError):
+        noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {2.0e9: 0.4, 4.0e9: -0.8}})
 
 
 # probe copies
