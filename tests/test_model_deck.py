@@ -117,9 +117,63 @@ def test_step_moves_from_the_edge_before():
         loopmodel.step_moves(offsets, 0, 20e-12)
 
 
+LOOP_FITS = {"ring_hz": 4e9, "k_per_v": 0.9, "delay_s": 1.6e-9, "vctrl_v": 0.6,
+             "pull": [2e-12, -40e-12, 0.0, 0.0, 0.0], "pump": FITS["pump"]}
+
+
 def test_model_fits_refuse_a_missing_pull():
     with pytest.raises(ModelError):
-        loopmodel.model_fits({"ring_hz": 4e9, "k_per_v": 0.9, "delay_s": 1.6e-9, "vctrl_v": 0.6})
+        loopmodel.model_fits({name: value for name, value in LOOP_FITS.items() if name != "pull"})
+
+
+def test_model_fits_take_the_pump_fit_as_given():
+    model = loopmodel.model_fits(LOOP_FITS)
+    assert model["pump"] == FITS["pump"]
+
+
+@pytest.mark.parametrize("pump", [None, {}, FITS["pump"] | {"q_tdn": "x"}, FITS["pump"] | {"refbuf": float("nan")},
+                                  FITS["pump"] | {"i_up": -25e-6},
+                                  {name: value for name, value in FITS["pump"].items() if name != "q_tup"}])
+def test_model_fits_refuse_a_missing_or_garbled_pump(pump):
+    fits = LOOP_FITS | {"pump": pump}
+    if pump is None:
+        del fits["pump"]
+    with pytest.raises(ModelError):
+        loopmodel.model_fits(fits)
+
+
+def test_lock_point_takes_the_reference_period():
+    # the free ring at 4 GHz needs 22 ps from a reference 22 ps longer than 32 ring periods
+    phase, alpha = loopmodel.lock_point(LOOP_FITS, 32, 8e-9 + 22e-12)
+    assert phase == pytest.approx(0.25 + 1 / 12, abs=1e-4)
+    assert alpha == pytest.approx(2 * np.pi * 40e-12 * np.cos(np.pi / 6) * 4e9, rel=1e-3)
+    centred, peak = loopmodel.lock_point(LOOP_FITS, 32, 8e-9 + 2e-12)
+    assert centred == pytest.approx(0.25, abs=1e-4) and peak > alpha
+
+
+def test_lock_point_refuses_an_alpha_of_another_map():
+    _, alpha = loopmodel.lock_point(LOOP_FITS, 32, 8e-9 + 22e-12)
+    loopmodel.lock_point(LOOP_FITS | {"alpha": alpha}, 32, 8e-9 + 22e-12)
+    for wrong in (2 * alpha, alpha / 2, -alpha):
+        with pytest.raises(ModelError):
+            loopmodel.lock_point(LOOP_FITS | {"alpha": wrong}, 32, 8e-9 + 22e-12)
+
+
+def test_pull_at_scales_the_nearer_map_with_the_ring_period():
+    low = {"target_hz": 2.0e9, "centre": 10e-12, "cos1": -40e-12, "sin1": 4e-12, "cos2": 0.0, "sin2": 0.0}
+    high = {"target_hz": 4.0e9, "centre": 6e-12, "cos1": -20e-12, "sin1": 2e-12, "cos2": 0.0, "sin2": 0.0}
+    pull = {"width_s": 30e-12, "maps": [low, high]}
+    assert deck.pull_at(pull, 16)["cos1"] == pytest.approx(-40e-12)
+    assert deck.pull_at(pull, 32)["centre"] == pytest.approx(6e-12)
+    # 2.75 GHz lies nearer 2.0 GHz on a log axis, 3.0 GHz nearer 4.0 GHz
+    assert deck.pull_at(pull, 22)["cos1"] == pytest.approx(-40e-12 * 2.0 / 2.75)
+    assert deck.pull_at(pull, 24)["cos1"] == pytest.approx(-20e-12 * 4.0 / 3.0)
+    assert deck.pull_at(pull | {"maps": [high, low]}, 22)["sin1"] == pytest.approx(4e-12 * 2.0 / 2.75)
+    assert deck.pull_at(FITS["pull"], 22)["sin1"] == FITS["pull"]["sin1"]
+    with pytest.raises(ModelError):
+        deck.pull_at({"width_s": 30e-12, "maps": [low | {"target_hz": "x"}, high]}, 22)
+    with pytest.raises(ModelError):
+        deck.pull_at({"width_s": 30e-12}, 22)
 
 
 def test_run_deck_accepts_only_a_short_shim_reversal(tmp_path, monkeypatch):
