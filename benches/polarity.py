@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path[0] = str(Path(__file__).resolve().parent.parent)
+from benches.model import Bench
+from model import spice
+from model.fits import pump_fit
+
+# the ring, pull-map and delay-line fits come from the model bench's run at the same corner; the pump, whose
+# tracking pair sets the polarity, is fitted here on the transistors
+RECORD = "runs/model.{corner}.fits.json"
+NEEDED = ("vdd", "filter", "ring", "pull", "dcdl")
+
+
+def recorded_fits(corner):
+    path = spice.ROOT / RECORD.format(corner=corner)
+    if not path.is_file():
+        sys.exit(f"polarity bench: no recorded model fits {path.relative_to(spice.ROOT)} for corner {corner}")
+    fits = json.loads(path.read_text())
+    source = fits.pop("generated_by", None)
+    missing = [name for name in NEEDED if not fits.get(name)]
+    if source is None or missing:
+        sys.exit(f"polarity bench: {path.name} " + (f"lacks {', '.join(missing)}" if missing else "does not say which run made it"))
+    print(f"polarity bench: ring, pull and delay-line fits from {path.name} ({source})", file=sys.stderr)
+    return {name: fits[name] for name in NEEDED}
+
+
+def main():
+    sim = spice.Simulator.from_environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        sys.exit("polarity bench: SIGNOFF_CORNER is not set; run the bench through signoff")
+    fits = recorded_fits(corner)
+    bench = Bench(sim)
+
+    fits["pump"] = bench.part("fit_pump", lambda: pump_fit(sim, bench.figures))
+    if fits["pump"] is not None:
+        bench.part("polarity", lambda: bench.polarity(fits))
+    else:
+        bench.failed.append("no pump fit, so no model run")
+
+    for name, seconds in bench.cpu.items():
+        bench.figures[f"cpu_{name}_s"] = seconds
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.figures["cpu_total_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print("\n".join(f"{name} = {value:.6g}" for name, value in bench.figures.items()))
+    if bench.failed:
+        print("polarity bench failed: " + "; ".join(bench.failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    main()
