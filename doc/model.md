@@ -12,9 +12,11 @@ f(b, v) = F(b) exp(k(b) (v − v_mid)) (1 + tc ΔT(t)) (1 + δ(t))
 
 where b is the band code, v is vctrl and v_mid is vdd/2. F(b) is straight on a log axis between five anchor bands, and k(b) is straight in the band code between the bands of 2.0 and 4.0 GHz and constant beyond them. The band enters as the weighted sum of its five bits after 100 ps bridges, so a band step moves the code linearly from one value to the next. ΔT is a warm-up ramp and δ a detuning step, both zero except in their own cases.
 
-Each injection is a triangle p(t) of area w (the pulser's 30 ps), one width up and one down, whose corners are all events, so the solver's trapezoidal steps integrate its area exactly. The pull P is the measured pull map, a centre and two harmonics in seconds against the ring's phase at the pulse, positive when the ring is delayed:
+Each injection is a triangle p(t) of area w (the pulser's 30 ps), one width up and one down, whose corners are all events, so the solver's trapezoidal steps integrate its area exactly. The pull P is the measured pull map, a centre and one or two harmonics in seconds against the ring's phase at the pulse, positive when the ring is delayed:
 
 P(φ) = c₀ + a₁ cos 2πφ + b₁ sin 2πφ + a₂ cos 4πφ + b₂ sin 4πφ
+
+Maps are fitted at 2.0 and at 4.0 GHz. A run at N takes the map whose frequency lies nearer N f_ref on a log axis (2.0 GHz up to N = 22, 4.0 GHz from N = 23) and scales its coefficients by the ratio of that frequency to N f_ref, because a pull scales with the ring period (`deck.pull_at`).
 
 P is read at θ₀, the phase the ring had when the pulse began. θ₀ comes from cos 2πθ and sin 2πθ delayed by three pulse widths through two matched transmission lines, advanced by the free run since then. Read from the phase during the pulse, the pull would feed back on itself and, where the map is steep (α near 1), misplace the lock point or settle into a two-cycle oscillation. The lines carry the phase only in a window that closes before each pulse, because their step control stalls the solver wherever the ring runs far from N f_ref, as in the band search.
 
@@ -42,10 +44,20 @@ jamclk_ctrl runs in Icarus through d_cosim (`simulation="ivlng"`). `model/jamclk
 
 | fit | runs at the corner | gives |
 |---|---|---|
-| ring | bands 0, 8, 16, 24 and 31 at vdd/2; the bands nearest 2.0 and 4.0 GHz at vdd/2 ± 0.08 V; 50 steps a cycle | F(b), k at 2.0 and 4.0 GHz, their bands and vctrl |
-| pull | the loop bench's pull-map run at the 4.0 GHz point, pulses 8 ns apart, `measure.injection_pulls` and `measure.pull_map` | c₀, a₁, b₁, a₂, b₂, α |
-| delay line | the loop bench's delay-line run, codes 32, 64 and 96 coarse and 64 with fine 7 | base at code 512, coarse and fine steps |
+| ring | bands 0, 8, 16, 24 and 31 at vdd/2; the bands nearest 2.0 and 4.0 GHz at vdd/2 ± 0.08 V; 50 steps a cycle of 1.15 times the expected frequency | F(b), k at 2.0 and 4.0 GHz, their bands and vctrl |
+| pull | `RingBench.fit_pull_map` at the 2.0 and 4.0 GHz points: 12 pulses 8 ns apart, 8 more when the map needs a second harmonic | c₀, a₁, b₁, a₂, b₂, α at the lock phase, at its peak and from the pulses near the lock phase, for each map |
+| delay line | `RingBench.fit_delay_line`, codes 32, 64 and 96 coarse and 64 with fine 7, each behind its own refbuf | base at code 512, coarse and fine steps, refbuf's delay |
 | pump | refbuf, pfd, pump and filter held at vdd/2, one reference cycle at each of ±100 and ±300 ps, one aligned cycle, then tracking with div 1 ns early and late | up and down currents, zero-charge offset, refbuf and edge delays, overlap, tracking charge of each sign |
+
+Each ring run starts from the deck's operating point. The ring starts in a mode of about twice its frequency and leaves it after two to four of its own cycles (3 ns in band 0 at slow), so only the edges from which every period lies within 2 % of the final one are timed (`measure.settled_edges`), over at least eight cycles. A run too short for that is made again twice as long. The frequency moves by about 5e-4 between largest steps of 3.3 and 4.4 ps at 4.0 GHz, so both runs of a k pair take the same step.
+
+### Pull map
+
+The pull-map run holds the ring at its band and vctrl with injection on. Each reference edge reaches the pulser through an inv_2 and the inv_1 that ends the delay line, as in the injlock bench, because the idle delay line and refbuf would add more than a third to every step of a 100 ns run. The pulses are one reference period and 5/12 of a ring period apart, so twelve of them cover the ring's phase evenly, and the stride exceeds the peak pull, so the ring does not lock to them. `measure.injection_pulls` gives each pulse's phase at the pulser (from the rising edge of dly) and the shift it leaves on the ring's edges, judged against one line through the free edges before it and after it.
+
+`measure.pull_map` fits one harmonic (c₀, a₁, b₁) and keeps it unless its rms residual exceeds 10 % of its half-range. The second harmonic then needs 20 pulses, four for each of five coefficients, and a second run of eight pulses 3/8 of a period apart, moved by 1/48 of a period so that no pulse repeats one of the first run, brings them to 20. A map fitted with fewer pulses a coefficient is refused.
+
+α is the share of a small timing error that one injection removes: the slope of the map over the ring period, α = (dP/dφ)/T, at the lock phase. The lock phase is where the map gives the pull that the free ring needs each reference period, on the rising side (the steepest, where there are two). The trimmed ring runs at N f_ref (1 + c₀/T_ref), so the model bench reads α where P equals its centre (`alpha_lock`). The peak of the slope (`alpha_peak`) is printed beside it, and the noise budget takes the lock value.
 
 ## Cases
 
@@ -57,26 +69,63 @@ jamclk_ctrl runs in Icarus through d_cosim (`simulation="ivlng"`). `model/jamclk
 | band step | N = 32, then from 24 µs to 100 µs a warm-up of 1.5 K/µs, fast enough to use up the band's reach and step bands | `model.band_step_peak_ratio`, the highest mean frequency over a reference period after lock is first set, over N f_ref |
 | tracking polarity | N = 32, then at 24 µs the ring is detuned by 30 % of the way from the pull map's centre to its peak; once with the fitted pump, once with its tracking pair swapped | `model.tracking_polarity`, 1 when the first holds lock to 44 µs and the second does not |
 
+The polarity bench (`benches/polarity.py`) runs the pump fit on the transistors at the corner and then the tracking-polarity case, with the ring, pull-map and delay-line fits that the model bench recorded at the same corner (`runs/model.CORNER.fits.json`). It takes about a minute and gives `polarity.tracking_polarity`, which the planted fault `tests/faults/pump_tracking_swapped.patch` moves to 0.
+
 The warm-up rate of the band-step case is far faster than a die warms. It is chosen so that the logic's band steps happen within the run, and the case judges the band step, not tracking. The detuning of the polarity case is small because the logic's loss-of-lock watch reads inwin, whose window is ±75 ps. A detuning near the edge of the pull map moves the lock point, and div with it, by more than that, so the logic drops lock at once whatever the pump does.
 
 ## Use by the loop bench
 
-`phase_step_response(fits, ...)` in `model/loopmodel.py` runs the same deck with fixed codes, the loop bench's own fits (free-running ring, k, trimmed vctrl, pull map, delay at the run's code) and the first injection on the map's stable point. It returns div's offset from ref at each reference edge around a reference step. `step_moves` turns the offsets into how far div has followed the step, and `figures.response_error_pct` gives the rms difference of two such responses in percent of the step.
+`phase_step_response(fits, ...)` in `model/loopmodel.py` runs the same deck with fixed codes (track and injection on, hold off) and returns div's offset from ref at each reference edge around a reference step. It takes the loop bench's own fits and the reference period of its run, and places the first injection at the lock phase for the pull that the free ring needs in that period. `step_moves` turns the offsets into how far div has followed the step, and `figures.response_error_pct` gives the rms difference of two such responses in percent of the step.
+
+| key | value |
+|---|---|
+| ring_hz | free-running ring of the whole deck at the trimmed vctrl |
+| k_per_v, vctrl_v | the ring's gain and the trimmed vctrl |
+| pull | the loop bench's map, five coefficients in seconds (c₀, a₁, a₂, b₁, b₂), taken as it is |
+| delay_s | ref_in edge to dly at the run's code |
+| pump | the pump fit of `model.fits.pump_fit` at the corner: up and down currents, edge delays, overlap, edge, tracking charges q_tup and q_tdn, refbuf's delay |
+| alpha (optional) | α of the loop bench's map at its lock phase; the model's must agree within 2 % |
+| vdd, pull_width_s, filter (optional) | as in the model bench |
+
+A call without a pump fit, or with one that lacks a value or holds a non-finite or non-positive current or delay, fails with `ModelError`. The run's reference period is the keyword `reference_period` (8 ns by default).
 
 ## Results
 
-Every figure below comes from the model, with block fits made on the schematic at the same corner, in the runs recorded in `runs/model.tt.txt`, `runs/model.slow.txt` and `runs/model.fast.txt`. In those runs the tracking-polarity case stopped at 34 µs; at slow it then missed because the swapped pump still held lock, and the case at 44 µs, as the bench now runs it, met at slow (`runs/model-polarity.slow.txt`).
+Every figure below comes from the model, with block fits made on the schematic at the same corner, in the runs recorded in `runs/model.tt.txt`, `runs/model.slow.txt` and `runs/model.fast.txt`, whose fits are kept beside them (`runs/model.*.fits.json`).
 
 | figure | typical | slow | fast | limit |
 |---|---|---|---|---|
-| cold start to injection lock, latest of N = 16 to 32 | 22.8 µs | 22.1 µs | 25.7 µs | at most 30 µs |
-| fallback phase margin, worse band | 61.7° | 60.1° | 61.6° | at least 60° (stretch) |
-| warm-up at 5 K/ms: lock held, spur | held, −60.8 dBc | held, −59.0 dBc | held, −68.9 dBc | held, at most −35 dBc |
-| peak mean frequency through band steps, over N f_ref | 1.0114 | 1.0104 | 1.2017 | at most 1.01 |
-| tracking polarity | met | met at 44 µs | met | fitted holds, swapped loses |
-| fitted tracking charge, up and down | 4.48, 4.33 fC | 5.70, 5.79 fC | 4.09, 3.74 fC | |
-| pull map centre and α | 15.4 ps, 1.66 | 7.0 ps, 1.01 | 3.8 ps, 0.50 | |
+| cold start to injection lock, latest of N = 16 to 32 | 22.9 µs | 22.8 µs | 26.3 µs | at most 30 µs |
+| fallback phase margin, worse band | 61.7° | 60.1° | 61.7° | at least 60° (stretch) |
+| warm-up at 5 K/ms: lock held, spur | held, −64.5 dBc | held, −56.1 dBc | held, −68.8 dBc | held, at most −35 dBc |
+| peak mean frequency through band steps, over N f_ref | 1.0104 | 1.0105 | 1.2025 | at most 1.01 |
+| tracking polarity | met | met | met | fitted holds, swapped loses |
+| fitted tracking charge, up and down | 4.48, 4.33 fC | 5.70, 5.79 fC | 4.09, 3.74 fC |  |
+| rms jitter with injection at α 0.5, in fallback | 7.61, 20.5 ps | 9.00, 23.2 ps | 6.83, 18.6 ps | at most 5, 10 ps |
+| pull map at 2.0 GHz: pulses, harmonics, residual | 20, 2, 6.0 ps | 20, 2, 5.9 ps | 20, 2, 5.8 ps |  |
+| pull map at 2.0 GHz: centre, half-range | 5.8, 47.3 ps | 8.9, 63.8 ps | 2.6, 24.9 ps |  |
+| pull map at 2.0 GHz: α at the lock phase, peak, local | 0.21, 0.50, 0.26 | 0.39, 0.75, 0.51 | 0.14, 0.23, 0.09 |  |
+| pull map at 4.0 GHz: pulses, harmonics, residual | 20, 2, 5.0 ps | 20, 2, 7.6 ps | 20, 2, 3.5 ps |  |
+| pull map at 4.0 GHz: centre, half-range | 7.6, 40.8 ps | 9.1, 44.5 ps | 3.4, 20.8 ps |  |
+| pull map at 4.0 GHz: α at the lock phase, peak, local | 0.13, 0.86, 0.31 | 0.59, 1.11, 0.64 | 0.18, 0.39, 0.23 |  |
 
-At typical and slow the band-step peak comes from the fallback loop's acquisition after a step to a faster band: from the preset some 20 % below N f_ref the loop overshoots by about 1 %. At fast an acquisition after a band step timed out and the logic restarted the band search, which ran the ring at band 16, 20 % over N f_ref, while lock was clear.
+Every N from 16 to 32 locks at every corner. The maps keep their second harmonic at both frequencies and every corner, and their α at the lock phase differs from the slope of the pulses near it by up to a factor of 2.4 (doc/notes/model-pull-map.md). The noise budget's row figures are taken at α = 0.5. The budget also prints the injection jitter at each map's α at the lock phase, which is higher than at 0.5 wherever that α is lower.
 
-The bench took 836 s of CPU at typical, 923 s at slow and 1084 s at fast. At typical the ring fits took 156 s, the pull map 177 s, the delay line 39 s, the pump 50 s, the 17 cold starts 156 s, the band step 16 s, the polarity case 14 s and the noise budget 217 s.
+At typical and slow the band-step peak comes from the fallback loop's acquisition after a step to a faster band: from the preset some 20 % below N f_ref the loop overshoots by about 1 %. At fast an acquisition after a band step timed out and the logic restarted the band search, which ran the ring some 20 % over N f_ref while lock was clear.
+
+The polarity bench gives `polarity.tracking_polarity` = 1 at every corner in about a minute (`runs/polarity.*.txt`), and 0 with the swapped tracking pair (`runs/polarity-fault.tt.txt`).
+
+## CPU
+
+| part, CPU seconds | typical | slow | fast |
+|---|---|---|---|
+| ring fit, 9 runs | 88 | 68 | 109 |
+| pull maps, 2 × 20 pulses | 375 | 383 | 511 |
+| delay line | 38 | 35 | 27 |
+| pump | 61 | 55 | 35 |
+| 17 cold starts | 133 | 164 | 145 |
+| band step and tracking polarity | 33 | 35 | 40 |
+| noise budget (of which the two ISF transients) | 189 (132) | 229 (159) | 163 (115) |
+| whole bench | 927 | 979 | 1040 |
+
+The same run of one deck takes up to twice as long when the machine is busy (the pump run took 30 to 61 s at typical), so the figures compare only within a run. The pull maps dominate. Each map covers 20 reference periods of the ring deck at 50 steps a ring cycle, at about 9 ms a step at typical, and the ring deck's cost is mostly its device evaluation (ilro alone holds 143 r3_cmc resistors and 37 npn13G2).
