@@ -103,6 +103,9 @@ xloadl3 vlo_l3 vlo3 vdd vss sg13g2_inv_1
 xloadh3 vhi_l3 vhi3 vdd vss sg13g2_inv_1
 .ic v(vctrl3)={vdd-0.35} v(vint3)={vdd-0.35} v(out3)={vdd-0.35} v(outi3)={vdd-0.35}
 
+* The operating point always needs gmin stepping here, so the direct attempt is skipped.
+.options klu noopiter
+
 .control
 tran 20p 40n 0 160p
 let vh = v(vdd)[0] / 2
