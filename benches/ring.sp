@@ -61,6 +61,7 @@ cwk2 ckn 0 20f
 ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)
 
 .option method=trap
+.options klu
 
 .control
 * Bands measured: 0 and 31 for the range, and both sides of the joins where the
@@ -144,14 +145,15 @@ while j < nb
     * step and length from an upper and a lower guess of the frequency
     * The largest step must stay under a fiftieth of the period, because with longer steps
     * Newton on the npn13G2 self-heating nodes diverges near the edges and the run stops with
-    * a NaN in the temperature limiting. The high end runs 1.53 to 1.63 times the low end at tt.
+    * a NaN in the temperature limiting. The high end runs 1.51 to 1.63 times the low end over
+    * the corners, so the run covers at least ten periods of the high end.
     if side = 0
       alter vvc dc = $&vlow
       let fg[1] = fg[0]
     else
       alter vvc dc = $&vhigh
       let fg[0] = flo[j]*1.7
-      let fg[1] = flo[j]*1.3
+      let fg[1] = flo[j]*1.45
     end
     let tstop = 10/fg[1]
 

@@ -53,7 +53,7 @@ Ring bench (benches/ring.sp), schematic with the floorplan's wire loads (doc/not
 | largest npn Vce (V) | 1.20 | 1.29 | 1.08 |
 | largest base-collector forward bias (V) | 0.29 | 0.27 | 0.30 |
 
-k runs from 0.75 /V (fast, band 31) to 1.10 /V (slow, band 0) over the bands and corners, a ratio of 1.46. The ring bench runs took 155 s of CPU at tt, 194 s at slow and 201 s at fast. The tuning curves of these runs are drawn in doc/ring-tuning.png by benches/plot_ring.py (matplotlib, outside CI), as straight lines through the two measured ends of each band.
+k runs from 0.75 /V (fast, band 31) to 1.10 /V (slow, band 0) over the bands and corners, a ratio of 1.46. The ring bench runs took 72 s of CPU at tt, 102 s at slow and 130 s at fast (155 s, 194 s and 201 s with the sparse solver and longer high-end runs). The tuning curves of these runs are drawn in doc/ring-tuning.png by benches/plot_ring.py (matplotlib, outside CI), as straight lines through the two measured ends of each band.
 
 Adjacent bands are 4.0% (code 30 to 31, at the high end of vctrl) to 6.5% (code 6 to 7) apart at tt. Band 22 now runs from 3.31 to 5.33 GHz at tt.
 
