@@ -70,6 +70,9 @@ cwk2 ckn 0 20f
 ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)
 
 .option method=trap
+.options klu
+.save v(ringp) v(ringn) v(vdd) i(vccr) i(vddr) v(xring.pulse) v(xring.si)
+.save v(xring.ci) v(xring.ei) v(xring.op1) v(xring.on1) v(xring.cin) v(xring.kr) v(xring.ek)
 
 .control
 * Everything that outlives a transient lives in these const vectors (see

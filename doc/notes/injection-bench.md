@@ -47,4 +47,4 @@ The bench before this one placed 16 pulses 8.37 ring periods (2.1 ns) apart. Eac
 
 ## CPU
 
-One run took 597 s of one thread at tt, 543 s at slow and 686 s at fast with the wire loads of doc/notes/ring-wire-loads.md (runs/injlock.*.txt), on a machine with a load average near 7.6 on 8 cores. With 3 fF a node the same runs had taken 489 s, 458 s and 618 s on a quieter machine, and 820 s at fast on a busier one.
+One run took 271 s of one thread at tt, 432 s at slow and 492 s at fast (runs/injlock.*.txt), with KLU and a .save of the fourteen vectors that the control block reads. With the sparse solver and every vector stored, the same runs had taken 597 s, 543 s and 686 s with the wire loads of doc/notes/ring-wire-loads.md, on a machine with a load average near 7.6 on 8 cores. With 3 fF a node the same runs had taken 489 s, 458 s and 618 s on a quieter machine, and 820 s at fast on a busier one.
