@@ -38,7 +38,7 @@ Pump bench on the schematic, `signoff sim signoff/jamclk.toml pump --corner C --
 | up and dn overlap, ps | 200 | 146 | 102 |
 | charge slope against offset, uA | 29.1 to 30.8 | 25.7 to 34.1 | 30.1 to 37.0 |
 | tracking charge, fC (sink at 0.35 V, source at vdd - 0.35 V) | 5.52, 5.78 | 3.98, 4.47 | 3.39, 3.97 |
-| CPU time, s | 76 | 69 | 62 |
+| CPU time, s | 40 | 42 | 51 |
 
 The new bench read its charges more accurately than the earlier one, which used meas integ on fixed 20 ps steps and offsets of -60, -20, 20 and 60 ps (pump-bench-charge.md). With the earlier xccomp of 2.3 um square it put the offsets 1 to 7 ps lower than the earlier bench had (22.3 ps at tt, 29.6 ps at fast), about 1.7 ps of it from the larger tracking pair, and its 20 mismatch samples at tt reached -41.5 ps at vctrl = 0.35 V, over the 40 ps of phase_error_mismatch, with +25.0 ps on the other side. xccomp was then raised to 2.5 um square, which moved every offset by about +8 ps and centres the samples.
 

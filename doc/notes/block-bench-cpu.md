@@ -1,0 +1,38 @@
+# Block bench CPU time
+
+Every block bench spends most of its CPU in device evaluation. ngspice reports the matrix load, which is the evaluation of the PSP, VBIC and r3_cmc models, as 75 to 91% of the analysis time, and the linear solve as most of the rest. The cost of a bench is therefore close to its number of Newton iterations, and that is its number of time points times three to four. Where a clock runs, the number of time points is set by the largest step of 1/50 of the clock period (time-step-self-heating.md), so a bench is cut by simulating fewer nanoseconds or by solving each point more cheaply.
+
+The CPU time of one deck varies by up to a factor of two with the load that other work puts on the machine (the bias bench took 30 s for its three runs at tt in one record and 50 s in another, with the same deck). Comparisons below were therefore made by running the old and the new deck at the same time, one thread each, and the iteration counts are given with them.
+
+## Where the time goes
+
+Typical corner unless one is named, schematic, from `rusage all` at the end of each deck.
+
+| bench | time points | iterations | what sets them |
+|---|---|---|---|
+| pump | 883 (151 rejected) | 3,948 | five 8 ns cycles at up to 160 ps a step, about 85 points a cycle in the pacer window, 1,553 OSDI devices of which 1,098 are in the three pfd copies |
+| injlock | 47,187 | 189,491 | search 4,174 points, phase response 28,317, confirming runs 14,696, all at the 1/50 bound of 5 ps |
+| ring | 11,172 | 47,225 | 19 transients of about ten ring periods at 50 points a period |
+| divider | 17,533 | 60,152 | 58 ns at up to 4 ps, of which 17 ns pass before the count while the bias cell starts |
+| ramp (slow) | 9,049 | 22,678 | 45 ns at 5 ps, a third of it with vdd down |
+| dcdl (fast) | 21,082 | 81,998 | about 140 short runs, each from its own operating point (16,242 of the iterations) |
+| bias | 24,226 | 48,829 | 1.2 us at up to 50 ps |
+
+The pump bench also spends about 5 s reading the kit's model libraries and about 3 s on its operating point, which always needs gmin stepping.
+
+## Solver and stored vectors
+
+The pump, ring and injlock decks use KLU. In runs made side by side at tt, the pump bench went from 46 s to 38 s (KLU, and `noopiter` so that the operating point goes straight to gmin stepping, 276 iterations instead of 377), the ring bench from 109 s to 85 s, and the injection bench from 512 s to 415 s. Every figure of these benches is unchanged to its printed digits at all three corners.
+
+The injection bench stores only the fourteen vectors that its control block reads. Its phase-response transient alone holds 28,000 points.
+
+The dcdl and bias benches stay on the sparse solver. With KLU the dcdl operating points took 37,432 iterations instead of 16,242 and the run 127 s instead of 89 s, and the bias bench took about 20 s a run either way.
+
+The high-end runs of the ring bench last ten periods of 1.45 times the low-end frequency instead of 1.3 times. The high end runs 1.51 to 1.63 times the low end over the corners, so every run still covers ten periods. Only swing_mv moves, by up to 0.04 mV, because the high-end swing is read over the shorter run.
+
+## Tried and left out
+
+- Pump pacer shaped as 1 - cos over whole periods, so that it starts and stops without a step: 5% more time points, and the offsets moved by up to 1.6 ps. The offsets depend on the placement of the steps at this level, so the pacer was left as it is.
+- Ramp with vcc up in 3 ns and vdd from 5 to 15 ns: 22% fewer steps, but the faster vcc ramp lifted the vsb of ilro's band switches (xm1c3 to xm4c3) from 0.57 V to 1.32 V, so the ramp rate stays.
+- Ramp in two runs, the vcc ramp with steps up to 50 ps (322 points) and the rest from an operating point with every circuit node held at its last value by `.ic`: all 6,072 pair maxima within 5.6 mV of the single run and the same 46 pairs over their rating at tt, and 23% fewer iterations at slow. But ngspice clears the row of each held node against every node in each operating-point iteration, and with 2,131 held nodes and 8,820 equations the 241 iterations of the held operating point took about 95 s, so the two runs were no faster than one. With `.nodeset` instead, the operating point fell through to source stepping (323 s), and with `uic` the first step failed in the bias cell's xqbg, whose internal nodes then start at 0 V.
+- Divider from an operating point instead of the supply ramp, with div held at 0 V: the operating point still fails in the bias cell's xqbg (divider-start-up.md).
