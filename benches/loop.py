@@ -11,6 +11,8 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 from model import measure, ratings, spice
+from model.fits import pump_fit
+from model.measure import MeasureError
 from model.blocks import (PRESET_DCODE, SPINE_LOAD, START, DelayFit, RingBench, filter_preset,
                           largest_step, rated_devices, reference_pwl)
 from model.spice import EDGE, F_REF, T_REF, Codes, Session, SimulationFailed, printed
@@ -354,8 +356,7 @@ class LoopBench(RingBench):
         self.figures["reference_mhz"] = 1e-6 / self.reference_period
         self.figures["trim_delta"] = abs(self.figures["free_drift"])
         phase = self.lock_phase((T_REF - centre) / self.divide)
-        ends = measure.pull_curve(self.pull["coefficients"], np.array([phase - 1e-3, phase + 1e-3]))
-        self.figures["alpha_lock"] = float(ends[1] - ends[0]) / 2e-3 / period
+        self.figures["alpha_lock"] = measure.alpha_at(self.pull["coefficients"], phase, period)
         self.lock_cycles = min(pull_in_cycles(self.figures["alpha_lock"]), MAX_PULL_IN)
         self.figures["lock_cycles"] = self.lock_cycles
 
@@ -419,10 +420,10 @@ class LoopBench(RingBench):
         self.figures["power_mw"] = (abs(idd) * self.vdd + abs(icc) * self.vcc) * 1e3
         self.figures["spine_swing_mv"] = (printed(log, "clk_max") - printed(log, "clk_min")) * 1e3
 
-    def model_agreement(self, time, data, edges, vctrl):
-        """The loop model's answer to the same reference step, from this bench's own fits, against the ten
-        transistor cycles: how far div has followed the step at each reference edge, as an rms error in % of
-        the step. Without a model that runs, no figure is printed and the row is not met."""
+    def model_agreement(self, time, data, edges, vctrl, pump):
+        """The loop model's answer to the same reference step, from this bench's own fits and pump fit, against
+        the ten transistor cycles: how far div has followed the step at each reference edge, as an rms error in %
+        of the step. Without a model that runs, no figure is printed and the row is not met."""
         step = self.lock_cycles
         try:
             from model.figures import response_error_pct
@@ -431,15 +432,15 @@ class LoopBench(RingBench):
             div = measure.crossings(time, data[:, 1], self.vdd / 2)
             ref = ref[ref > edges[0]][:step + TEN_CYCLES]
             transistor = step_moves(measure.lag(div, ref), step, PHASE_STEP)
-            # the model runs on 8 ns, so its ring keeps the transistor ring's ratio to the reference
-            ring_hz = self.figures["free_ghz"] * 1e9 * self.reference_period / T_REF
-            fits = {"ring_hz": ring_hz, "k_per_v": self.figures["ring_k_per_v"], "vctrl_v": vctrl,
-                    "pull": list(self.pull["coefficients"]), "delay_s": self.figures["dcdl_delay_ps"] * 1e-12,
-                    "vdd": self.vdd}
+            fits = {"ring_hz": self.figures["free_ghz"] * 1e9, "k_per_v": self.figures["ring_k_per_v"],
+                    "vctrl_v": vctrl, "pull": list(self.pull["coefficients"]),
+                    "delay_s": self.figures["dcdl_delay_ps"] * 1e-12, "vdd": self.vdd, "pump": pump,
+                    "alpha": self.figures["alpha_lock"]}
             folder = self.sim.folder / "model"
             folder.mkdir(parents=True, exist_ok=True)
             offsets = phase_step_response(fits, divide=self.divide, step=PHASE_STEP, step_at=step,
-                                          cycles=TEN_CYCLES, first=edges[0], folder=folder)
+                                          cycles=TEN_CYCLES, first=edges[0], folder=folder,
+                                          reference_period=self.reference_period)
             model = step_moves(offsets, step, PHASE_STEP)[:transistor.size]
             error = response_error_pct(model, transistor, PHASE_STEP)
         except (ImportError, ValueError, RuntimeError, OSError) as failure:
@@ -609,7 +610,12 @@ def run_loop(bench, band=None, settle=True):
     delays = bench.probe_delay(delays)
     log, time, data, tstop, edges = bench.whole_run(codes, vctrl, delays)
     bench.judge(log, time, data, tstop, edges)
-    bench.model_agreement(time, data, edges, vctrl)
+    try:
+        pump = pump_fit(bench.sim, bench.figures)
+    except (SimulationFailed, MeasureError) as failure:
+        print(f"pump fit: {failure}", file=sys.stderr)
+    else:
+        bench.model_agreement(time, data, edges, vctrl, pump)
     if settle:
         # the two runs stand for one settling run on transistors, so lock needs both
         bench.figures["locked"] = int(bench.figures["locked"] and bench.figures["settle_locked"])

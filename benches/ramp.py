@@ -2,11 +2,11 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice
+# the script's own folder goes off the path, because benches/model.py would hide the model package
+sys.path[0] = str(Path(__file__).resolve().parent.parent)
+from model import ratings, spice
 from model.blocks import SPINE_LOAD, rated_devices, reference_edges, reference_pwl
 from model.spice import Codes, SimulationFailed, read_raw
-from model import ratings
 
 # vcc is up 5 ns before vdd starts, so the cascodes and clamps that lean on vdd are seen with vdd down.
 # The run keeps the 30 ns after vdd starts, since that is where the pairs over their rating were found.

@@ -76,7 +76,7 @@ def lock_point(fits, divide=32, reference_period=T_REF):
 def phase_step_response(fits, divide=32, step=20e-12, step_at=8, cycles=10, first=20e-9, folder=None,
                         reference_period=T_REF):
     """div's offset from ref at each reference edge, in seconds (positive when div lags), for the model started
-    in injection lock with track on and hold off, the reference stepping by step at edge step_at and running
+    in injection lock with the pump on hold, as the logic keeps it between gated cycles, the reference stepping by step at edge step_at and running
     cycles more edges, one reference_period apart.
 
     fits holds the loop bench's own fits: ring_hz (the free-running ring at the trimmed vctrl), k_per_v,
@@ -100,7 +100,7 @@ def phase_step_response(fits, divide=32, step=20e-12, step_at=8, cycles=10, firs
     where = Path(own.name if own else folder)
     try:
         result = deck.simulate(where, model, divide, stop, reference, rtl=False,
-                               static={"band": 0, "dcode": PRESET_DCODE, "inj_en": 1, "track": 1},
+                               static={"band": 0, "dcode": PRESET_DCODE, "inj_en": 1, "track": 1, "hold": 1},
                                initial={"phase": start, "vctrl": model["ring"]["vmid"]})
     finally:
         if own:

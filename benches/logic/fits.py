@@ -51,14 +51,18 @@ def number(record, name, path):
 
 
 def read_model_fits(path):
-    """Tracking charges and the pull's alpha and centre from the model bench's fits."""
+    """Tracking charges, and alpha and centre of the 4.0 GHz pull map, from the model bench's fits. The loop
+    model pulls along a sinusoid, so its alpha is the one whose peak pull, alpha T/(2 pi), is the amplitude of
+    the map's first harmonic."""
     fits = json.loads(Path(path).read_text())
     try:
-        pump, pull = fits["pump"], fits["pull"]
+        pump = fits["pump"]
+        pull = next(entry for entry in fits["pull"]["maps"] if entry["target_hz"] == 4.0e9)
         values = {name: float(pump[name]) for name in ("q_tup", "q_tdn")}
-        values |= {name: float(pull[name]) for name in ("alpha", "centre")}
-    except (KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{path}: tracking charge or pull missing ({error})") from None
+        values |= {"alpha": 2 * math.pi * math.hypot(float(pull["cos1"]), float(pull["sin1"])) / 0.25e-9,
+                   "centre": float(pull["centre"])}
+    except (KeyError, TypeError, ValueError, StopIteration) as error:
+        raise ValueError(f"{path}: tracking charge or pull missing ({error!r})") from None
     if not all(math.isfinite(value) for value in values.values()) or values["alpha"] <= 0:
         raise ValueError(f"{path}: tracking charge or pull not finite, or alpha not positive")
     return values

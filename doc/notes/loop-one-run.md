@@ -14,7 +14,7 @@ The free window and the ten cycles are one run, driven through ngspice's pipe mo
 
 - The run stops at 30 ns and then after each div edge, until two div periods in a row differ by at most 3e-5. Each div period holds exactly N ring periods, so the divider's modulation of the ring drops out. Over 4 ns windows the ring's frequency wandered by ±4e-5 at typical, while consecutive div periods agreed within 2e-5 from 34 ns on.
 - The reference period is set to the last div period plus the pull map's centre, so that the free ring sits at N f_ref (1 + centre/T_ref) of its own reference. The trim error left is the drift of the div period (trim_delta). The reference lies within a few tenths of a percent of 125 MHz (reference_mhz).
-- The first reference edge is placed so that the buffered reference meets a div edge, as a finished calibration leaves early balanced. dcode puts the first injection at the lock phase after the ring edge that the last div cycle foretells, and the fine residue of the code moves the reference edge. The delay of refbuf and the line comes from the settling run's probe, whose deck now carries the top level's wire loads on ref, dly and vctrl.
+- The first reference edge is placed so that the buffered reference meets a div edge, as a finished calibration leaves early balanced. dcode puts the first injection at the lock phase after the ring edge that the last div cycle foretells, and the fine residue of the code moves the reference edge. The delay of refbuf and the line comes from a probe deck of the two alone, loaded as the top level loads them, at the whole deck's largest step. In the first run at typical the plan took it from the settling run's probe instead, and the first injection landed 40 ps early. The settling run's 160 ps largest step lengthens the line: the same line at code 498 read 1669 ps at a 5 ps step and 1699 ps at 160 ps. The delay-line fit's own deck, with four lines on one source and no wire loads, reads 38 ps short.
 - jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim, from the run state of mode 0 that the bench's wrapper holds until the first reference edge (doc/logic.md). The preset dcode enters the wrapper from sources that the bench sets at the stop.
 - The logic leaves out one injection in 16 at a pseudo-random edge. The wrapper puts the first gated edge on edge 13, and the run ends before it, so the ten cycles are the cycles between two gates of the product, with the pump on hold and no tracking pulse. The gated cycle and its tracking pulse are covered by the logic bench and the model.
 - The pull-in before the step takes as many cycles as α at the lock point needs for a 5 ps start error to move less than 0.5 ps in a cycle, at most three, so that edge 13 stays past the run's end. Lock needs the ring to move by under 1 ps in the cycle before the step.
