@@ -112,9 +112,22 @@ def test_bands_need_both_ends():
 
 
 def test_model_fits_are_read(tmp_path):
+    # the 4.0 GHz map's first harmonic of 30 ps is a peak pull of alpha T/(2 pi) at alpha 0.754
+    maps = ('[{"target_hz": 2e9, "centre": 9e-12, "cos1": 6e-11, "sin1": 0.0}, '
+            '{"target_hz": 4e9, "centre": 1.5e-11, "cos1": 1.8e-11, "sin1": -2.4e-11}]')
     path = tmp_path / "fits.json"
-    path.write_text('{"pump": {"q_tup": 4.5e-15, "q_tdn": 4.3e-15}, "pull": {"alpha": 1.1, "centre": 1.5e-11}}')
-    assert fits.read_model_fits(path) == {"q_tup": 4.5e-15, "q_tdn": 4.3e-15, "alpha": 1.1, "centre": 1.5e-11}
+    path.write_text('{"pump": {"q_tup": 4.5e-15, "q_tdn": 4.3e-15}, "pull": {"maps": ' + maps + '}}')
+    values = fits.read_model_fits(path)
+    assert values["alpha"] == pytest.approx(2 * 3.14159265 * 30e-12 / 0.25e-9, rel=1e-6)
+    assert (values["q_tup"], values["q_tdn"], values["centre"]) == (4.5e-15, 4.3e-15, 1.5e-11)
+
+
+def test_model_fits_need_the_4ghz_map(tmp_path):
+    path = tmp_path / "fits.json"
+    path.write_text('{"pump": {"q_tup": 4.5e-15, "q_tdn": 4.3e-15}, "pull": {"maps": '
+                    '[{"target_hz": 2e9, "centre": 9e-12, "cos1": 6e-11, "sin1": 0.0}]}}')
+    with pytest.raises(ValueError, match="pull missing"):
+        fits.read_model_fits(path)
 
 
 def test_model_fits_need_the_pull(tmp_path):
