@@ -506,7 +506,7 @@ class LoopBench(RingBench):
         return self.sim.deck("* loop bench settling run", body, parents=False, 
                              behavioural=BEHAVIOURAL.read_text().replace("@FIT@", self.steering_fit(points)))
 
-    def settling_run(self, vctrl, points, delays, fallback_cycles=48, inject_cycles=40, detune=1.5e-3):
+    def settling_run(self, vctrl, points, delays, fallback_cycles=60, inject_cycles=50, detune=1.5e-3):
         """Acquisition through the transistor pump from a frequency and phase error with injection off, then
         injection and tracking on, with a known detuning of each sign in turn, against which tracking must
         move vint the right way."""
@@ -566,8 +566,7 @@ class LoopBench(RingBench):
         self.figures["settle_vctrl_span_mv"] = float(np.ptp(data[acquiring, 3])) * 1e3
 
         # acquisition through the transistor pump, injection off
-        # the pump locks within about 20 cycles of the start at every corner; the last 24 must hold
-        acquired = ref[(ref > t_switch - 24 * T_REF) & (ref < t_switch - T_REF)]
+        acquired = ref[(ref > t_switch - 32 * T_REF) & (ref < t_switch - T_REF)]
         lags = measure.lag(div, acquired)
         self.figures["settle_fallback_offset_ps"] = float(np.max(np.abs(lags))) * 1e12
         window = np.abs(measure.lag(div, ref[ref < t_switch - T_REF])) < 150e-12
