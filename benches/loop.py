@@ -38,6 +38,9 @@ FREE_DRIFT = 3e-5
 # run holds the cycles between two gates of the product; the pull-in is capped to keep it there.
 FIRST_GATE = 13
 MAX_PULL_IN = FIRST_GATE - TEN_CYCLES
+# the early flop reads early once div leads ref by this much at its inputs (18.5 ps at typical, 17.5 ps at
+# slow in the settling runs of doc/notes/loop-settling-run.md), where calibration leaves the loop
+EARLY_LEAD = 18e-12
 # the first reference edge comes at least this long after the stop, so that the source's change is no step
 REFERENCE_LEAD = 0.3e-9
 
@@ -128,18 +131,18 @@ def spur_window(moves, injections, step_at, stop, settled_before):
     return (injections[-2], stop), injections.size - 2
 
 
-def plan_start(ring, div, lock_phase, refbuf_delay, delays, dcode, stop, divide):
+def plan_start(ring, div, lock_phase, refbuf_delay, delays, dcode, stop, divide, lead=0.0):
     """First reference edge and dcode for a ring whose free edges are known up to stop. The buffered reference
-    edge lands on a div edge, as calibration leaves early balanced, and the injection lands at lock_phase of a
+    edge lands lead after a div edge, as calibration leaves early balanced, and the injection lands at lock_phase of a
     ring period after a ring edge. Ring edges repeat with the div period, because the divider's own cycle
     modulates the ring, so the edges of the last whole div cycle foretell those to come. The fine residue of
     the code moves the reference edge."""
     div_period = div[-1] - div[-2]
     period = div_period / divide
-    earliest = stop + REFERENCE_LEAD + refbuf_delay
+    earliest = stop + REFERENCE_LEAD + refbuf_delay - lead
     cycles = math.ceil((earliest - div[-1]) / div_period)
     target_div = div[-1] + cycles * div_period
-    first = target_div - refbuf_delay
+    first = target_div + lead - refbuf_delay
     last = ring[(ring >= div[-2]) & (ring < div[-1])]
     if last.size < divide // 2:
         raise SimulationFailed(f"whole: {last.size} ring edges in the last div cycle")
@@ -360,7 +363,8 @@ class LoopBench(RingBench):
         self.lock_cycles = min(pull_in_cycles(self.figures["alpha_lock"]), MAX_PULL_IN)
         self.figures["lock_cycles"] = self.lock_cycles
 
-        first, code, residue = plan_start(ring, div, phase, self.refbuf_delay, delays, dcode, stop, self.divide)
+        first, code, residue = plan_start(ring, div, phase, self.refbuf_delay, delays, dcode, stop, self.divide,
+                                          EARLY_LEAD)
         self.figures["dcode"] = code
         self.figures["dcode_residue_ps"] = residue * 1e12
         self.figures["dcdl_delay_planned_ps"] = delays.delay(code) * 1e12
@@ -380,15 +384,17 @@ class LoopBench(RingBench):
             raise SimulationFailed(f"whole: {dly.size} injections")
         self.figures["dcdl_delay_ps"] = (dly[0] - edges[0]) * 1e12
         before = np.searchsorted(ring, dly) - 1
-        phases = ((dly[before >= 0] - ring[before[before >= 0]]) / self.period) % 1.0
+        # the ring runs at N times the bench's reference, not at N f_ref
+        period = self.reference_period / self.divide
+        phases = ((dly[before >= 0] - ring[before[before >= 0]]) / period) % 1.0
         self.figures["injection_phase_first"] = phases[0]
         self.figures["injection_phase_locked"] = phases[min(step, phases.size) - 1]
 
-        counts = cycle_counts(ring, dly, self.period)
+        counts = cycle_counts(ring, dly, period)
         self.figures["ring_cycles_min"] = min(counts)
         self.figures["ring_cycles_max"] = max(counts)
-        drift = corrections(ring, dly, step - 1, self.period, tstop)[0]
-        moves = corrections(ring, dly, step, self.period, tstop)
+        drift = corrections(ring, dly, step - 1, period, tstop)[0]
+        moves = corrections(ring, dly, step, period, tstop)
         self.figures["pre_step_drift_ps"] = drift * 1e12
         self.figures["first_correction_ps"] = moves[0] * 1e12
         self.figures["settled_correction_ps"] = float(np.mean(moves[-2:])) * 1e12

@@ -81,6 +81,18 @@ def test_plan_puts_the_buffered_reference_on_a_div_edge():
         assert first > stop + 0.3e-9
 
 
+def test_plan_puts_div_ahead_of_the_buffered_reference_by_the_lead():
+    period = period_for(20e-12)
+    ring = 5.0173e-9 + period * np.arange(200)
+    div = ring[[10, 10 + DIVIDE, 10 + 2 * DIVIDE]] + 40e-12
+    delays = DelayFit(1.4e-9, 6.2e-12, 1.1e-12)
+    for lead in (10e-12, 30e-12):
+        first, _, residue = plan_start(ring[ring < div[-1] + 2e-9], div, 0.3, 180e-12, delays, 512, div[-1] + 2e-9,
+                                       DIVIDE, lead)
+        lag = (first + 180e-12 - residue - div[-1]) % (div[-1] - div[-2])
+        assert lag == pytest.approx(lead, abs=1e-15)
+
+
 def test_plan_keeps_the_code_near_its_start():
     period, _, _, delays, first, code, _, _ = plan_for(0.3)
     assert abs(delays.delay(code) - delays.delay(64 << 3)) <= period / 2 + delays.fine_step
