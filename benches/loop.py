@@ -352,13 +352,15 @@ class LoopBench(RingBench):
         self.figures["free_vctrl_v"] = float(np.mean(data[(time > div[-2]) & (time < div[-1]), 2]))
         self.free_edges = ring
 
-        # the reference period puts the free ring at the pull map's centre, where the lock point is steepest;
-        # the trim error left is the drift of the div period while the ring ran free
-        centre = self.pull["centre"]
-        self.reference_period = div_period + centre
+        # The reference period is N free ring periods, so that each injection pulls by nothing on average. This
+        # is where tracking leaves the product, since it takes its sign from the cycle after a gated one, and a
+        # ring held at N f_ref (1 + centre/T_ref) instead is pulled back by the centre every period, a sawtooth
+        # whose spur read -31.7 dBc at typical for a 5.9 ps centre (doc/notes/loop-one-run.md). The trim error
+        # left is the drift of the div period while the ring ran free.
+        self.reference_period = div_period
         self.figures["reference_mhz"] = 1e-6 / self.reference_period
         self.figures["trim_delta"] = abs(self.figures["free_drift"])
-        phase = self.lock_phase((T_REF - centre) / self.divide)
+        phase = self.lock_phase(T_REF / self.divide)
         self.figures["alpha_lock"] = measure.alpha_at(self.pull["coefficients"], phase, period)
         self.lock_cycles = min(pull_in_cycles(self.figures["alpha_lock"]), MAX_PULL_IN)
         self.figures["lock_cycles"] = self.lock_cycles
@@ -403,7 +405,8 @@ class LoopBench(RingBench):
 
         # the spur over the cycles after the step in which the ring no longer moves, or else over the pull-in
         # cycles before it; a ring off N f_ref has no reference spur to speak of, and the row then fails
-        window, settled_from = spur_window(moves, dly, step, tstop, abs(drift) < SETTLED_MOVE)
+        # the last cycle ends at the stop, part of the way round the divider's modulation, so its move is left out
+        window, settled_from = spur_window(moves[:-1], dly, step, tstop, abs(drift) < SETTLED_MOVE)
         self.figures["spur_settled_from_cycle"] = settled_from
         self.figures["spur_cycles"] = round((window[1] - window[0]) / self.reference_period, 2)
         settled = clock[(clock > window[0]) & (clock < window[1])]
