@@ -49,6 +49,21 @@ class Bench:
         self.cpu = {}
         self.failed = []
 
+    def finish(self, title, record=None):
+        """Prints every figure with the CPU of each part and of the whole process, and fails on a failed part."""
+        for name, seconds in self.cpu.items():
+            self.figures[f"cpu_{name}_s"] = seconds
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.figures["cpu_total_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+        lines = [f"{name} = {value:.6g}" for name, value in self.figures.items()]
+        print("\n".join(lines))
+        if record:
+            record.write_text("\n".join(lines) + "\n")
+        if self.failed:
+            print(f"{title} failed: " + "; ".join(self.failed), file=sys.stderr)
+            sys.exit(1)
+
     def part(self, name, work):
         """Runs one part, adding the CPU of its ngspice runs; a failure is recorded and the bench goes on."""
         before = sum(self.sim.cpu.values())
@@ -222,18 +237,7 @@ def main():
     else:
         bench.failed.append("block fits incomplete, so no model run")
 
-    for name, seconds in bench.cpu.items():
-        bench.figures[f"cpu_{name}_s"] = seconds
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.figures["cpu_total_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    lines = [f"{name} = {value:.6g}" for name, value in bench.figures.items()]
-    print("\n".join(lines))
-    if args.record:
-        args.record.write_text("\n".join(lines) + "\n")
-    if bench.failed:
-        print("model bench failed: " + "; ".join(bench.failed), file=sys.stderr)
-        sys.exit(1)
+    bench.finish("model bench", args.record)
 
 
 if __name__ == "__main__":

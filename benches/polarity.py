@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import json
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -43,15 +42,7 @@ def main():
     else:
         bench.failed.append("no pump fit, so no model run")
 
-    for name, seconds in bench.cpu.items():
-        bench.figures[f"cpu_{name}_s"] = seconds
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    bench.figures["cpu_total_s"] = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print("\n".join(f"{name} = {value:.6g}" for name, value in bench.figures.items()))
-    if bench.failed:
-        print("polarity bench failed: " + "; ".join(bench.failed), file=sys.stderr)
-        sys.exit(1)
+    bench.finish("polarity bench")
 
 
 if __name__ == "__main__":
