@@ -34,8 +34,8 @@ FREE_FIRST = 30e-9
 FREE_LAST = 64e-9
 FREE_DRIFT = 3e-5
 # The logic leaves out one injection in 16 at a pseudo-random edge. The bench's wrapper puts the first one
-# on edge 13, the last edge of the pull-in cycles and ten cycles at most, which the run stops before, so the
-# run holds the cycles between two gates of the product; the pull-in is capped to keep it there.
+# on edge 13, the last edge of the pull-in cycles and ten cycles, which the run stops before, so the run holds
+# the cycles between two gates of the product.
 FIRST_GATE = 13
 MAX_PULL_IN = FIRST_GATE - TEN_CYCLES
 # the early flop reads early once div leads ref by this much at its inputs (18.5 ps at typical, 17.5 ps at
@@ -105,6 +105,15 @@ def locked(counts, moves, divide, step, drift=0.0):
     toward = moves[0] * step > 0 and 0.5 * abs(step) < np.mean(moves[-2:]) * np.sign(step) < 1.5 * abs(step)
     return bool(counted and settled and toward)
 
+
+
+def settle_pull(coefficients):
+    """The pull map's centre and first harmonic, for the settling run's behavioural ring. With the second
+    harmonic the map's rising side spans most of a cycle and its falling side is steep, so a ring switched
+    from fallback, where the detector leaves div some 95 ps behind ref at typical, fell to the lock point a
+    ring period later than the plan, and early read late under both detunings."""
+    centre, cos1, _, sin1, _ = (float(value) for value in coefficients)
+    return np.array([centre, cos1, 0.0, sin1, 0.0])
 
 
 def free_drift(div):
@@ -362,7 +371,10 @@ class LoopBench(RingBench):
         self.figures["trim_delta"] = abs(self.figures["free_drift"])
         phase = self.lock_phase(T_REF / self.divide)
         self.figures["alpha_lock"] = measure.alpha_at(self.pull["coefficients"], phase, period)
-        self.lock_cycles = min(pull_in_cycles(self.figures["alpha_lock"]), MAX_PULL_IN)
+        # the map's alpha has read 1.02 at slow where the transistors' step read 0.58, so the run takes every
+        # pull-in cycle that keeps the first gated edge past its end, and prints what the map's alpha asks for
+        self.figures["lock_cycles_for_alpha"] = pull_in_cycles(self.figures["alpha_lock"])
+        self.lock_cycles = MAX_PULL_IN
         self.figures["lock_cycles"] = self.lock_cycles
 
         first, code, residue = plan_start(ring, div, phase, self.refbuf_delay, delays, dcode, stop, self.divide,
@@ -496,14 +508,15 @@ class LoopBench(RingBench):
         div with ref, as calibration would, so that early answers the detuning and not a timing offset. The
         behavioural pulse acts half its width after dly, where the transistor pulser's latency is in the map."""
         period = 1 / self.target
-        phase = self.lock_phase(T_REF / self.divide / (1 + detune))
+        needed = T_REF - self.divide * T_REF / self.divide / (1 + detune)
+        phase = measure.lock_phase(settle_pull(self.pull["coefficients"]), needed)
         wanted = self.refbuf_delay + phase * period - width / 2
         wanted += period * round((delays.delay(PRESET_DCODE) - wanted) / period)
         code, _ = delays.code_for(wanted)
         return code
 
     def settle_deck(self, points, dcode, start, t_switch, t_flip, tstop, width, detune, step=None):
-        centre, cos1, cos2, sin1, sin2 = self.pull["coefficients"]
+        centre, cos1, cos2, sin1, sin2 = settle_pull(self.pull["coefficients"])
         values = dict(VDD=self.vdd, VCC=self.vcc, START=f"{START:.6e}", HIGH=f"{T_REF / 2 - EDGE:.6e}",
                       T_REF=f"{T_REF:.6e}", DCODE=" ".join(spice.tie(bit) for bit in spice.bits(dcode, 10)),
                       T_SWITCH=f"{t_switch:.6e}", T_SWITCH_END=f"{t_switch + 100e-12:.6e}", FREQ=f"{self.target:.6e}",
