@@ -41,6 +41,9 @@ MAX_PULL_IN = FIRST_GATE - TEN_CYCLES
 # the early flop reads early once div leads ref by this much at its inputs (18.5 ps at typical, 17.5 ps at
 # slow in the settling runs of doc/notes/loop-settling-run.md), where calibration leaves the loop
 EARLY_LEAD = 18e-12
+# the settling run's ring came to rest with div 15 ps later than its plan at typical (its behavioural pulser and
+# divider), so that its two detunings put div at -1 and +33 ps against ref; its plan aims this much further ahead
+SETTLE_OFFSET = 15e-12
 # the first reference edge comes at least this long after the stop, so that the source's change is no step
 REFERENCE_LEAD = 0.3e-9
 
@@ -504,13 +507,15 @@ class LoopBench(RingBench):
         return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(steer, frequency))
 
     def settle_code(self, delays, detune, width):
-        """dcode that puts the behavioural ring's lock point under the reference once the detector has aligned
-        div with ref, as calibration would, so that early answers the detuning and not a timing offset. The
-        behavioural pulse acts half its width after dly, where the transistor pulser's latency is in the map."""
+        """dcode that puts div EARLY_LEAD ahead of the buffered reference, where the early flop decides, halfway
+        between the behavioural ring's lock points under the two detunings, so that early answers the sign of the
+        detuning and not a timing offset. The behavioural pulse acts half its width after dly, where the
+        transistor pulser's latency is in the map."""
         period = 1 / self.target
-        needed = T_REF - self.divide * T_REF / self.divide / (1 + detune)
-        phase = measure.lock_phase(settle_pull(self.pull["coefficients"]), needed)
-        wanted = self.refbuf_delay + phase * period - width / 2
+        pull = settle_pull(self.pull["coefficients"])
+        phases = [measure.lock_phase(pull, T_REF - T_REF / (1 + sign * detune)) for sign in (1, -1)]
+        phase = (phases[0] + (((phases[1] - phases[0] + 0.5) % 1.0) - 0.5) / 2) % 1.0
+        wanted = self.refbuf_delay - EARLY_LEAD - SETTLE_OFFSET + phase * period - width / 2
         wanted += period * round((delays.delay(PRESET_DCODE) - wanted) / period)
         code, _ = delays.code_for(wanted)
         return code
@@ -550,13 +555,15 @@ class LoopBench(RingBench):
         self.refbuf_delay = float(ref[ref > edge][0] - edge)
         self.figures["settle_probe_error_ps"] = (delay - delays.delay(code)) * 1e12
         delays = DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
-        dcode = self.settle_code(delays, 0.0, width)
+        dcode = self.settle_code(delays, detune, width)
         self.figures["settle_dcode"] = dcode
 
         t_switch = START + fallback_cycles * T_REF
         t_flip = t_switch + inject_cycles // 2 * T_REF
         tstop = t_switch + inject_cycles * T_REF
-        deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, detune)
+        # the negative detuning comes first: it leaves div late of the decision point, nearer where the
+        # detector's fallback left it, so that the ring is pulled to the planned lock point and not the next one
+        deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, -detune)
         try:
             folder, log = self.sim.run("settle", deck)
         except SimulationFailed:
@@ -565,7 +572,8 @@ class LoopBench(RingBench):
             if "received NaN" not in (self.sim.folder / "settle" / "run.log").read_text(errors="replace"):
                 raise
             self.figures["settle_reruns"] = 1
-            deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, detune, step=largest_step(F_REF) / 4)
+            deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, -detune,
+                                    step=largest_step(F_REF) / 4)
             folder, log = self.sim.run("settle_fine", deck)
         self.check_preset("settle", log, start)
         self.kick = start - printed(log, "vctrl_start")
@@ -599,16 +607,16 @@ class LoopBench(RingBench):
         # injection and tracking: a positive detuning puts the ring early, so tracking must pull vint lower than
         # under the same detuning of the other sign; the difference leaves out what leaks from vint either way
         slopes = []
-        for half, (begin, end) in zip(("fast", "slow"), ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop))):
+        for half, (begin, end) in zip(("slow", "fast"), ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop))):
             inside = (time > begin) & (time < end)
             slopes.append(np.polyfit(time[inside], data[inside, 2], 1)[0] * T_REF * 1e6)
             # early as the detector held it through each reference cycle of the window
             samples = ref[(ref > begin) & (ref < end - T_REF)] + T_REF / 2
             self.figures[f"settle_early_share_{half}"] = float(np.mean(np.interp(samples, time, data[:, 6]) > self.vdd / 2))
-        self.figures["settle_vint_uv_per_cycle_fast"] = slopes[0]
-        self.figures["settle_vint_uv_per_cycle_slow"] = slopes[1]
-        self.figures["settle_tracking_uv_per_cycle"] = (slopes[1] - slopes[0]) / 2
-        tracking_right = slopes[0] < slopes[1]
+        self.figures["settle_vint_uv_per_cycle_slow"] = slopes[0]
+        self.figures["settle_vint_uv_per_cycle_fast"] = slopes[1]
+        self.figures["settle_tracking_uv_per_cycle"] = (slopes[0] - slopes[1]) / 2
+        tracking_right = slopes[1] < slopes[0]
         self.figures["settle_locked"] = int(fallback_locked and tracking_right)
 
 

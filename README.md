@@ -39,12 +39,13 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | power, both supplies | 45.4 mW | 29.6 mW | 70.0 mW | at most 70 mW at typical | loop bench | schematic |
 | spine swing at the spine load | 532 mV | 461 mV | 577 mV | at least 400 mV | loop bench | schematic |
 | model against transistors, 20 ps phase step | 11.0 % | 85 % | 36 % | at most 20 % | loop bench | model and schematic |
-| cold start to injection lock, worst of N = 16 to 32 | no lock at N = 22, the rest by 22.9 us | 22.2 us | 25.7 us | at most 30 us | model bench | model |
-| fallback phase margin, worse band | 61.7 deg | 60.1 deg | 61.6 deg | at least 60 deg (stretch) | model bench | model |
-| warm-up at 5 K/ms after calibration, lock held and spur | held, -63.4 dBc | held, -58.7 dBc | held, -68.9 dBc | held, at most -35 dBc | model bench | model |
-| peak output frequency through band steps | 1.0115 N f_ref | 1.0104 N f_ref | 1.2017 N f_ref | at most 1.01 N f_ref | model bench | model |
-| rms jitter 10 kHz to 62.5 MHz with injection, at alpha 0.5 | 7.62 ps | 9.07 ps | 6.86 ps | at most 5 ps | model bench (noise budget) | estimate from the schematic |
-| the same in fallback | 20.5 ps | 23.3 ps | 18.7 ps | at most 10 ps | model bench (noise budget) | estimate from the schematic |
+| cold start to injection lock, worst of N = 16 to 32 | 22.9 us | 22.8 us | 26.3 us | at most 30 us | model bench | model |
+| fallback phase margin, worse band | 61.7 deg | 60.1 deg | 61.7 deg | at least 60 deg (stretch) | model bench | model |
+| warm-up at 5 K/ms after calibration, lock held and spur | held, -64.5 dBc | held, -56.1 dBc | held, -68.8 dBc | held, at most -35 dBc | model bench | model |
+| peak output frequency through band steps | 1.0104 N f_ref | 1.0289 N f_ref | 1.0282 N f_ref | at most 1.01 N f_ref | model bench | model |
+| fitted pump holds lock against a detuning, swapped pump loses it | 1 | 1 | 1 | 1 | polarity bench | model |
+| rms jitter 10 kHz to 62.5 MHz with injection, at alpha 0.5 | 7.61 ps | 9.00 ps | 6.83 ps | at most 5 ps | model bench (noise budget) | estimate from the schematic |
+| the same in fallback | 20.5 ps | 23.2 ps | 18.6 ps | at most 10 ps | model bench (noise budget) | estimate from the schematic |
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
@@ -76,8 +77,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit'
 | `ip/` | one subcircuit a block, with the reason for each size beside the device; `divider.sp` and `jamclk.sp` are the parents |
 | `rtl/` | jamclk_ctrl and its submodules in synthesisable SystemVerilog (doc/logic.md) |
 | `sizing/` | the Python that builds the gm/ID, collector-current and CML delay tables, and the tables themselves |
-| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), the loop bench (`loop.py`, with `loopsim.py`, the settling deck and behavioural stand-ins in `loop/`) and its full settling run (`loop_full.py`), the model bench (`model.py`) and its single cold start (`coldstart.py`), and the logic bench (`logic.py`, with the loop model and testbenches in `logic/`) |
-| `model/` | the loop model (Verilog-A ring, XSPICE detector, divider and pump, and the logic through d_cosim, doc/model.md), its block fits, the noise budget (doc/noise.md), the spur, jitter and injection-pull extraction on edge times, and the device rating check |
+| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), the loop bench (`loop.py`, with the whole-deck and settling decks, the behavioural stand-ins and the logic's wrapper for d_cosim in `loop/`) and its full settling run (`loop_full.py`), the model bench (`model.py`), its single cold start (`coldstart.py`) and the polarity bench (`polarity.py`), and the logic bench (`logic.py`, with the loop model and testbenches in `logic/`) |
+| `model/` | the ngspice runner and raw-file reader (`spice.py`), the ring, pull-map and delay-line runs on transistors (`blocks.py`) and the block fits, the loop model (Verilog-A ring, XSPICE detector, divider and pump, and the logic through d_cosim, doc/model.md), the noise budget (doc/noise.md), the spur, jitter and injection-pull extraction on edge times, and the device rating check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds the project's own inputs and `faults/` the planted faults |
 | `runs/` | recorded figures and CPU times of bench runs |

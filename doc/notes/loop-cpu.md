@@ -1,31 +1,29 @@
-# Loop bench CPU time
+# CI CPU time
 
-The loop bench's budget is 25 minutes of one thread a corner. It takes 54 minutes at typical and 70 at fast in attempt 2, and 62 at typical in attempt 3, which made three free runs (runs/loop.*.txt), because the whole transistor deck costs 46 ms a time step at typical and 66 ms at fast with KLU, and the 50 steps a ring cycle that self-heating needs (time-step-self-heating.md) put some 205 steps in every nanosecond of it.
-
-## Parts
-
-CPU seconds of one thread, schematic, attempt 2 (build/loop/a2_*, see runs/loop.*.txt).
-
-| part | typical | fast | what sets it |
-|---|---|---|---|
-| band search, 5 ring-deck runs | 92 | 110 | 3 ns from the operating point and a count over 3 ns each (4.5 ns from attempt 3) |
-| trims, 4 ring-deck runs | 92 | 123 | 9 ns each |
-| delay-line fit | 41 | 35 | 18 ns of four lines |
-| pull map | 183 | 270 | 7 pulses 8.1 ns apart on the ring deck |
-| settling run | 503 | 466 | 0.9 us at up to 160 ps a step, some 15,000 steps |
-| whole-deck free runs, two | 823 | 1168 | 46 ns each from zero, 9,700 steps |
-| ten cycles on the whole deck | 1480 | 2044 | 36 ns of start-up, 4 pull-in and 10 measured reference cycles, 31,000 to 32,000 steps |
-| total | 3215 | 4217 | |
-
-The whole deck takes about three quarters of the total. Its start-up from zero (36 ns, until the bias cell and the ring's tail lines have settled) is paid in every whole-deck run, and the ten measured cycles alone need 80 ns, about 1,000 s at typical and 1,350 s at fast.
+The whole of CI should cost at most 200 CPU-minutes, so that a machine of 2 cores finishes within CI's 120 minutes. A clean-clone CI of 4083265 took 121 minutes on 8 cores and 478 CPU-minutes, the loop bench 84, 81 and 102 of them, starting 16 minutes into the run.
 
 ## What was cut
 
-- The first reference edge waits for the ring's tail lines (36 ns) instead of a fixed 30 ns, but the pull-in before the step is 4 reference cycles instead of 8, and from attempt 3 a free run ends 3 ns after its one reference edge at 39 ns, at 42 ns instead of 47.6 ns.
-- The band search counts over 4.5 ns, and the pull map uses 7 pulses at a stride of 3/7 of a period instead of 9 at 3/8.
-- The settling run is limited by reference cycles, 60 with injection off and 50 with it on, instead of 0.8 and 0.4 us.
-- The largest step of the whole deck is a fiftieth of 1.01 times N f_ref instead of 1.04 times.
+- The locked limits now list the loop and model rows first, so that signoff starts the longest runs at once.
+- The loop bench makes one whole-deck run where it made two or three free runs and the ten cycles, each from zero (loop-one-run.md). The run stops after each div edge once the deck has started and goes on as soon as the divider's period holds, at 40 to 58 ns.
+- The pump, ring and injlock decks use KLU, and the injlock deck saves only the vectors that its control block reads (block-bench-cpu.md).
+- The model bench's ring fits start from the operating point and time only the edges after the ring's start-up mode, and the delay-line fit runs 11.5 ns instead of 18 ns. Its two pull maps of 20 pulses cost more than the one map of 7 pulses that they replace, so the model bench came out about as costly as before.
+
+## Where it stands
+
+A clean-clone CI of 743b4fc (`bash .ci/run`, 8 cores) took 62 minutes of wall time and 325 CPU-minutes (319.7 user, 5.5 system):
+
+| bench | typical | slow | fast | CPU-minutes |
+|---|---|---|---|---|
+| loop | 47.7 | 45.3 | 57.4 | 150 |
+| model | 18.2 | 18.2 | 22.3 | 59 |
+| supply ramp | 5.5 | 5.0 | 6.6 | 17 |
+| polarity | 1.3 | 1.4 | 1.4 | 4 |
+| logic | 0.7 | | | 1 |
+| ring, dcdl, divider, pump with 20 samples, injlock, bias, and the faults | | | | about 94, the rest of the total |
+
+The whole deck cost 54, 50 and 72 ms a step at typical, slow and fast in that run, with every core busy, against 31 to 38 ms at typical with three or four runs on the machine. Of the loop bench's 48 minutes at typical, 29 are the whole-deck run (32,276 steps), 8.6 the settling run, 4.9 the pull map of 20 pulses, and 5.2 the band search, trims, delay fits and the pump fit.
 
 ## What it would take
 
-Two changes would bring the whole deck near one start-up and the ten cycles. The free run and the ten cycles are the same deck up to the first injection, so one run could stop after the free window, let the bench place the reference edges, and go on (the injlock bench already moves a source between a stop and a resume). And the start-up could begin from the bias cell's and the thermal nodes' values at the ring deck's operating point instead of from zero. Even then the ten cycles at fast alone come near 25 minutes at 66 ms a step, so the budget also needs fewer Newton iterations a step or a smaller deck, and neither was tried here.
+At typical the whole deck's 32,000 steps are about 10,000 of start-up (to 51 ns), 4,800 of pull-in and 15,500 of the ten measured cycles at the 4.95 ps largest step. Device evaluation takes 82 % of a step, and the detector's and delay line's kit cells cost more than the divider's npn13G2 cells (loop-one-run.md). Two pull maps in the model bench and one in the loop bench repeat the same kind of ring-deck run, 330 ns in all at 9 ms a step. A start of the whole deck from an operating point would save the 9,000 steps, but ngspice finds none for it, and an .ic of the ring deck's operating point fails on the first step under uic. The pump's 20 mismatch samples and the three injlock corners are about a third of the rest.
