@@ -561,8 +561,8 @@ class LoopBench(RingBench):
         t_switch = START + fallback_cycles * T_REF
         t_flip = t_switch + inject_cycles // 2 * T_REF
         tstop = t_switch + inject_cycles * T_REF
-        # the negative detuning comes first: it leaves div late of the decision point, nearer where the
-        # detector's fallback left it, so that the ring is pulled to the planned lock point and not the next one
+        # the negative detuning comes first, because its lock point lies nearer where the fallback left div;
+        # at typical the ring still fell to the next lock point (doc/notes/loop-one-run.md)
         deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, -detune)
         try:
             folder, log = self.sim.run("settle", deck)
