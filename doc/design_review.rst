@@ -160,3 +160,103 @@ A second reading of the plan worked the run-state sequences through at the worst
      - The formula is taken per site. α stays under 1.8 (72 ps) at the strongest corner, and the jitter budget uses α = 0.5.
      - injlock bench prints α by the output-site formula, and the model's jitter estimate at the weakest corner's α
      - The injlock bench prints α by the output-site formula, 0.98, 1.10 and 0.57 at typical, slow and fast. The noise budget takes α = 0.5 and prints the corner's own beside it (runs/model.*.txt). Its jitter estimates, 7.62 ps with injection and 20.5 ps in fallback at typical, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.
+
+Third round
+-----------
+
+A review of the logic, model and corner landing found the cases 22 to 29 in the recorded runs, a .noise of vtoi and Icarus runs of the logic, and the plan's fixes for them, read once more and worked by hand, gave 30 to 35. Rows 22 to 24, 30, 31 and 35 belong to the redesign of the tuning path and the injection strength that comes next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 27 17 15
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - 22
+     - Every stage steers its whole 1 mA tail, so k is 0.87 to 0.97 /V against the planned 0.4 /V, the fallback crossover is 2.2 MHz, and vtoi alone gives 7.3 ps with injection and 19.6 ps in fallback at typical. Its fixed current sources, npn core, split pair and hv mirrors each give 3 to 4 ps, the vctrl transconductors 0.84 ps.
+     - serious
+     - Steer about half of each tail from the loop, the rest from a fixed line. A larger steering core and degenerated MOS mirrors. k near 0.5 /V.
+     - jitter_injection and jitter_fallback at every corner, and a .noise ranking of vtoi's devices before and after
+     - Open. The steering path is redesigned in the next piece of work, and both jitter rows stay pending with their estimates (7.61, 9.00 and 6.83 ps with injection and 20.5, 23.2 and 18.6 ps in fallback at typical, slow and fast).
+   * - 23
+     - ib_cp spreads from 11.8 to 43.2 µA over the crossings (3.7 to 1), so with k's own spread the fallback crossover leaves the factor of two about its design value that keeps 60° of margin.
+     - serious
+     - ib_cp from a source whose spread, together with k's, keeps the crossover within 0.7 to 1.5 MHz.
+     - model bench prints the crossover and margin at every corner and crossing
+     - Open, with the tuning path of row 22. The margin row is met at the three corners (61.7°, 60.1° and 61.7°), but the crossings are not run.
+   * - 24
+     - The injection pulse is five inverter delays wide, 18, 49 and 72 ps at fast, typical and slow, so α from the peak pull spreads from 0.57 to 1.10 and the weakest corner sets the jitter.
+     - serious
+     - The pulse width follows the ring's stage delay, so that α at the lock point stays within 0.7 to 1.3 at every corner and crossing.
+     - injlock bench prints α at the lock point from a small phase step at every corner and crossing
+     - Open, with the tuning path of row 22.
+   * - 25
+     - The pull map fitted five coefficients to 7 pulses. Its second harmonic (29.0 ps) exceeded its first (24.6 ps), so its steepest slope read α = 1.66 where the transistor step gave 0.41, and at slow the model moved 28 ps where the transistors moved 4.2 ps. One 4.0 GHz map served every N.
+     - serious
+     - At least four pulses for each fitted coefficient, one harmonic unless the residual needs two, maps at 2.0 and 4.0 GHz, and α as the slope at the lock phase.
+     - model_agreement at every corner, and the loop bench prints α at the lock point beside the step's
+     - The map takes 12 pulses for one harmonic and 20 for two, and every map at every corner has needed the second (doc/notes/model-pull-map.md). The model bench fits maps at 2.0 and 4.0 GHz and scales the nearer one with the ring period. The loop bench prints alpha_lock from its map beside alpha_step from the transistors (map 0.53, 1.02, 0.25 and step 0.48, 0.56, 0.27 at typical, slow and fast in the clean-clone CI of c4f4ca7). model_agreement: 7.0 %, 8.0 %, 32.7 % at typical, slow and fast (CI of c4f4ca7), met at typical and slow.
+   * - 26
+     - The ten transistor cycles held track on and hold off, so the tracking source fired on every edge where the logic opens it once in 16 (vint fell 321 µV over the run at typical). div sat on the reference source's edge, 184.7 ps ahead of the buffered reference, so early never changed. At fast the ring had not settled before the step (2.4 ps a cycle at α 0.27), and the remaining settling added to the step. The model's side had no tracking.
+     - serious
+     - jamclk_ctrl in the transistor deck through d_cosim, from the run state. A start with early balanced, at the lock phase and within 1e-4 of frequency, with the ring moving under 1 ps in the cycle before the step. The model's side with the same pump fit.
+     - lock and model_agreement at every corner, with the share of early printed
+     - jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim in one whole-deck run (doc/notes/loop-one-run.md), the pump is on hold, and vint moved -6.8, -7.8, -7.0 µV at typical, slow and fast over the run. div is placed 18 ps ahead of the buffered reference, where the early flop decides (early_share 0.08, 0.00, 0.31). Lock needs the ring to move under 1 ps in the cycle before the step (0.48, 0.45, 2.16 ps at typical, slow and fast). lock: in the clean-clone CI of c4f4ca7 the ten cycles met every test at typical and slow, and the whole row was met at slow. At typical that run's settling run missed its tracking test, which the committed settling run passes only on a difference that tracking does not make (settle-tracking-typical), and at fast the ring still moved 2.16 ps in the cycle before the step. The model's side runs with the loop bench's own pump fit and the pump on hold.
+   * - 27
+     - An acquire that timed out after a band step restarted the full band search on a live clock: 1.047 N f_ref at typical (the bench read 1.0000, because it recorded the peak only without preset) and 1.2017 in the model at fast.
+     - serious
+     - No band search after a step. The logic sets band_fail and stays in fallback in the slower band, and the peak is recorded on every cycle after the first lock.
+     - logic bench cases with a dead pump after a step each way, and model_band_step_peak
+     - The logic bench's dead-pump cases pass, with a peak of 1.0000 N f_ref warming and 1.0002 cooling (runs/logic.txt). model_band_step_peak: 1.0104, 1.0289 and 1.0282 N f_ref at typical, slow and fast (CI of 743b4fc), pending.
+   * - 28
+     - A mode written during the bias wait was lost: mode 1 and then mode 0 read mode 0 but ended in fallback, and the reverse order ended in fallback with the fallback flag low.
+     - moderate
+     - A change of mode takes effect in any state.
+     - logic bench cases with both orders
+     - Both cases pass (runs/logic.txt).
+   * - 29
+     - ref_lost was set only once the reference returned, and STATUS read inj_lock 1 and ref_lost 0 during the outage.
+     - moderate
+     - STATUS takes ref_lost, and clears inj_lock, from the div4-domain counter while the reference is missing.
+     - logic bench checks STATUS during the outage
+     - The case passes; ref_lost shows 260 ns after the reference stops (runs/logic.txt).
+   * - 30
+     - A fixed tail line filtered near 10 kHz (16 µs) would be at 6 %, 58 % and 79 % of its value after the bias wait, the band search and calibration, so the band search would count the ring 4 to 14 % slow and calibration would see the ring drift by 1 %.
+     - serious
+     - The filter's resistor is bypassed while en is low and through the bias wait, which ends once the line has settled, and the model carries the line's settling.
+     - model cold starts at every N and corner
+     - Open, with the fixed line of row 22.
+   * - 31
+     - At vdd = 1.14 V (a control range of ±0.22 V) k = 0.5 /V reaches 11.6 % and 10.4 % against the 12.1 % planned for 25 K of drift, and one I_cp per corner leaves k's allowed 2.4:1 wider than the crossover's 2.14:1 window.
+     - serious
+     - 15 K of drift per band (9 % reach, k at least 0.43 /V at the weakest corner), and k within 1.8:1 inside a corner.
+     - ring bench prints the reach at the low supply, and the crossover at every corner
+     - Open, with the tuning path of row 22.
+   * - 32
+     - The ten cycles' trim to a third of the locking range left δ up to 8.3e-4, which injection pulls back by 6.7 ps a period, a spur of −31.5 dBc that measures the trim and not the design.
+     - serious
+     - Trim to within 1e-4 and print δ beside the spur.
+     - ref_spur at every corner with δ printed
+     - The reference period is set to N free ring periods from the run itself, so no pull is needed on average, and the trim error left is the drift of the div period (trim_delta 3.0e-05, 3.0e-06, 2.4e-05). A run held at N f_ref (1 + centre/T_ref) instead read −31.7 dBc at typical, the sawtooth of its 5.9 ps centre. ref_spur: -43.7 dBc, -35.8 dBc, -47.7 dBc at typical, slow and fast over the settled cycles, met.
+   * - 33
+     - A timeout after a step to a slower band (cooling) returned under preset to the faster band, one reach above N f_ref (about 1.12 N f_ref), and a change to mode 1 from run would have run the band search on a live clock.
+     - serious
+     - After a timeout the logic stays in the slower band, and a change of mode from run or fallback keeps the band and vctrl. Only a cold start or a write of n searches.
+     - model cases of a cool-down with a timeout and of a mode change from run
+     - The logic bench's cases pass (1.0002 N f_ref cooling with a dead pump, 1.0000 through a mode change from run). The model cases are not run yet (review-band-step-overspeed in signoff/pending).
+   * - 34
+     - The per-bench CPU budgets summed to 77 minutes a corner (231 for three) before the mismatch samples, the faults and the extracted runs, and the ten cycles took 31,145 steps where the measured cycles need 17,000, the rest start-up and pull-in at the largest step.
+     - serious
+     - 200 CPU-minutes for the whole of CI as the bound, and one start-up for every whole-deck run.
+     - CI's CPU recorded bench by bench
+     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 743b4fc took 62 minutes on 8 cores and 325 CPU-minutes, 150 of them in the loop bench, so the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
+   * - 35
+     - In fallback at slow with a 1 MHz crossover the ring alone gives about 8.8 ps (6.2 ps with twice the tail) and the steering path 8.2 ps after its redesign, 10.4 ps in all against the 10 ps limit, and α above 1 is no better than 2 − α.
+     - serious
+     - The ring's noise ranked by device and lowered (twice the tail), a crossover near 1.2 MHz, the steering path within 4 ps, α within 0.7 to 1.3, and the discrete high-pass in the budget.
+     - jitter_fallback at every corner with the ring's part printed
+     - Open, with the tuning path of row 22.

@@ -22,7 +22,7 @@ A clean-clone CI of 743b4fc (`bash .ci/run`, 8 cores) took 62 minutes of wall ti
 | logic | 0.7 | | | 1 |
 | ring, dcdl, divider, pump with 20 samples, injlock, bias, and the faults | | | | about 94, the rest of the total |
 
-The whole deck cost 54, 50 and 72 ms a step at typical, slow and fast in that run, with every core busy, against 31 to 38 ms at typical with three or four runs on the machine. Of the loop bench's 48 minutes at typical, 29 are the whole-deck run (32,276 steps), 8.6 the settling run, 4.9 the pull map of 20 pulses, and 5.2 the band search, trims, delay fits and the pump fit.
+A clean-clone CI of c4f4ca7, with three pull-in cycles at every corner, took 63 minutes and 334 CPU-minutes, the loop bench 49.0, 46.9 and 56.0 of them. The whole deck cost 54, 50 and 72 ms a step at typical, slow and fast in that run, with every core busy, against 31 to 38 ms at typical with three or four runs on the machine. Of the loop bench's 48 minutes at typical, 29 are the whole-deck run (32,276 steps), 8.6 the settling run, 4.9 the pull map of 20 pulses, and 5.2 the band search, trims, delay fits and the pump fit.
 
 ## What it would take
 
