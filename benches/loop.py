@@ -170,7 +170,6 @@ class LoopBench(RingBench):
         super().__init__(sim, divide)
         self.reference_period = T_REF
         self.lock_cycles = 4
-        self.free_edges = np.array([])
         self.devices = []
         self.refbuf_delay = 0.0
         # vctrl steps down while vdd ramps, through the pump, so the whole deck presets vctrl higher by the
@@ -362,7 +361,6 @@ class LoopBench(RingBench):
         self.figures["free_ghz"] = 1e-9 / period
         self.figures["whole_deck_offset_pct"] = (self.period / period - 1) * 100
         self.figures["free_vctrl_v"] = float(np.mean(data[(time > div[-2]) & (time < div[-1]), 2]))
-        self.free_edges = ring
 
         # The reference period is N free ring periods, so that each injection pulls by nothing on average. This
         # is where tracking leaves the product, since it takes its sign from the cycle after a gated one, and a

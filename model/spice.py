@@ -189,6 +189,7 @@ class Session:
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         env=os.environ | {"OMP_NUM_THREADS": "1"})
         self.count = 0
+        self.closed = False
 
     def send(self, *commands):
         """Runs the commands in turn and returns what ngspice printed for them."""
@@ -213,6 +214,10 @@ class Session:
         return text
 
     def close(self):
+        # a failed send closes the session before the caller's own close
+        if self.closed:
+            return
+        self.closed = True
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
