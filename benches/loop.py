@@ -41,9 +41,16 @@ MAX_PULL_IN = FIRST_GATE - TEN_CYCLES
 # the early flop reads early once div leads ref by this much at its inputs (18.5 ps at typical, 17.5 ps at
 # slow in the settling runs of doc/notes/loop-settling-run.md), where calibration leaves the loop
 EARLY_LEAD = 18e-12
-# the settling run's ring came to rest with div 15 ps later than its plan at typical (its behavioural pulser and
-# divider), so that its two detunings put div at -1 and +33 ps against ref; its plan aims this much further ahead
-SETTLE_OFFSET = 15e-12
+# the settling run's dcode walk: cycles after the first move and after each later one, the most that the first and
+# the later moves shift the injection in ring periods, and how near div must come to EARLY_LEAD ahead of ref (the
+# fine step is 1.3 ps, and the line's delay reads some 2 ps apart from cycle to cycle on the 160 ps step)
+WALK_WAIT = 6
+WALK_CYCLES = 3
+WALK_FIRST = 0.2
+WALK_REACH = 0.1
+WALK_TOLERANCE = 3e-12
+# the ring holds still at the injection once its phase there moves by less than this, in ring periods, a cycle
+WALK_STILL = 0.03
 # the first reference edge comes at least this long after the stop, so that the source's change is no step
 REFERENCE_LEAD = 0.3e-9
 
@@ -117,6 +124,27 @@ def settle_pull(coefficients):
     ring period later than the plan, and early read late under both detunings."""
     centre, cos1, _, sin1, _ = (float(value) for value in coefficients)
     return np.array([centre, cos1, 0.0, sin1, 0.0])
+
+
+def wrapped(cycles):
+    """A phase difference in cycles, taken into -0.5 to 0.5."""
+    return (cycles + 0.5) % 1.0 - 0.5
+
+
+def settle_detune(coefficients):
+    """Detuning of the settling run's behavioural ring: half of what its pull (centre and first harmonic) can
+    take up on the narrower side of zero, so that both signs lock and each moves div by about a twelfth of a ring
+    period. Half the two-harmonic map's range took the slow corner's ring outside its first harmonic's reach."""
+    centre, cos1, _, sin1, _ = settle_pull(coefficients)
+    reach = math.hypot(cos1, sin1) - abs(centre)
+    if reach <= 0:
+        raise SimulationFailed(f"settle: the pull's centre {centre * 1e12:.1f} ps lies outside its first harmonic")
+    return 0.5 * reach / T_REF
+
+
+def settle_controls(dcode, **levels):
+    """Levels of the settling run's control sources: the ten dcode bits, and any of inj_en, hold and track."""
+    return {f"dc{bit}": value for bit, value in enumerate(spice.bits(dcode, 10))} | levels
 
 
 def free_drift(div):
@@ -504,81 +532,128 @@ class LoopBench(RingBench):
         frequency = [frequency[0] - 2 * span * slope] + frequency + [frequency[-1] + 2 * span * slope]
         return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(steer, frequency))
 
-    def settle_code(self, delays, detune, width):
-        """dcode that puts div EARLY_LEAD ahead of the buffered reference, where the early flop decides, halfway
-        between the behavioural ring's lock points under the two detunings, so that early answers the sign of the
-        detuning and not a timing offset. The behavioural pulse acts half its width after dly, where the
-        transistor pulser's latency is in the map."""
-        period = 1 / self.target
-        pull = settle_pull(self.pull["coefficients"])
-        phases = [measure.lock_phase(pull, T_REF - T_REF / (1 + sign * detune)) for sign in (1, -1)]
-        phase = (phases[0] + (((phases[1] - phases[0] + 0.5) % 1.0) - 0.5) / 2) % 1.0
-        wanted = self.refbuf_delay - EARLY_LEAD - SETTLE_OFFSET + phase * period - width / 2
-        wanted += period * round((delays.delay(PRESET_DCODE) - wanted) / period)
-        code, _ = delays.code_for(wanted)
-        return code
-
-    def settle_deck(self, points, dcode, start, t_switch, t_flip, tstop, width, detune, step=None):
+    def settle_deck(self, points, start, t_detune, t_flip, tstop, width, detune, step):
         centre, cos1, cos2, sin1, sin2 = settle_pull(self.pull["coefficients"])
+        controls = []
+        for name, value in settle_controls(PRESET_DCODE, inj_en=0, hold=0, track=0).items():
+            controls += [f"vs_{name} s_{name} 0 dc {value * self.vdd:.4g}", f"rs_{name} s_{name} g_{name} 1k",
+                         f"xs_{name} {name} g_{name} vdd 0 sg13g2_buf_1"]
         values = dict(VDD=self.vdd, VCC=self.vcc, START=f"{START:.6e}", HIGH=f"{T_REF / 2 - EDGE:.6e}",
-                      T_REF=f"{T_REF:.6e}", DCODE=" ".join(spice.tie(bit) for bit in spice.bits(dcode, 10)),
-                      T_SWITCH=f"{t_switch:.6e}", T_SWITCH_END=f"{t_switch + 100e-12:.6e}", FREQ=f"{self.target:.6e}",
+                      T_REF=f"{T_REF:.6e}", CONTROLS="\n".join(controls), FREQ=f"{self.target:.6e}",
                       WIDTH=width, CENTRE=f"{centre:.4e}", COS1=f"{cos1:.4e}", COS2=f"{cos2:.4e}",
-                      SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DETUNE=detune, T_DETUNE=f"{t_switch + 0.05e-6:.6e}",
+                      SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DETUNE=detune, T_DETUNE=f"{t_detune:.6e}",
                       T_FLIP=f"{t_flip:.6e}", DIVIDE=self.divide, VCTRL=f"{start:.6f}", TH=f"{self.divide * 0.9:.6f}",
-                      TSTOP=f"{tstop:.6e}", STEP=f"{step or largest_step(F_REF):.4e}", STEER_AT=f"{START - 1e-9:.4e}")
+                      TSTOP=f"{tstop:.6e}", STEP=f"{step:.4e}")
         body = spice.fill(SETTLE_DECK.read_text(), values)
-        return self.sim.deck("* loop bench settling run", body, parents=False, 
+        return self.sim.deck("* loop bench settling run", body, parents=False,
                              behavioural=BEHAVIOURAL.read_text().replace("@FIT@", self.steering_fit(points)))
 
-    def settling_run(self, vctrl, points, delays, fallback_cycles=60, inject_cycles=50, detune=1.5e-3):
-        """Acquisition through the transistor pump from a frequency and phase error with injection off, then
-        injection and tracking on, with a known detuning of each sign in turn, against which tracking must
-        move vint the right way."""
+    def settle_state(self, session, stop, width):
+        """At a stop of the settling run: div against the last three buffered reference edges, the delay line's last
+        delay from the reference source, and the ring's phase half a pulse after each of the last two dly edges."""
+        session.send("wrdata walk.txt v(ref) v(div) v(th) v(dly)")
+        time, data = self.sim.table(session.folder, "walk.txt")
+        ref = measure.crossings(time, data[:, 0], self.vdd / 2)
+        div = measure.crossings(time, data[:, 1], self.vdd / 2)
+        dly = measure.crossings(time, data[:, 3], self.vdd / 2)
+        if ref.size < 3 or div.size < 3 or dly.size < 2:
+            raise SimulationFailed(f"settle: no ref, div or dly edges before {stop * 1e9:.1f} ns")
+        source = START + math.floor((dly[-1] - START) / T_REF) * T_REF
+        phases = np.interp(dly[-2:] + width / 2, time, data[:, 2]) % 1.0
+        return measure.lag(div, ref[-3:]), float(dly[-1] - source), phases
+
+    def settle_move(self, session, delays, delay, move, stop, commands=()):
+        """Moves the injection by move from the line's measured delay, and runs on to stop."""
+        anchored = DelayFit(delay - (self.dcode & 7) * delays.fine_step, delays.coarse_step, delays.fine_step,
+                            self.dcode >> 3)
+        self.dcode, _ = anchored.code_for(delay + move)
+        session.send(*commands, *[f"alter vs_{name} dc = {value * self.vdd:.4g}"
+                                  for name, value in settle_controls(self.dcode).items() if name.startswith("dc")],
+                     f"stop when time = {stop:.6e}", "resume")
+
+    def settle_walk(self, session, delays, stop, t_track, width):
+        """Calibration's dcode walk on the settling run's behavioural ring, with injection on and the pump on hold,
+        so that div comes to rest EARLY_LEAD ahead of ref, where the early flop decides. The first move puts the
+        injection where the map's lock phase foretells that div will rest, moved toward the target by at most
+        WALK_FIRST of a ring period. The ring then runs WALK_WAIT cycles while vctrl relaxes onto vint (1.5 mV at
+        typical once hold is on). The behavioural pulse pulls by up to half as much again as the map, and later
+        than it, so later moves take the measured lag, each only once the ring's phase at the injection holds
+        still, and each by at most WALK_REACH of a ring period, so that a ring resting near the end of its locking
+        range does not slip."""
+        period = 1 / self.target
+        lock = measure.lock_phase(settle_pull(self.pull["coefficients"]), 0.0)
+        if lock is None:
+            raise SimulationFailed("settle: the pull map has no lock phase at zero detuning")
+        lags, delay, phases = self.settle_state(session, stop, width)
+        rest = lags[-1] + wrapped(phases[-1] - lock) * period
+        aim = min(max(-EARLY_LEAD - lags[-1], -WALK_FIRST * period), WALK_FIRST * period)
+        stop += WALK_WAIT * T_REF
+        self.settle_move(session, delays, delay, aim - (rest - lags[-1]), stop,
+                         [f"alter vs_{name} dc = {self.vdd:.4g}" for name in ("inj_en", "hold")])
+        steps = 1
+        while stop < t_track - T_REF / 2:
+            lags, delay, phases = self.settle_state(session, stop, width)
+            error = -EARLY_LEAD - lags[-1]
+            stop = min(stop + WALK_CYCLES * T_REF, t_track)
+            if abs(wrapped(phases[-1] - phases[-2])) < WALK_STILL and abs(error) > WALK_TOLERANCE:
+                steps += 1
+                self.settle_move(session, delays, delay, min(max(error, -WALK_REACH * period), WALK_REACH * period),
+                                 stop)
+            else:
+                session.send(f"stop when time = {stop:.6e}", "resume")
+        self.figures["settle_walk_steps"] = steps
+        self.figures["settle_dcode"] = self.dcode
+
+    def settling_run(self, vctrl, points, delays, detune, fallback_cycles=50, walk_cycles=24, half_cycles=20):
+        """Acquisition through the transistor pump from a frequency and phase error with injection off; then
+        injection on with the pump on hold while dcode walks div to the early flop's decision point; then
+        tracking on, with a known detuning of each sign in turn, against which tracking must move vint the right
+        way."""
         width = 30e-12
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         start = vctrl - 0.002 * self.target / slope
-
-        # a short probe of the same deck gives the delay line's delay as this deck loads ref and dly
-        code = self.settle_code(delays, 0.0, width)
-        end = START + 1.5 * T_REF
-        folder, _ = self.sim.run("settle_probe", self.settle_deck(points, code, start, 1.0, 1.0, end, width, detune))
-        time, data = self.sim.table(folder)
-        edge = START + T_REF
-        ref = measure.crossings(time, data[:, 0], self.vdd / 2)
-        dly = measure.crossings(time, data[:, 7], self.vdd / 2)
-        if not np.any(ref > edge) or not np.any(dly > edge):
-            raise SimulationFailed("settle_probe: no ref or dly edge after the second reference edge")
-        delay = float(dly[dly > edge][0] - edge)
-        self.refbuf_delay = float(ref[ref > edge][0] - edge)
-        self.figures["settle_probe_error_ps"] = (delay - delays.delay(code)) * 1e12
-        delays = DelayFit(delay - (code & 7) * delays.fine_step, delays.coarse_step, delays.fine_step, code >> 3)
-        dcode = self.settle_code(delays, detune, width)
-        self.figures["settle_dcode"] = dcode
-
-        t_switch = START + fallback_cycles * T_REF
-        t_flip = t_switch + inject_cycles // 2 * T_REF
-        tstop = t_switch + inject_cycles * T_REF
-        # the negative detuning comes first, because its lock point lies nearer where the fallback left div;
-        # at typical the ring still fell to the next lock point (doc/notes/loop-one-run.md)
-        deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, -detune)
+        # every stop falls late in a reference cycle, once ref and dly are low
+        t_switch = START + (fallback_cycles + 0.9) * T_REF
+        t_track = t_switch + walk_cycles * T_REF
+        t_flip = t_track + half_cycles * T_REF
+        tstop = t_flip + half_cycles * T_REF
+        step = largest_step(F_REF)
         try:
-            folder, log = self.sim.run("settle", deck)
+            log = self.settle_session("settle", points, start, delays, t_switch, t_track, t_flip, tstop, width,
+                                      detune, step)
         except SimulationFailed:
             # the npn13G2 thermal node can diverge on the 160 ps step when injection comes on; one rerun at a
             # quarter of the step, counted in the bench's CPU like any other run
             if "received NaN" not in (self.sim.folder / "settle" / "run.log").read_text(errors="replace"):
                 raise
             self.figures["settle_reruns"] = 1
-            deck = self.settle_deck(points, dcode, start, t_switch, t_flip, tstop, width, -detune,
-                                    step=largest_step(F_REF) / 4)
-            folder, log = self.sim.run("settle_fine", deck)
+            log = self.settle_session("settle_fine", points, start, delays, t_switch, t_track, t_flip, tstop, width,
+                                      detune, step / 4)
+        self.settle_figures(log, points, start, t_switch, t_track, t_flip, tstop)
+
+    def settle_session(self, name, points, start, delays, t_switch, t_track, t_flip, tstop, width, detune, step):
+        # the negative detuning comes first
+        deck = self.settle_deck(points, start, t_track + 0.1 * T_REF, t_flip, tstop, width, -detune, step)
+        self.dcode = PRESET_DCODE
+        session = Session(self.sim, name, deck)
+        try:
+            session.send("set noaskquit", f"stop when time = {t_switch:.6e}", "run")
+            self.settle_walk(session, delays, t_switch, t_track, width)
+            session.send("alter vs_hold dc = 0", f"alter vs_track dc = {self.vdd:.4g}", "resume")
+            return session.send("wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer) v(early) v(dly)",
+                                "meas tran vctrl_start find v(vctrl) at=2e-9",
+                                f"meas tran steer_start find v(steer) at={START - 1e-9:.4e}")
+        finally:
+            session.close()
+            self.settle_folder = session.folder
+
+    def settle_figures(self, log, points, start, t_switch, t_track, t_flip, tstop):
         self.check_preset("settle", log, start)
         self.kick = start - printed(log, "vctrl_start")
         # the stand-in tail load must give vtoi the steering that the ring deck gave at the same vctrl
         steer_fit = np.interp(start, *zip(*sorted((point[0], point[3] - point[2]) for point in points)))
         self.figures["settle_steer_error_mv"] = (printed(log, "steer_start") - steer_fit) * 1e3
-        time, data = self.sim.table(folder)
+        time, data = self.sim.table(self.settle_folder)
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         ref = ref[ref > START + T_REF]
@@ -594,27 +669,32 @@ class LoopBench(RingBench):
         self.figures["settle_vctrl_span_mv"] = float(np.ptp(data[acquiring, 3])) * 1e3
 
         # acquisition through the transistor pump, injection off
-        acquired = ref[(ref > t_switch - 32 * T_REF) & (ref < t_switch - T_REF)]
+        acquired = ref[(ref > t_switch - 24 * T_REF) & (ref < t_switch - T_REF)]
         lags = measure.lag(div, acquired)
         self.figures["settle_fallback_offset_ps"] = float(np.max(np.abs(lags))) * 1e12
         window = np.abs(measure.lag(div, ref[ref < t_switch - T_REF])) < 150e-12
         unlocked = np.flatnonzero(~window)
         self.figures["settle_fallback_lock_us"] = float(ref[min(unlocked[-1] + 1, ref.size - 1)] if unlocked.size else ref[0]) * 1e6
         fallback_locked = bool(np.all(np.abs(lags) < 150e-12))
+        walked = ref[(ref > t_track - 2 * T_REF) & (ref < t_track)]
+        self.figures["settle_walked_lag_ps"] = float(np.mean(measure.lag(div, walked))) * 1e12
 
-        # injection and tracking: a positive detuning puts the ring early, so tracking must pull vint lower than
-        # under the same detuning of the other sign; the difference leaves out what leaks from vint either way
-        slopes = []
-        for half, (begin, end) in zip(("slow", "fast"), ((t_flip - 0.12e-6, t_flip), (tstop - 0.12e-6, tstop))):
-            inside = (time > begin) & (time < end)
+        # injection and tracking: a positive detuning puts the ring early, so early must read early more often
+        # than under the negative one, and tracking must pull vint lower; the difference of the two slopes
+        # leaves out what leaks from vint either way
+        slopes, shares = [], []
+        for half, end in (("slow", t_flip), ("fast", tstop)):
+            inside = (time > end - 12 * T_REF) & (time < end)
             slopes.append(np.polyfit(time[inside], data[inside, 2], 1)[0] * T_REF * 1e6)
             # early as the detector held it through each reference cycle of the window
-            samples = ref[(ref > begin) & (ref < end - T_REF)] + T_REF / 2
-            self.figures[f"settle_early_share_{half}"] = float(np.mean(np.interp(samples, time, data[:, 6]) > self.vdd / 2))
+            samples = ref[(ref > end - 12 * T_REF) & (ref < end - T_REF)] + T_REF / 2
+            shares.append(float(np.mean(np.interp(samples, time, data[:, 6]) > self.vdd / 2)))
+            self.figures[f"settle_early_share_{half}"] = shares[-1]
+            self.figures[f"settle_div_lag_{half}_ps"] = float(np.mean(measure.lag(div, samples - T_REF / 2))) * 1e12
         self.figures["settle_vint_uv_per_cycle_slow"] = slopes[0]
         self.figures["settle_vint_uv_per_cycle_fast"] = slopes[1]
         self.figures["settle_tracking_uv_per_cycle"] = (slopes[0] - slopes[1]) / 2
-        tracking_right = slopes[1] < slopes[0]
+        tracking_right = slopes[1] < slopes[0] and shares[1] > shares[0]
         self.figures["settle_locked"] = int(fallback_locked and tracking_right)
 
 
@@ -630,9 +710,7 @@ def run_loop(bench, band=None, settle=True):
 
     # the settling run goes first, so that its figures stand even when the whole deck stops
     if settle:
-        # half the locking range that the pull map measured: it moves div by about a twelfth of a ring period
-        # either way, well past the early flop's offset of some 18 ps, and stays inside the range at every corner
-        bench.settling_run(vctrl, points, delays, detune=0.5 * bench.figures["pull_range_pct"] / 100)
+        bench.settling_run(vctrl, points, delays, detune=settle_detune(bench.pull["coefficients"]))
 
     delays = bench.probe_delay(delays)
     log, time, data, tstop, edges = bench.whole_run(codes, vctrl, delays)

@@ -183,7 +183,8 @@ class Session:
         self.sim, self.name = sim, name
         self.folder = sim.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text(deck)
+        (self.folder / "run.sp").write_text(deck.replace('.include "behavioural.sp"',
+                                                         f'.include "{sim.folder}/behavioural.sp"'))
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,

@@ -4,7 +4,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from benches.loop import LoopBench, free_drift, plan_start, pull_in_cycles, reference_points, spur_window
+from benches.loop import (LoopBench, free_drift, plan_start, pull_in_cycles, reference_points, settle_controls,
+                         settle_detune, spur_window)
 from model.blocks import DelayFit
 from model.spice import T_REF, SimulationFailed
 
@@ -145,3 +146,34 @@ def test_reference_points_rise_at_each_edge():
     assert points[1:3] == [(10e-9, 0.0), (10e-9 + 100e-12, 1.2)]
     assert points[4] == pytest.approx((10e-9 + T_REF / 2 + 100e-12, 0.0))
     assert points[5][0] == 18e-9
+
+
+def test_settle_detune_takes_half_the_narrower_side_of_the_first_harmonic():
+    # centre 5 ps, first harmonic of 30 ps (18 and 24 ps): 25 ps on the narrower side, half of it a period
+    coefficients = [5e-12, 18e-12, 7e-12, 24e-12, -9e-12]
+    assert settle_detune(coefficients) == pytest.approx(12.5e-12 / T_REF)
+    assert settle_detune([-5e-12, 18e-12, 0.0, 24e-12, 0.0]) == pytest.approx(12.5e-12 / T_REF)
+    assert settle_detune([5e-12, 36e-12, 0.0, 48e-12, 0.0]) == pytest.approx(27.5e-12 / T_REF)
+
+
+def test_settle_detune_refuses_a_centre_beyond_the_first_harmonic():
+    with pytest.raises(SimulationFailed, match="centre"):
+        settle_detune([40e-12, 18e-12, 0.0, 24e-12, 0.0])
+    with pytest.raises(ValueError):
+        settle_detune([5e-12, 18e-12])
+
+
+def test_settle_controls_give_each_dcode_bit_and_the_named_levels():
+    levels = settle_controls(0b1000000101, hold=1, track=0)
+    assert [levels[f"dc{bit}"] for bit in range(10)] == [1, 0, 1, 0, 0, 0, 0, 0, 0, 1]
+    assert levels["hold"] == 1 and levels["track"] == 0
+    assert "inj_en" not in levels
+
+
+def test_wrapped_takes_a_phase_difference_into_half_a_cycle_either_way():
+    from benches.loop import wrapped
+    assert wrapped(0.2) == pytest.approx(0.2)
+    assert wrapped(0.7) == pytest.approx(-0.3)
+    assert wrapped(-0.7) == pytest.approx(0.3)
+    assert wrapped(-0.2) == pytest.approx(-0.2)
+    assert wrapped(1.25) == pytest.approx(0.25)

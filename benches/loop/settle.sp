@@ -1,5 +1,6 @@
 * transistor bias, refbuf, dcdl, pfd, pump, filter and vtoi around the behavioural ring, pulser and divider
-* of behavioural.sp; injection and tracking come on at t_switch, through kit buffers as from the logic
+* of behavioural.sp. dcode, inj_en, hold and track come from sources through kit buffers, as from the logic;
+* the bench sets them at its stops, while ref and dly are low
 
 vdd vdd 0 pwl(0 0 20p @VDD@)
 vcc vcc 0 pwl(0 0 0.5n @VCC@)
@@ -12,7 +13,7 @@ rvref vref_src ref_in 50
 
 xbias hi ib_vtoi ib_cp ib_cml ib_ring ib_inj vdd vcc 0 bias
 xrefbuf ref_in ref vdd 0 refbuf
-xdcdl ref @DCODE@ dly vdd 0 dcdl
+xdcdl ref dc0 dc1 dc2 dc3 dc4 dc5 dc6 dc7 dc8 dc9 dly vdd 0 dcdl
 xpulsein pulsein dly vdd 0 sg13g2_inv_2
 xpulsenext pulsenext pulsein vdd 0 sg13g2_inv_1
 xvtoi vctrl ib_vtoi ib_ring tsw tcc vdd vcc 0 vtoi
@@ -25,7 +26,7 @@ xtailcc_r tailcc_e 0 0 rppd w=1e-6 l=7.5e-6 m=40
 xtailc vcc tailc 0 rppd w=1e-6 l=3.62e-6 m=4
 
 xpfd ref div track hi up dn tup tdn early inwin vdd 0 pfd
-xpump up dn tup tdn lo lo ib_cp vctrl vint vlo vhi vdd 0 pump
+xpump up dn tup tdn hold lo ib_cp vctrl vint vlo vhi vdd 0 pump
 xfilter vctrl vint 0 filter
 
 * wire loads of the long nets, as in the top level
@@ -33,11 +34,8 @@ cwref ref 0 20f
 cwdly dly 0 10f
 cwvctrl vctrl 0 20f
 
-* the logic's switch from acquisition to injection
-vmode mode_src 0 pwl(0 0 @T_SWITCH@ 0 @T_SWITCH_END@ @VDD@)
-rmode mode_src mode 1k
-xmodeinj inj_en mode vdd 0 sg13g2_buf_1
-xmodetrack track mode vdd 0 sg13g2_buf_1
+* the logic's outputs: fallback until the bench's first stop, then calibration with the pump on hold, then tracking
+@CONTROLS@
 
 * behavioural ring, pulser and divider
 bsteer steer 0 v = v(tcc) - v(tsw)
@@ -50,9 +48,3 @@ xdivm th div vdd 0 divider_model divide=@DIVIDE@ latency=0 freq=@FREQ@
 .ic v(vctrl)=@VCTRL@ v(vint)=@VCTRL@ v(xfilter.xc1.1)=@VCTRL@ v(xfilter.xc2.1)=@VCTRL@ v(th)=@TH@
 
 .tran 1p @TSTOP@ 0 @STEP@ uic
-.control
-run
-wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer) v(early) v(dly)
-meas tran vctrl_start find v(vctrl) at=2e-9
-meas tran steer_start find v(steer) at=@STEER_AT@
-.endc

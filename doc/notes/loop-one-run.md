@@ -46,4 +46,22 @@ Three changes were run on the settling run alone at typical (outside signoff, sc
 | first harmonic only, div planned on ref | −1 and +33 ps | 0 and 0 | 28.9 and 28.7 | missed |
 | first harmonic, div planned 33 ps ahead of ref, negative detuning first | 239 and 187 ps | 0 and 0 | 28.9 and 28.7 | passed on 0.13 µV a cycle |
 
-The last form is the committed one. Its test passes on a difference that the tracking pulses do not make, because early read late throughout, so at typical the settling run no longer shows tracking's polarity (settle-tracking-typical in signoff/pending). The behavioural ring pulls with the map's centre and first harmonic, whose basins are half a period wide each way. Moving div to the decision point needs a walk of dcode after the switch, as calibration does in the product, which a run that stops and resumes can do.
+That last form passed its test on a difference that the tracking pulses did not make, because early read late throughout. It also stopped at slow in the clean-clone CI of bd75a3a: half the two-harmonic map's range put the detuned ring outside what the first harmonic alone can pull, and the plan found no lock phase.
+
+The settling run now walks dcode after the switch, as calibration does in the product. The deck runs in pipe mode, and dcode, inj_en, hold and track come from sources behind kit buffers that the bench sets at its stops, late in a reference cycle when ref and dly are low. The run goes through 50 cycles of fallback, then 24 cycles with injection on and the pump on hold while dcode walks, then 20 cycles under each detuning with tracking on. The detuning is half of what the first harmonic can take up on the narrower side of zero.
+
+The walk aims div 18 ps ahead of ref, where the early flop decides. Three things were found while building it, each in standalone settling runs at one corner (outside signoff, schematic):
+
+- Once hold is on, vctrl relaxes onto vint over about 100 ns. At typical it fell 1.5 mV with a time constant near 40 ns, which is about 1.4e-3 of the ring's frequency.
+- The behavioural pulse pulls by up to half as much again as the map it is built from, and later. dly rises over tens of picoseconds, so the pulse lasts nearer the pulser's RC time constant (43 ps) than the 30 ps it was sized for. Where div would come to rest, foretold from the map's lock phase, read 7 to 18 ps ahead of where it came to rest.
+- A ring that rests near the end of its locking range slips when a move takes the injection past the pull's extreme. At typical a move of 62 ps (a quarter of a ring period) made div slip by a ring period.
+
+So the first move uses the map, and is limited to a fifth of a ring period toward the target. The ring then runs six cycles while vctrl relaxes. Every three cycles after that, once the ring's phase at the injection moves by less than 0.03 of a period from one cycle to the next, dcode takes the measured lag, by at most a tenth of a ring period a move.
+
+| corner | band | div after the walk | div under the negative / positive detuning | early share | vint, µV a cycle | tracking test |
+|---|---|---|---|---|---|---|
+| typical | 21 | −17.4 ps | +2.5 / −41.5 ps | 0 / 1 | +28.1 / −28.0 | passed |
+| slow | 30 | @SLOW_WALK@ | @SLOW_LAGS@ | @SLOW_EARLY@ | @SLOW_VINT@ | @SLOW_TEST@ |
+| fast | 12 | −20.4 ps | −0.3 / −50.3 ps | 0 / 1 | +28.5 / −25.3 | passed |
+
+The test now asks that early reads early more often under the positive detuning than under the negative one, as well as that vint falls faster. In these runs each half of the settling run put early wholly on one side, and tracking moved vint by some 28 µV a cycle the right way at each corner.
