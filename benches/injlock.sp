@@ -155,8 +155,35 @@ while it < 3
     let tstop = 1.2e-9 + 11/(0.9*ftarget)
     let tstep = 4e-12
   end
-  tran $&tstep $&tstop 0 $&tstep
+
+  * first two runs end early
+  * They only need the tenth rising crossing, which comes by 3.1 ns at slow in band 22 and by
+  * 2.4 ns near 4 GHz. Up to its end the shorter run takes the same steps as the full one, so the
+  * crossings are the same. A run with fewer than eleven crossings is repeated at full length,
+  * and the last run keeps its length because its mean supply currents are reported.
+  let tshort = tstop
+  if it = 0
+    let tshort = 3.8e-9
+  end
+  if it = 1
+    let tshort = 3.0e-9
+  end
+  tran $&tstep $&tshort 0 $&tstep
   let vd = v(ringp) - v(ringn)
+  if tshort < tstop
+    let n = length(vd)
+    let na = n - 2
+    let nb = n - 1
+    let below = vd[0,na] lt 0
+    let above = vd[1,nb] ge 0
+    let rises = below*above
+    let nrise = mean(rises)*length(rises)
+    if nrise < 11
+      destroy all
+      tran $&tstep $&tstop 0 $&tstep
+      let vd = v(ringp) - v(ringn)
+    end
+  end
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=4
@@ -545,5 +572,6 @@ while k < 16
   echo "phase $&thk pull_ps $&plk period_ps $&bkk"
   let k = k + 1
 end
+rusage all
 .endc
 .end

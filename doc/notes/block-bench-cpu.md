@@ -36,3 +36,37 @@ The high-end runs of the ring bench last ten periods of 1.45 times the low-end f
 - Ramp with vcc up in 3 ns and vdd from 5 to 15 ns: 22% fewer steps, but the faster vcc ramp lifted the vsb of ilro's band switches (xm1c3 to xm4c3) from 0.57 V to 1.32 V, so the ramp rate stays.
 - Ramp in two runs, the vcc ramp with steps up to 50 ps (322 points) and the rest from an operating point with every circuit node held at its last value by `.ic`: all 6,072 pair maxima within 5.6 mV of the single run and the same 46 pairs over their rating at tt, and 23% fewer iterations at slow. But ngspice clears the row of each held node against every node in each operating-point iteration, and with 2,131 held nodes and 8,820 equations the 241 iterations of the held operating point took about 95 s, so the two runs were no faster than one. With `.nodeset` instead, the operating point fell through to source stepping (323 s), and with `uic` the first step failed in the bias cell's xqbg, whose internal nodes then start at 0 V.
 - Divider from an operating point instead of the supply ramp, with div held at 0 V: the operating point still fails in the bias cell's xqbg (divider-start-up.md).
+
+## Injection and pump benches
+
+The first two search runs of the injection bench only read the fourth and tenth rising crossings of the ring, so they now end at 3.8 ns and 3.0 ns instead of 6 ns and 4.26 ns. The tenth crossing of the first run (band 22 at vctrl = 0.6 V) comes at 2.16 ns at tt, 3.11 ns at slow and 1.50 ns at fast, and that of the second run by 2.36 ns at every corner. Up to its end a shorter run takes exactly the steps of the longer one, so the crossings, and with them every figure, are the same to the last printed digit at all three corners. A run that shows fewer than eleven rising crossings is repeated at full length, which no corner needed. The third run keeps its length because the supply currents with injection off are averaged over it.
+
+The old and the new deck were run side by side at each corner, one thread each, on a machine with a load average of 8 to 13. Seconds are user and system CPU of the whole signoff sim, except for the old deck at slow, which is ngspice's analysis time.
+
+| corner | time points, old / new | iterations, old / new | CPU s, old / new |
+|---|---|---|---|
+| tt | 47,187 / 46,140 | 189,491 / 185,404 | 419 / 415 |
+| slow | 47,215 / 46,168 | 181,195 / 177,819 | 350 / 328 |
+| fast | 47,635 / 46,588 | 249,448 / 244,114 | 541 / 521 |
+
+The new runs are the ones in runs/injlock.*.txt. The cut is 2% of the iterations at every corner. The CPU times differ by 1% to 6%, which is within what the load alone moves them.
+
+### Where the time goes now
+
+Old deck, from `rusage all` after each part, schematic. The search of the new deck takes 3,127 time points at every corner.
+
+| corner | search points / iterations | phase response | confirming runs |
+|---|---|---|---|
+| tt | 4,174 / 16,917 | 28,317 / 113,498 | 14,696 / 59,076 |
+| slow | 4,174 / 15,308 | 28,367 / 108,769 | 14,674 / 57,118 |
+| fast | 4,174 / 21,733 | 28,698 / 150,191 | 14,763 / 77,524 |
+
+The phase response and the confirming runs stay at the t0/50 bound from start to end, and their length is the measurement itself: a primer and sixteen pulses at the 8 ns reference spacing, and two runs of five detuned reference periods. Fast is the costliest corner because Newton takes 5.2 iterations a point in its phase response against 4.0 at tt. Device evaluation is 81% of the analysis time at tt, the factorisation 8% and the solve 3%.
+
+The pump bench is unchanged. At tt its 883 time points (151 rejected) and 3,948 iterations, of which 276 are in the operating point, took 36 to 46 s of analysis, and reading and expanding the netlist took another 4.7 to 6.4 s. Of the 732 accepted points, 107 lie in the warm-up cycle and 147 to 170 in each of the other four, of which 70 to 77 are in the pacer window. Each charge window needs its whole cycle, because the charge into vctrl still moves by about 1 fC between 1.9 ns and the end of the cycle after the pump has switched off (copy 2, tt). Every mismatch sample is a whole run of the same deck.
+
+### Tried and left out
+
+- Pump with a `.save` of only the fifteen vectors that its control block reads: the same 883 points and 3,948 iterations, and 51.0 s against 51.0 s of elapsed time side by side at tt, so the pump keeps saving every vector.
+- Pump operating point with other homotopy settings, measured to the first transient points at tt: the default dynamic gmin stepping took 306 iterations, `gminfactor=100` 377, `gminsteps=0` (straight to source stepping) 512, and with `gminfactor=1000` both gmin methods failed and source stepping took 2,734.
+- `stop when time` in place of a shorter first search run: ngspice then places a breakpoint at the stop time, which changes the steps around it (1,213 points instead of 1,210 in a small test deck), so the crossings would no longer be the same.
