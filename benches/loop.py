@@ -520,8 +520,9 @@ class LoopBench(RingBench):
 
     # settling run: transistor reference path, detector, pump, filter, vtoi and delay line around a behavioural ring
 
-    def steering_fit(self, points):
-        """pwl pairs of the steering voltage and the ring frequency from the trim runs, extended linearly."""
+    def steering_pairs(self, points):
+        """The steering voltage and the ring frequency from the trim runs, extended linearly, as the behavioural
+        ring's pwl takes them."""
         pairs = sorted({round(tcc - tsw, 6): frequency for _, frequency, tsw, tcc in points}.items())
         if len(pairs) < 2:
             raise SimulationFailed("steering fit: fewer than two distinct points")
@@ -530,9 +531,12 @@ class LoopBench(RingBench):
         span = steer[-1] - steer[0]
         steer = [steer[0] - 2 * span] + steer + [steer[-1] + 2 * span]
         frequency = [frequency[0] - 2 * span * slope] + frequency + [frequency[-1] + 2 * span * slope]
-        return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(steer, frequency))
+        return [float(f"{x:.6g}") for x in steer], [float(f"{y:.8g}") for y in frequency]
 
-    def settle_deck(self, points, start, t_detune, t_flip, tstop, width, detune, step):
+    def steering_fit(self, points):
+        return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(*self.steering_pairs(points)))
+
+    def settle_deck(self, points, start, tstop, width, step):
         centre, cos1, cos2, sin1, sin2 = settle_pull(self.pull["coefficients"])
         controls = []
         for name, value in settle_controls(PRESET_DCODE, inj_en=0, hold=0, track=0).items():
@@ -541,8 +545,7 @@ class LoopBench(RingBench):
         values = dict(VDD=self.vdd, VCC=self.vcc, START=f"{START:.6e}", HIGH=f"{T_REF / 2 - EDGE:.6e}",
                       T_REF=f"{T_REF:.6e}", CONTROLS="\n".join(controls), FREQ=f"{self.target:.6e}",
                       WIDTH=width, CENTRE=f"{centre:.4e}", COS1=f"{cos1:.4e}", COS2=f"{cos2:.4e}",
-                      SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DETUNE=detune, T_DETUNE=f"{t_detune:.6e}",
-                      T_FLIP=f"{t_flip:.6e}", DIVIDE=self.divide, VCTRL=f"{start:.6f}", TH=f"{self.divide * 0.9:.6f}",
+                      SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DIVIDE=self.divide, VCTRL=f"{start:.6f}", TH=f"{self.divide * 0.9:.6f}",
                       TSTOP=f"{tstop:.6e}", STEP=f"{step:.4e}")
         body = spice.fill(SETTLE_DECK.read_text(), values)
         return self.sim.deck("* loop bench settling run", body, parents=False,
@@ -550,9 +553,11 @@ class LoopBench(RingBench):
 
     def settle_state(self, session, stop, width):
         """At a stop of the settling run: div against the last three buffered reference edges, the delay line's last
-        delay from the reference source, and the ring's phase half a pulse after each of the last two dly edges."""
-        session.send("wrdata walk.txt v(ref) v(div) v(th) v(dly)")
+        delay from the reference source, and the ring's phase half a pulse after each of the last two dly edges.
+        Keeps the steering voltage over the last cycle."""
+        session.send("wrdata walk.txt v(ref) v(div) v(th) v(dly) v(steer)")
         time, data = self.sim.table(session.folder, "walk.txt")
+        self.steer = float(np.mean(data[time > stop - T_REF, 4]))
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         dly = measure.crossings(time, data[:, 3], self.vdd / 2)
@@ -561,6 +566,13 @@ class LoopBench(RingBench):
         source = START + math.floor((dly[-1] - START) / T_REF) * T_REF
         phases = np.interp(dly[-2:] + width / 2, time, data[:, 2]) % 1.0
         return measure.lag(div, ref[-3:]), float(dly[-1] - source), phases
+
+    def settle_detune_command(self, detune):
+        """Sets the behavioural ring's own detuning so that, at the steering voltage of the last stop, it runs
+        detune away from N f_ref."""
+        free = np.interp(self.steer, *self.steering)
+        self.figures["settle_steer_ppm"] = (free / self.target - 1) * 1e6
+        return f"alter vdetune dc = {self.target * (1 + detune) / free - 1:.6e}"
 
     def settle_move(self, session, delays, delay, move, stop, commands=()):
         """Moves the injection by move from the line's measured delay, and runs on to stop."""
@@ -576,7 +588,8 @@ class LoopBench(RingBench):
         so that div comes to rest EARLY_LEAD ahead of ref, where the early flop decides. The first move puts the
         injection where the map's lock phase foretells that div will rest, moved toward the target by at most
         WALK_FIRST of a ring period. The ring then runs WALK_WAIT cycles while vctrl relaxes onto vint (1.5 mV at
-        typical once hold is on). The behavioural pulse pulls by up to half as much again as the map, and later
+        typical once hold is on), and from then on each stop sets the behavioural ring's own detuning so that it runs at
+        N f_ref at the steering voltage that vtoi gives. The behavioural pulse pulls by up to half as much again as the map, and later
         than it, so later moves take the measured lag, each only once the ring's phase at the injection holds
         still, and each by at most WALK_REACH of a ring period, so that a ring resting near the end of its locking
         range does not slip."""
@@ -595,12 +608,13 @@ class LoopBench(RingBench):
             lags, delay, phases = self.settle_state(session, stop, width)
             error = -EARLY_LEAD - lags[-1]
             stop = min(stop + WALK_CYCLES * T_REF, t_track)
+            held = self.settle_detune_command(0.0)
             if abs(wrapped(phases[-1] - phases[-2])) < WALK_STILL and abs(error) > WALK_TOLERANCE:
                 steps += 1
                 self.settle_move(session, delays, delay, min(max(error, -WALK_REACH * period), WALK_REACH * period),
-                                 stop)
+                                 stop, [held])
             else:
-                session.send(f"stop when time = {stop:.6e}", "resume")
+                session.send(held, f"stop when time = {stop:.6e}", "resume")
         self.figures["settle_walk_steps"] = steps
         self.figures["settle_dcode"] = self.dcode
 
@@ -632,14 +646,20 @@ class LoopBench(RingBench):
         self.settle_figures(log, points, start, t_switch, t_track, t_flip, tstop)
 
     def settle_session(self, name, points, start, delays, t_switch, t_track, t_flip, tstop, width, detune, step):
-        # the negative detuning comes first
-        deck = self.settle_deck(points, start, t_track + 0.1 * T_REF, t_flip, tstop, width, -detune, step)
+        self.steering = self.steering_pairs(points)
         self.dcode = PRESET_DCODE
-        session = Session(self.sim, name, deck)
+        session = Session(self.sim, name, self.settle_deck(points, start, tstop, width, step))
         try:
             session.send("set noaskquit", f"stop when time = {t_switch:.6e}", "run")
             self.settle_walk(session, delays, t_switch, t_track, width)
-            session.send("alter vs_hold dc = 0", f"alter vs_track dc = {self.vdd:.4g}", "resume")
+            # each half starts exactly its detuning away, the negative one first
+            self.settle_state(session, t_track, width)
+            first = self.settle_detune_command(-detune)
+            self.figures["settle_walk_free_ppm"] = self.figures["settle_steer_ppm"]
+            session.send(first, "alter vs_hold dc = 0",
+                         f"alter vs_track dc = {self.vdd:.4g}", f"stop when time = {t_flip:.6e}", "resume")
+            self.settle_state(session, t_flip, width)
+            session.send(self.settle_detune_command(detune), "resume")
             return session.send("wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer) v(early) v(dly)",
                                 "meas tran vctrl_start find v(vctrl) at=2e-9",
                                 f"meas tran steer_start find v(steer) at={START - 1e-9:.4e}")

@@ -19,7 +19,7 @@ def test_fill_refuses_a_name_left_over():
 
 def test_settling_deck_names_are_all_known():
     names = {"VDD", "VCC", "START", "HIGH", "T_REF", "CONTROLS", "FREQ", "WIDTH", "CENTRE", "COS1", "COS2", "SIN1",
-             "SIN2", "DETUNE", "T_DETUNE", "T_FLIP", "DIVIDE", "VCTRL", "TH", "TSTOP", "STEP"}
+             "SIN2", "DIVIDE", "VCTRL", "TH", "TSTOP", "STEP"}
     text = fill(SETTLE.read_text(), {name: 1 for name in names})
     assert "@" not in text
     with pytest.raises(SimulationFailed):

@@ -1,14 +1,14 @@
 * behavioural ring, pulser and divider for the settling run of the loop bench; never part of the ip
 
 * ring phase in cycles on a 1 F node, a whole number at each rising crossing: frequency from the steering
-* fit, a known detuning after t_detune that changes sign at t_flip, and each injection pulse shifting the
+* fit, times one plus the bench's detuning on node detune, and each injection pulse shifting the
 * ring by the pull map that the bench measured on the transistor ring (centre and two harmonics, in
 * seconds, positive when delayed). The ring is held until t_run, so that div starts only once the bias
 * and the reference have started.
-.subckt ring_model steer pinj th vss params: freq=4e9 width=30p centre=0 cos1=0 cos2=0 sin1=0 sin2=0
-+ t_run=0 detune=0 t_detune=1 t_flip=1
+.subckt ring_model steer detune pinj th vss params: freq=4e9 width=30p centre=0 cos1=0 cos2=0 sin1=0 sin2=0
++ t_run=0
 bfreq vss th i = 0.5*(1 + tanh((time - {t_run})/100p))*(pwl(v(steer), @FIT@)
-+ *(1 + {detune}*(0.5*(1 + tanh((time - {t_detune})/1n)) - (1 + tanh((time - {t_flip})/1n))))
++ *(1 + v(detune))
 + - v(pinj)*{freq/width}*({centre} + {cos1}*cos(2*pi*v(th)) + {cos2}*cos(4*pi*v(th))
 + + {sin1}*sin(2*pi*v(th)) + {sin2}*sin(4*pi*v(th))))
 cth th vss 1

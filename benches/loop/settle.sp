@@ -39,8 +39,9 @@ cwvctrl vctrl 0 20f
 
 * behavioural ring, pulser and divider
 bsteer steer 0 v = v(tcc) - v(tsw)
-xringm steer pinj th 0 ring_model freq=@FREQ@ width=@WIDTH@ centre=@CENTRE@ cos1=@COS1@ cos2=@COS2@
-+ sin1=@SIN1@ sin2=@SIN2@ t_run=@START@ detune=@DETUNE@ t_detune=@T_DETUNE@ t_flip=@T_FLIP@
+vdetune detune 0 dc 0
+xringm steer detune pinj th 0 ring_model freq=@FREQ@ width=@WIDTH@ centre=@CENTRE@ cos1=@COS1@ cos2=@COS2@
++ sin1=@SIN1@ sin2=@SIN2@ t_run=@START@
 xpulserm dly inj_en pinj vdd 0 pulser_model width=@WIDTH@
 xdivm th div vdd 0 divider_model divide=@DIVIDE@ latency=0 freq=@FREQ@
 
