@@ -56,6 +56,9 @@ cwp ib_cp 0 20f
 vrs rs 0 0.25
 xrs rs 0 0 rsil w=0.5e-6 l=182.6e-6
 
+* stored vectors
+.save i(vmr) i(vmc) i(vmi) i(vmv) i(vmp) i(vrs) i(vvcc) i(vvdd) v(ib_ring) v(xbias.vt)
+
 .control
 * The step is held to 1/50 of the 0.5 ns ramp by forced time points along it, and to 50 ps
 * after it, which resolves the 2% band of the start-up to well under a nanosecond. The run goes
@@ -147,5 +150,6 @@ echo "ring_line_v = $&ring_line_v"
 echo "vt_v = $&vt_v"
 echo "idd_ua = $&idd_ua"
 echo "icc_ua = $&icc_ua"
+rusage all
 .endc
 .end

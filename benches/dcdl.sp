@@ -60,6 +60,13 @@ rlo9 dc9 lo 1
 + v(xdut.on_b2)={vdd/2} v(xdut.on_b3)={vdd/2} v(xdut.on_b4)={vdd/2} v(xdut.on_b5)={vdd/2}
 + v(xdut.on_b6)={vdd/2}
 
+* stored vectors
+.save v(ref) v(dly) v(vdd) v(vline) v(xdut.refn) v(xdut.u0) v(xdut.u1) v(xdut.u2)
+.save v(xdut.u3) v(xdut.u4) v(xdut.u5) v(xdut.u6) v(xdut.u7) v(xdut.u8) v(xdut.l1) v(xdut.l2)
+.save v(xdut.l3) v(xdut.l4) v(xdut.l5) v(xdut.l6) v(xdut.l7) v(xdut.l8) v(xdut.l9) v(xdut.l1_0)
+.save v(xdut.l2_0) v(xdut.l3_0) v(xdut.l4_0) v(xdut.l5_0) v(xdut.l6_0) v(xdut.l7_0) v(xdut.l8_0) v(xdut.l9_0)
+.save v(xdut.l8_1) v(xdut.l8_2) v(xdut.l8_3) v(xdut.l9_1) v(xdut.l9_2) i(vline)
+
 .control
 let coarse = vector(128)
 let fine = vector(8)
@@ -236,6 +243,7 @@ echo "supply_max_ua = $&supply_max_ua"
 echo "fine_cover_ps = $&fine_cover_ps"
 echo "lv_max_v = $&lv_max_v"
 echo "recentred = $&recentred"
+rusage all
 .endc
 
 .end

@@ -62,16 +62,20 @@ rlo5 n5 lo 1
 
 .options klu
 
+* stored vectors
+.save v(div) v(divp) v(divn) v(out4)
+
 .control
 * frequency check
 * Only 5 GHz, the required minimum, is run, so f_max_ghz is 5 when all three counts are right
 * and 0 otherwise, and no margin above 5 GHz is measured. Each frequency added to the list costs
 * about as much CPU again, and the list is searched upwards and ends at the first failure.
 * Each frequency is one transient from the supply ramp, counted from 17 ns. N = 16, 32 and 63
-* follow each other in the same run: the code bits change 4 input periods after the last counted
-* edge, the output period then running is let pass because some cells still used the old bits in
-* it, and the next one must be exactly N input periods long (within half a period). The run pauses about every N periods until both edges are in, so it
-* runs no longer than needed.
+* follow each other in the same run: the code bits change 4 input periods before the next output
+* edge is due at the old N, the output period then running is let pass because some cells still
+* used the old bits in it, and the next one must be exactly N input periods long (within half a
+* period). The run pauses about every N periods until both edges are in, so it runs no longer
+* than needed.
 * The largest step is a fiftieth of the input period. Longer steps let Newton on the npn13G2
 * self-heating nodes diverge at the clock edges, and the run stops with a NaN in the temperature
 * limiting and then a time step too small (at slow with an eighth of the period).
@@ -98,7 +102,9 @@ foreach freq 5e9
     let counted = 1
     let phase = 0
     let pause = 17n
+    let left = 3
     foreach count 16 32 63
+      let left = left - 1
 
       * code bits
       if counted = 1
@@ -172,6 +178,16 @@ foreach freq 5e9
           if fall_ps gt conv_fall_ps
             let conv_fall_ps = fall_ps
           end
+
+          * old bits held late into the next output period
+          * A change early in that period is taken up by it, which then runs at the new N. Held
+          * late, the passed period can end at the old N, 31 input periods sooner from 32 to 63.
+          let hold = e2 + ($count - 4)*period
+          if (left gt 0) and (time[length(time) - 1] lt hold)
+            stop when time > $&hold
+            resume
+            delete all
+          end
           let pause = time[length(time) - 1]
         end
 
@@ -211,6 +227,7 @@ echo "conv_delay_ps = $&conv_delay_ps"
 echo "conv_rise_ps = $&conv_rise_ps"
 echo "conv_fall_ps = $&conv_fall_ps"
 echo "div4_ratio = $&div4_ratio"
+rusage all
 .endc
 
 .end

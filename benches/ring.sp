@@ -63,6 +63,12 @@ ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)
 .option method=trap
 .options klu
 
+* stored vectors
+.save v(ringp) v(ringn) v(clkp) v(clkn) v(vcc) v(tsw) v(tcc) v(xring.ci)
+.save v(xring.ec1) v(xring.ef1) v(xring.ei) v(xring.ek) v(xring.es1) v(xring.et1) v(xring.kb) v(xring.kr)
+.save v(xring.on1) v(xring.op1) v(xring.tc1) v(xring.ts1) v(xspine.kb) v(xspine.ke) v(xspine.kr) v(xspine.se)
+.save v(xspine.te) v(xspine.ue) v(xvtoi.pa) v(xvtoi.pc) v(xvtoi.qe) v(xvtoi.qt) v(xvtoi.xa) v(xvtoi.xb)
+
 .control
 * Bands measured: 0 and 31 for the range, and both sides of the joins where the
 * fine step is largest against the load, at the first code of each segment of
@@ -371,5 +377,6 @@ let vce_max_v = worst[0]
 let vbc_max_v = worst[1]
 echo "vce_max_v = $&vce_max_v"
 echo "vbc_max_v = $&vbc_max_v"
+rusage all
 .endc
 .end

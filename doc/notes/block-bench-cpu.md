@@ -36,3 +36,48 @@ The high-end runs of the ring bench last ten periods of 1.45 times the low-end f
 - Ramp with vcc up in 3 ns and vdd from 5 to 15 ns: 22% fewer steps, but the faster vcc ramp lifted the vsb of ilro's band switches (xm1c3 to xm4c3) from 0.57 V to 1.32 V, so the ramp rate stays.
 - Ramp in two runs, the vcc ramp with steps up to 50 ps (322 points) and the rest from an operating point with every circuit node held at its last value by `.ic`: all 6,072 pair maxima within 5.6 mV of the single run and the same 46 pairs over their rating at tt, and 23% fewer iterations at slow. But ngspice clears the row of each held node against every node in each operating-point iteration, and with 2,131 held nodes and 8,820 equations the 241 iterations of the held operating point took about 95 s, so the two runs were no faster than one. With `.nodeset` instead, the operating point fell through to source stepping (323 s), and with `uic` the first step failed in the bias cell's xqbg, whose internal nodes then start at 0 V.
 - Divider from an operating point instead of the supply ramp, with div held at 0 V: the operating point still fails in the bias cell's xqbg (divider-start-up.md).
+
+## Divider, supply-ramp, ring, dcdl and bias benches
+
+The runs below were made with the old and the new deck side by side, one thread each, on a machine with a load of 12 to 15. Their CPU seconds are therefore higher than those above, and only the pairs can be compared. CPU is the user and system time of ngspice for the divider, sampled from `ps` every 5 s, and of the whole `signoff sim` command for the dcdl and bias benches, from `/usr/bin/time`.
+
+### Divider bench
+
+The deck now stores only the four vectors that its control block reads (div, divp, divn and out4). This leaves the time points and iterations unchanged (17,533 and 60,152 at tt) and took 306 s against 322 s of wall time in a pair at tt.
+
+Most of the simulated time went into the output periods that are let pass after a code change. The old deck changed the bits 4 input periods after the counted edge. The divider takes up such a change in the period that is running, so the passed period ran at the new N. At tt, N = 16 was counted from 17.12 to 20.33 ns, the passed period lasted 32 input periods to 26.73 ns, N = 32 was counted to 33.13 ns, the passed period lasted 63 input periods to 45.73 ns, and N = 63 was counted to 58.33 ns. The passed periods held 95 of the 210 input periods after 17 ns.
+
+The deck now holds the old bits until 4 input periods before the next output edge is due at the old N. From 32 to 63 the passed period then ends at the old N. At tt the bits change at 38.73 ns, the passed period ends at 39.53 ns, and N = 63 is counted to 52.13 ns. From 16 to 32 the change, 12 input periods into the period, is still taken up, and the passed period is 32 input periods long as before. The counted period still follows a whole passed period with the new bits static across it. Only the settling after the code change is shorter (20 and 4 input periods instead of 28 and 59), and more settling could only help the count.
+
+| corner | time points | iterations | CPU | last counted edge |
+|---|---|---|---|---|
+| tt | 17,533 to 15,200 | 60,152 to 51,924 | 245 to 198 s | 58.3 to 52.1 ns |
+| slow | 17,258 to 15,165 | 56,206 to 49,328 | 223 to 189 s | 58.2 to 52.0 ns |
+| fast | 17,304 to 14,974 | 75,560 to 64,956 | 315 to 250 s | 57.6 to 51.4 ns |
+
+f_max_ghz is 5 and div4_ratio is 4 at every corner, before and after. The N = 63 period now reads 62.979, 62.941 and 62.999 input periods at tt, slow and fast (63.000, 63.000 and 63 before), and conv_delay_ps reads 224.39, 317.49 and 164.01 ps (221.96, 313.90 and 164.50 before). Both move because the counted period of 63 now follows a period of 32 instead of one of 63. The runs are the pairs build/new/divider3-CORNER and build/old/divider2-CORNER, and runs/divider.*.txt hold the new ones.
+
+### Supply-ramp bench
+
+The ramp bench was left as it is. It takes 9,049 time points and 23,525 iterations at tt, 81% of its time in device evaluation, and its 5 ps step is needed throughout, so only a shorter run would cut it. The raw files of the old deck at the three corners were read again up to earlier stop times:
+
+| stop | pairs over rating, tt | slow | fast |
+|---|---|---|---|
+| 38 ns | 44 | 70 | 47 |
+| 40 ns | 46 | 70 | 47 |
+| 42 ns | 46 | 70 | 47 |
+| 45 ns (the deck) | 46 | 70 | 47 |
+
+The cmlbuf input pair (xcmlbuf.xqp and xqn) goes over its 1.6 V vce only at 43.1 and 43.7 ns at tt, once the ring runs at full swing. At 42 ns every count is still the same, but pairs keep rising by up to 0.27 V after 42 ns, and xpfd.xflopd.xp6 at fast ends 0.12 V under its vds limit at 45 ns. The window is therefore not shown to be long enough at any earlier stop, and the run keeps its 45 ns. These runs gave 46, 70 and 47 pairs over the rating (0, 0 and 1 of them lv or hv) with 1,238 rated devices. runs/ramp.*.txt, with 1,240 rated devices, were not taken again because the deck has not changed.
+
+### Ring, dcdl and bias benches
+
+Each of these decks now stores only the vectors that its control block reads. The time points, iterations and every printed figure are unchanged, and the CPU falls by about 2%, which is within the spread of the load.
+
+| bench at tt | time points | iterations | before | after |
+|---|---|---|---|---|
+| ring | 11,172 | 47,225 | 417 s (wall) | 407 s (wall) |
+| dcdl | 24,260 | 93,075 | 131.3 s | 128.6 s |
+| bias, three runs | 72,675 | 146,553 | 74.1 s | 72.3 s |
+
+The ring bench spends 4,326 of its iterations on the operating points of its 19 runs. Each run has its own band code or control voltage, so none of them can start from the operating point of another.
