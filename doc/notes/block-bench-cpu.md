@@ -39,7 +39,7 @@ The high-end runs of the ring bench last ten periods of 1.45 times the low-end f
 
 ## Divider, supply-ramp, ring, dcdl and bias benches
 
-The runs below were made with the old and the new deck side by side, one thread each, on a machine with a load of 12 to 15. Their CPU seconds are therefore higher than those above, and only the pairs can be compared. CPU is the user and system time of ngspice for the divider, sampled from `ps` every 5 s, and of the whole `signoff sim` command for the dcdl and bias benches, from `/usr/bin/time`.
+The runs below were made with the old and the new deck side by side, one thread each, on a machine with a load of 7 to 15, so only the pairs can be compared. CPU is the user and system time of the whole `signoff sim` command, from `/usr/bin/time`, unless a row says otherwise.
 
 ### Divider bench
 
@@ -51,11 +51,15 @@ The deck now holds the old bits until 4 input periods before the next output edg
 
 | corner | time points | iterations | CPU | last counted edge |
 |---|---|---|---|---|
-| tt | 17,533 to 15,200 | 60,152 to 51,924 | 245 to 198 s | 58.3 to 52.1 ns |
-| slow | 17,258 to 15,165 | 56,206 to 49,328 | 223 to 189 s | 58.2 to 52.0 ns |
-| fast | 17,304 to 14,974 | 75,560 to 64,956 | 315 to 250 s | 57.6 to 51.4 ns |
+| tt | 17,533 to 15,200 | 60,152 to 51,924 | 259 to 224 s | 58.3 to 52.1 ns |
+| slow | 17,258 to 15,165 | 56,206 to 49,328 | 245 to 212 s | 58.2 to 52.0 ns |
+| fast | 17,304 to 14,974 | 75,560 to 64,956 | 301 to 261 s | 57.6 to 51.4 ns |
 
-f_max_ghz is 5 and div4_ratio is 4 at every corner, before and after. The N = 63 period now reads 62.979, 62.941 and 62.999 input periods at tt, slow and fast (63.000, 63.000 and 63 before), and conv_delay_ps reads 224.39, 317.49 and 164.01 ps (221.96, 313.90 and 164.50 before). Both move because the counted period of 63 now follows a period of 32 instead of one of 63. The runs are the pairs build/new/divider3-CORNER and build/old/divider2-CORNER, and runs/divider.*.txt hold the new ones.
+An earlier pair at a load of 12 to 15, with the CPU of ngspice alone sampled from `ps` every 5 s, gave 245 to 198 s, 223 to 189 s and 315 to 250 s.
+
+f_max_ghz is 5 and div4_ratio is 4 at every corner, before and after. The N = 63 period now reads 62.979, 62.941 and 62.999 input periods at tt, slow and fast (63.000, 63.000 and 63 before), and conv_delay_ps reads 224.39, 317.49 and 164.01 ps (221.96, 313.90 and 164.50 before). Both move because the counted period of 63 now follows a period of 32 instead of one of 63. The runs are the pairs build/new/divider4-CORNER and build/old/divider4-CORNER, and runs/divider.*.txt hold the new ones.
+
+Holding the bits until 2 input periods before the due edge was also run. From 16 to 32 the change was still taken up, and at slow the run took 19,060 time points and 62,389 iterations, more than the deck before the change, so the hold stays at 4 input periods.
 
 ### Supply-ramp bench
 
