@@ -1,6 +1,6 @@
 # Divider bench: real bias cell
 
-The bench now takes every unit current from the bias cell, so each run starts from the supply ramp with `uic`. The input clock starts at 12 ns, while ib_cml is still rising, and the count begins at 17 ns, when ib_cml is within 2% of its final value at every corner (13 to 17 ns in the bias bench). The standalone div4 gets a burst of 12 periods at 700 MHz from 1.2 ns, which is read at the first pause. Only 5 GHz is checked. N = 16, 32 and 63 run one after the other in a single transient. The code bits change 4 input periods after a counted edge, the output period that is then running is discarded, and the next one is counted. The run pauses on a time stop about every N periods, and the rising edges of div on the stored waveform are counted before any measure is made, because a failed measure fails the signoff run.
+The bench now takes every unit current from the bias cell, so each run starts from the supply ramp with `uic`. The input clock starts at 12 ns, while ib_cml is still rising, and the count begins at 17 ns, when ib_cml is within 2% of its final value at every corner (13 to 17 ns in the bias bench). The standalone div4 gets a burst of 12 periods at 700 MHz from 1.2 ns, which is read at the first pause. Only 5 GHz is checked. N = 16, 32 and 63 run one after the other in a single transient. The code bits change 4 input periods before the output period that follows a counted edge is due to end at the old N. That period is discarded, and the next one is counted (block-bench-cpu.md). The run pauses on a time stop about every N periods, and the rising edges of div on the stored waveform are counted before any measure is made, because a failed measure fails the signoff run.
 
 | corner | f_max_ghz | conv_delay_ps | div4_ratio | last counted edge | CPU |
 |---|---|---|---|---|---|
