@@ -50,18 +50,18 @@ That last form passed its test on a difference that the tracking pulses did not 
 
 The settling run now walks dcode after the switch, as calibration does in the product. The deck runs in pipe mode, and dcode, inj_en, hold and track come from sources behind kit buffers that the bench sets at its stops, late in a reference cycle when ref and dly are low. The run goes through 50 cycles of fallback, then 24 cycles with injection on and the pump on hold while dcode walks, then 20 cycles under each detuning with tracking on. The detuning is half of what the first harmonic can take up on the narrower side of zero.
 
-The walk aims div 18 ps ahead of ref, where the early flop decides. Three things were found while building it, each in standalone settling runs at one corner (outside signoff, schematic):
+The walk aims div 18 ps ahead of ref, where the early flop decides. Three things were found while building it, in standalone settling runs at one corner each (outside signoff, schematic):
 
-- Once hold is on, vctrl relaxes onto vint over about 100 ns. At typical it fell 1.5 mV with a time constant near 40 ns, which is about 1.4e-3 of the ring's frequency.
+- Once hold is on, vctrl relaxes onto vint over about 100 ns. At typical it fell 1.5 mV with a time constant near 40 ns, which moves the ring by about 1.4e-3. The fallback loop is still pulling in after 50 cycles, and vint was rising by 1.3 mV a microsecond.
 - The behavioural pulse pulls by up to half as much again as the map it is built from, and later. dly rises over tens of picoseconds, so the pulse lasts nearer the pulser's RC time constant (43 ps) than the 30 ps it was sized for. Where div would come to rest, foretold from the map's lock phase, read 7 to 18 ps ahead of where it came to rest.
-- A ring that rests near the end of its locking range slips when a move takes the injection past the pull's extreme. At typical a move of 62 ps (a quarter of a ring period) made div slip by a ring period.
+- A ring resting near the end of its locking range slips when a move takes the injection past the pull's extreme. At typical a move of 62 ps (a quarter of a ring period) made div slip by a ring period, and at slow the ring slipped under the negative detuning once the relaxed vctrl had used up part of the range.
 
-So the first move uses the map, and is limited to a fifth of a ring period toward the target. The ring then runs six cycles while vctrl relaxes. Every three cycles after that, once the ring's phase at the injection moves by less than 0.03 of a period from one cycle to the next, dcode takes the measured lag, by at most a tenth of a ring period a move.
+So the behavioural ring's detuning is a node that the bench sets at each stop from the steering voltage that vtoi gives, which holds the ring at N f_ref through the walk (the relaxation read −1,363 ppm at typical and −997 ppm at fast by the end of the walk) and puts each half exactly its detuning away. The first move uses the map, and is limited to a fifth of a ring period toward the target. The ring then runs six cycles. Every three cycles after that, once the ring's phase at the injection moves by less than 0.03 of a period from one cycle to the next, dcode takes the measured lag, by at most a tenth of a ring period a move.
 
 | corner | band | div after the walk | div under the negative / positive detuning | early share | vint, µV a cycle | tracking test |
 |---|---|---|---|---|---|---|
-| typical | 21 | −17.4 ps | +2.5 / −41.5 ps | 0 / 1 | +28.1 / −28.0 | passed |
-| slow | 30 | @SLOW_WALK@ | @SLOW_LAGS@ | @SLOW_EARLY@ | @SLOW_VINT@ | @SLOW_TEST@ |
-| fast | 12 | −20.4 ps | −0.3 / −50.3 ps | 0 / 1 | +28.5 / −25.3 | passed |
+| typical | 21 | −16.7 ps | +0.8 / −36.9 ps | 0 / 1 | +28.0 / −28.0 | passed |
+| slow | 30 | −16.3 ps | +14.4 / −40.0 ps | 0 / 1 | +33.0 / −31.5 | passed, on the rerun at a quarter of the step |
+| fast | 12 | −16.0 ps | +13.5 / −22.0 ps | 0 / 0.73 | +28.3 / −7.3 | passed |
 
-The test now asks that early reads early more often under the positive detuning than under the negative one, as well as that vint falls faster. In these runs each half of the settling run put early wholly on one side, and tracking moved vint by some 28 µV a cycle the right way at each corner.
+At slow the npn13G2 thermal node of vtoi's stand-in tail load diverged on the 160 ps step some 90 ns into the first detuned half, in this form and in the one before it, and the bench's one rerun at a quarter of the step passed (437 s against 360 s for the first run). The test now asks that early reads early more often under the positive detuning than under the negative one, as well as that vint falls faster.
