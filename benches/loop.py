@@ -14,7 +14,7 @@ from model import measure, ratings, spice
 from model.fits import pump_fit
 from model.measure import MeasureError
 from model.blocks import (PRESET_DCODE, SPINE_LOAD, START, DelayFit, RingBench, filter_preset,
-                          largest_step, rated_devices, reference_pwl)
+                          largest_step, rated_devices, reference_points, reference_pwl)
 from model.spice import EDGE, F_REF, T_REF, Codes, Session, SimulationFailed, printed
 
 PHASE_STEP = 20e-12
@@ -57,14 +57,6 @@ REFERENCE_LEAD = 0.3e-9
 SETTLE_DECK = BENCHES / "loop" / "settle.sp"
 BEHAVIOURAL = BENCHES / "loop" / "behavioural.sp"
 WHOLE_DECK = BENCHES / "loop" / "whole.sp"
-
-
-def reference_points(vdd, edges, period):
-    """Points of the reference source's pwl: low until each rising edge, high for half a period."""
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
-    return points
 
 
 def pull_in_cycles(alpha, error=5e-12, drift=0.5e-12):
@@ -281,11 +273,12 @@ class LoopBench(RingBench):
         driven = [f"dc{bit}" for bit in range(9, -1, -1)] + ["hold", "inj_en", "track"]
         inputs = ["xdut.ref", "div4", "early", "inwin", "vlo", "vhi"] + [f"preset{bit}" for bit in range(9, -1, -1)]
         lines = [f"vpreset{bit} preset{bit} 0 dc {((dcode >> bit) & 1) * self.vdd:.4g}" for bit in range(10)]
+        bridged = " ".join("d" + name.replace(".", "_") for name in inputs)
         lines += [
-            f"alogicin [{' '.join(inputs)}] [{' '.join('d' + name.replace('.', '_') for name in inputs)}] logicin",
+            f"alogicin [{' '.join(inputs)}] [{bridged}] logicin",
             f".model logicin adc_bridge in_low={self.vdd / 2:.4g} in_high={self.vdd / 2:.4g} rise_delay=1e-12 "
             "fall_delay=1e-12",
-            f"actrl [{' '.join('d' + name.replace('.', '_') for name in inputs)}] [{' '.join(outputs)}] controller",
+            f"actrl [{bridged}] [{' '.join(outputs)}] controller",
             # outputs leave d_cosim 1 ns after their Icarus event, because with a shorter delay the shim runs
             # ahead of ngspice's time on a rejected step; the logic changes them while ref is low
             '.model controller d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1e-9',

@@ -74,12 +74,17 @@ def reference_edges(first, cycles, step_at=None, step=0.0):
     return edges
 
 
-def reference_pwl(vdd, edges, node="ref_in"):
-    """The reference as a PWL source through 50 ohm with 100 ps edges."""
+def reference_points(vdd, edges, period=T_REF):
+    """Points of the reference source's pwl: low until each rising edge, high for half a period."""
     points = [(0.0, 0.0)]
     for rise in edges:
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + T_REF / 2, vdd), (rise + T_REF / 2 + EDGE, 0.0)]
-    text = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points)
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+    return points
+
+
+def reference_pwl(vdd, edges, node="ref_in"):
+    """The reference as a PWL source through 50 ohm with 100 ps edges."""
+    text = " ".join(f"{time:.6e} {volts:.4g}" for time, volts in reference_points(vdd, edges))
     return f"vref vref_src 0 pwl({text})\nrvref vref_src {node} 50\n"
 
 
