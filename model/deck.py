@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -49,11 +50,28 @@ def _run(command, folder, what):
     return result
 
 
+# builds already made in this process, by their sources, so that a bench of many runs compiles each once
+_built = {}
+
+
+def _reuse(key, target):
+    built = _built.get(key)
+    if built is None or not built.is_file():
+        return False
+    if built != target:
+        shutil.copyfile(built, target)
+    return True
+
+
 def compile_ring(folder):
-    """OpenVAF compiles the ring into the run folder."""
+    """OpenVAF compiles the ring into the run folder, or the build of an earlier run is copied there."""
     folder = Path(folder)
-    _run(["openvaf", str(HERE / "ring.va"), "-o", str(folder / "ring.osdi")], folder, "openvaf")
-    return folder / "ring.osdi"
+    target = folder / "ring.osdi"
+    key = ("ring", (HERE / "ring.va").read_bytes())
+    if not _reuse(key, target):
+        _run(["openvaf", str(HERE / "ring.va"), "-o", str(target)], folder, "openvaf")
+        _built[key] = target
+    return target
 
 
 def params_text(divide, ctrl):
@@ -72,8 +90,11 @@ def compile_controller(folder, divide, ctrl, name="ctrl"):
         raise ModelError("no RTL in rtl/")
     sources.append(HERE / "jamclk_model.sv")
     output = folder / f"{name}.vvp"
-    _run(["iverilog", "-g2012", "-I", str(include), "-s", "jamclk_model", "-o", str(output)]
-         + [str(path) for path in sources], folder, "iverilog")
+    key = ("ctrl", params_text(divide, ctrl)) + tuple(path.read_bytes() for path in sources)
+    if not _reuse(key, output):
+        _run(["iverilog", "-g2012", "-I", str(include), "-s", "jamclk_model", "-o", str(output)]
+             + [str(path) for path in sources], folder, "iverilog")
+        _built[key] = output
     return output
 
 

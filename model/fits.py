@@ -174,6 +174,7 @@ PUMP_FIRST = 1e-9
 # largest step of the pump run, which carries only the 125 MHz reference and div
 PUMP_STEP = 20e-12
 TRACK_ON = PUMP_FIRST + 5 * T_REF + 6e-9
+PUMP_VECTORS = "v(ref) v(div) v(up) v(dn) i(vsensec) i(vsensei)"
 
 
 def pump_deck(sim):
@@ -206,9 +207,12 @@ def pump_deck(sim):
         "xloadl vlo_l vlo vdd 0 sg13g2_inv_1", "xloadh vhi_l vhi vdd 0 sg13g2_inv_1",
         f".ic v(vctrl)={vdd / 2:.6f} v(vint)={vdd / 2:.6f} v(pctrl)={vdd / 2:.6f} v(pint)={vdd / 2:.6f} "
         f"v(xfilter.xc1.1)={vdd / 2:.6f} v(xfilter.xc2.1)={vdd / 2:.6f}",
+        "* the operating point always ends in gmin stepping, so it starts there",
+        ".options noopiter",
         f".tran 1p {tstop:.6e} 0 {PUMP_STEP:.3e}",
+        f".save {PUMP_VECTORS}",
         ".control", "run",
-        "wrdata wave.txt v(ref) v(div) v(up) v(dn) i(vsensec) i(vsensei)",
+        f"wrdata wave.txt {PUMP_VECTORS}",
         ".endc",
     ]
     return "\n".join(lines), ref

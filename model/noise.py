@@ -32,6 +32,9 @@ KICK_CHARGE = 1e-15
 OP_POINTS = 3
 SWEEP = "dec 3 1k 100meg"
 SENSE_OHM = 1.0
+# every operating point of these decks fails its first 100 Newton iterations and then converges by gmin
+# stepping, so noopiter starts them there; the points come out the same
+GMIN_FIRST = ".options noopiter"
 
 STAGES = (("op1", "on1"), ("tapp", "tapn"), ("op3", "on3"), ("ringp", "ringn"))
 RING_NODES = [node for pair in STAGES for node in pair]
@@ -545,8 +548,9 @@ def ring_isf(runner, name, band, vctrl, f_target):
     width = period / 50
     kicks = kick_schedule(period)
     stop = kicks[-1] + (KICK_SPACING + CLEAN_CYCLES + 1) * period
+    # KLU gives the same edges to a femtosecond and factors faster
     deck = [ring_bench(band, vctrl), kick_sources(kicks, width, KICK_CHARGE),
-            "ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)", ".option method=trap"]
+            "ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)", ".option method=trap", ".options klu", GMIN_FIRST]
     body = "\n".join(deck + [".control", "save " + " ".join(f"v({node})" for node in SAVED),
                              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                              "wrdata wave.txt " + " ".join(f"v({node})" for node in SAVED), ".endc"])
@@ -596,12 +600,12 @@ def ring_noise(runner, name, band, points):
     The stage outputs are held through noiseless sense resistors, and the tail lines and ib_inj are
     held at their levels, so that the vtoi's and the bias's noise enter once, through k. With the
     bias, vtoi, spine and cmlbuf present, the held points needed gmin stepping at about 20 s a point
-    and one ended in a failed bias; ilro alone converges directly."""
+    and one ended in a failed bias; ilro alone converges in gmin stepping within a fraction of a second."""
     white = np.zeros((len(points), len(STAGES)))
     flicker = np.zeros_like(white)
     band = int(band)
     for index, point in enumerate(points):
-        lines = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 dc {vcc} ac 1", "vvss vss 0 0", "xhi hi vdd vss sg13g2_tiehi",
+        lines = [GMIN_FIRST, "vvdd vdd 0 {vdd}", "vvcc vcc 0 dc {vcc} ac 1", "vvss vss 0 0", "xhi hi vdd vss sg13g2_tiehi",
                  "xlo lo vdd vss sg13g2_tielo",
                  f"xring tsw tcc {_ties((band >> bit) & 1 for bit in range(5))} lo lo ib_inj ringp ringn tapp tapn"
                  f" vdd vcc vss {' '.join(RING_INNER + PULSER_PATH)} ilro_probe"]
@@ -624,7 +628,7 @@ def vtoi_noise(runner, name, band, vctrl):
 
     The ring follows the line voltages at once, so the output noise is referred through the transfer at
     the sweep's lowest frequency, not through its roll-off at each frequency."""
-    body = [ring_bench(band, vctrl), ".control"]
+    body = [ring_bench(band, vctrl), GMIN_FIRST, ".control"]
     body += _spectrum_lines("vtoi.txt", SWEEP, "v(tsw,tcc)", "vvc") + [".endc"]
     folder, _ = runner.run(name, "\n".join(body))
     freq, output, referred = _spectra(folder, "vtoi.txt")
@@ -678,7 +682,8 @@ def path_noise(runner, name):
         moment, slope = found
         crossings.append((node, moment, slope))
 
-    lines = common + ["vsrc ref_in 0 dc {vdd} ac 1", holds(path), ".nodeset " + " ".join(selects), ".control"]
+    lines = common + ["vsrc ref_in 0 dc {vdd} ac 1", holds(path), ".nodeset " + " ".join(selects), GMIN_FIRST,
+                      ".control"]
     for node, moment, _ in crossings:
         lines += [f"alter vh_{other} dc = {np.interp(moment, time, voltage[other]):.9g}" for other in path]
         lines += ["op", f"let cur = (v({node}) - v(h_{node}))/{SENSE_OHM}", f'echo "cur_{node} = $&cur"']
@@ -700,7 +705,7 @@ def pump_noise(runner, name, band, vctrl):
                       "xpump up dn lo lo lo lo ib_cp pvctrl pvint vlo vhi vdd vss pump",
                       f"vh_pvctrl h_pvctrl 0 dc {float(vctrl):.6g}", f"rh_pvctrl pvctrl h_pvctrl {SENSE_OHM} noisy=0",
                       f"vpvint pvint 0 dc {float(vctrl):.6g} ac 1"])
-    lines = [ring_bench(band, vctrl, pump=pump), ".control"]
+    lines = [ring_bench(band, vctrl, pump=pump), GMIN_FIRST, ".control"]
     lines += _spectrum_lines("pump.txt", SWEEP, "v(pvctrl,h_pvctrl)", "vpvint")
     for label, up, dn in (("up", 1, 0), ("dn", 0, 1)):
         lines += [f"alter rupon = {1 if up else 1e12}", f"alter rupoff = {1e12 if up else 1}",
