@@ -548,9 +548,8 @@ def ring_isf(runner, name, band, vctrl, f_target):
     width = period / 50
     kicks = kick_schedule(period)
     stop = kicks[-1] + (KICK_SPACING + CLEAN_CYCLES + 1) * period
-    # KLU gives the same edges to a femtosecond and factors faster
     deck = [ring_bench(band, vctrl), kick_sources(kicks, width, KICK_CHARGE),
-            "ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)", ".option method=trap", ".options klu", GMIN_FIRST]
+            "ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)", ".option method=trap"]
     body = "\n".join(deck + [".control", "save " + " ".join(f"v({node})" for node in SAVED),
                              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
                              "wrdata wave.txt " + " ".join(f"v({node})" for node in SAVED), ".endc"])
@@ -600,7 +599,7 @@ def ring_noise(runner, name, band, points):
     The stage outputs are held through noiseless sense resistors, and the tail lines and ib_inj are
     held at their levels, so that the vtoi's and the bias's noise enter once, through k. With the
     bias, vtoi, spine and cmlbuf present, the held points needed gmin stepping at about 20 s a point
-    and one ended in a failed bias; ilro alone converges in gmin stepping within a fraction of a second."""
+    and one ended in a failed bias; ilro alone converges, by gmin stepping."""
     white = np.zeros((len(points), len(STAGES)))
     flicker = np.zeros_like(white)
     band = int(band)
