@@ -9,8 +9,8 @@ Every cut below leaves each figure of the bench unchanged to its printed digits.
 | run | change | before | after |
 |---|---|---|---|
 | noise, reference path (30 operating points, 30 noise sweeps) | `.options noopiter` | 11,052 iterations, 17.5 s | 4,992 iterations, 10.5 s |
-| noise, ring stages (six runs of four sweeps), vtoi and pump | `.options noopiter` | 33 operating points in gmin stepping after 100 failed iterations each | the same points, straight into gmin stepping |
-| pump fit, 4,242 time points | `.save` of its six vectors and `noopiter` | 12,453 iterations, 42.1 s | 12,352 iterations, 39.4 s (`.save` alone, side by side) |
+| noise, ring stages (six runs of four sweeps), vtoi and pump | `.options noopiter` | 29 operating points in gmin stepping after 100 failed iterations each | the same points, straight into gmin stepping |
+| pump fit, 4,242 time points | `.save` of its six vectors and `noopiter` | 12,453 iterations, 42.1 s | 12,352 iterations with `noopiter`, 39.4 s with `.save` (run beside the old deck) |
 | 21 loop-model runs | ring.osdi built once a bench, each controller once for its N | 21 openvaf and 21 iverilog runs | 1 and 17 |
 
 Every operating point of these noise decks, and the one of the pump fit, fails its first 100 Newton iterations and then converges by dynamic gmin stepping. `noopiter` goes to gmin stepping at once and reaches the same point. Every `noise` command computes its own operating point again, so the reference-path deck had 60 of them.
@@ -48,7 +48,7 @@ The parts whose decks did not change moved by up to 2 s, and the pull maps at sl
 
 At slow, a pair with the ISF transient on KLU (2c1ac47) gave every figure outside the noise budget the same, but the ISF run at 4.0 GHz warned of a singular matrix in gmin stepping and the runner failed it, so the ISF went back to the sparse solver. At typical the same pair printed the same eight rows and fit figures, but its run folders were emptied by the next run in the same build folder before the CPU figures were read.
 
-The polarity bench, run beside the deck of bd75a3a, gave the same figures at typical and slow in 60 s and 64 s against 59 s and 61 s. Its pump fit and two model runs are unchanged apart from the saved vectors and the first operating point, and the difference lies within the load of the machine.
+The polarity bench, run beside the deck of bd75a3a, gave the same figures at typical, slow and fast in 60, 64 and 80 s against 59, 61 and 82 s. Its pump fit and two model runs are unchanged apart from the saved vectors and the first operating point, and the difference lies within the load of the machine.
 
 The band-step peak at fast came out as 1.02823 in both decks, where runs/model.fast.txt of 13613a6 had 1.20252, so it moved with the commits between those runs and not with this change.
 
