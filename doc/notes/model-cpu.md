@@ -55,10 +55,10 @@ The band-step peak at fast came out as 1.02823 in both decks, where runs/model.f
 ## Tried and left out
 
 - Pump fit with a larger step. At 40 ps the zero-charge offset moved from -5.3 to -13.5 ps and the edge time from 88 to 102 ps, and at 80 and 160 ps the fit failed. The 20 ps step stays.
-- The loop model's steps. After lock the model takes about 42 time points a reference period, most of them through the injection pulse, where the ring bounds its step to a share of the pulse width. Before injection it takes 5. About half of a run's CPU goes into handing control between ngspice and the Icarus shim (1.3 million futex calls in a 34 us cold start of 305,000 iterations). The same deck with fixed codes took 35 us a time point against 60 us with the logic. Neither can be changed without changing the model.
+- The loop model's steps. After lock the model takes about 42 time points a reference period, most of them through the injection pulse, where the ring bounds its step to a share of the pulse width. Before injection it takes 5. About half of a run's CPU goes into handing control between ngspice and the Icarus shim (1.3 million futex calls in a 34 us cold start of 305,000 iterations). The same deck with fixed codes and injection on from the start took 35 us a time point against 60 us with the logic. Neither can be changed without changing the model.
 - A shorter cold-start run. A lock counts only if lock stays high to the end of the run, so a shorter run would accept a lock that a longer one rejects.
 - The ring fits. Each anchor is timed over every settled edge of its run, so a shorter window would change the fitted frequencies.
 
 ## What is left
 
-A third of the bench is not within these decks. The two pull maps (about 450 s at fast, 19,711 time points at 4.0 GHz) are RingBench runs shared with the loop bench. The two ISF transients (about 110 s) are set by 20 kicks at 200 steps a cycle, and the 21 loop-model runs (about 165 s) by the injection pulse and the Icarus hand-over. Together with the pump fit, whose 20 ps step the charge figures need, they are 85% of the bench.
+A third of the bench is not within these decks. The two pull maps (about 450 s at fast, and 19,711 time points for the first map at 4.0 GHz at typical) are RingBench runs shared with the loop bench. The two ISF transients (about 110 s) are set by 20 kicks at 200 steps a cycle, and the 21 loop-model runs (about 165 s) by the injection pulse and the Icarus hand-over. Together with the pump fit, whose 20 ps step the charge figures need, they are 85% of the bench.
