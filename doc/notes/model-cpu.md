@@ -46,7 +46,7 @@ The whole bench was run beside the deck of bd75a3a, at the same time and with on
 
 The parts whose decks did not change moved by up to 2 s, and the pull maps at slow by 28 s, with the load of the machine. The cut is therefore about 20 s a corner in the noise budget and a few seconds in the compiles, near 2.5% of the bench.
 
-At slow, a pair with the ISF transient on KLU (2c1ac47) gave every figure outside the noise budget the same, but the ISF run at 4.0 GHz warned of a singular matrix in gmin stepping and the runner failed it, so the ISF went back to the sparse solver. At typical the same pair printed the same eight rows and fit figures, but its run folders were emptied by the next run in the same build folder before the CPU figures were read.
+At slow, a pair with the ISF transient on KLU (2c1ac47) gave every figure outside the noise budget the same, but the ISF run at 4.0 GHz warned of a singular matrix in gmin stepping and the runner failed it, so the ISF went back to the sparse solver. At typical the same pair printed the same eight rows and fit figures, but its run folders were emptied by the next run in the same build folder before the CPU figures were read. A second typical pair, of 2f5b585, stopped without output during its cold starts, so runs/model.tt.txt and runs/model.slow.txt still hold the runs of 13613a6.
 
 The polarity bench, run beside the deck of bd75a3a, gave the same figures at typical, slow and fast in 60, 64 and 80 s against 59, 61 and 82 s. Its pump fit and two model runs are unchanged apart from the saved vectors and the first operating point, and the difference lies within the load of the machine.
 
