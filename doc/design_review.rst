@@ -117,7 +117,7 @@ A second reading of the plan worked the run-state sequences through at the worst
      - serious
      - The loop bench's settling run starts with injection off and a frequency offset and must lock through the transistor pump. Then, with tracking on and a known detuning of each sign, vint must move the way that removes it.
      - loop bench settling run, and the model run with the tracking pair in both polarities
-     - The settling run locks through the transistor pump with injection off at every corner. With tracking on and a detuning of half the measured locking range, vint moved −27.2 and +28.1 µV a cycle at typical and −31.8 and +33.0 µV at slow under the two signs (CI run of f015b25). A detuning of 1.5e-3 had left early on one side under both signs at typical, because the early flop decides with div some 18 ps ahead of ref. The model_tracking_polarity row holds the model with the tracking pair swapped to a loss of lock, and the planted fault that swaps the pair in the pump is caught by the pump bench.
+     - The settling run locks through the transistor pump with injection off at every corner. It then walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and takes half of what the map's first harmonic can pull on its narrower side as the detuning of each sign. In the clean-clone CI of 2c0810e early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical, +32.6 and −33.6 at slow and +28.8 and −19.9 at fast. Before the walk, early read late under both signs at typical in the CI of 743b4fc (doc/notes/loop-one-run.md). The model_tracking_polarity row holds the model with the tracking pair swapped to a loss of lock, and the planted fault that swaps the pair in the pump is caught by the pump bench and by the polarity bench.
    * - 15
      - Fallback had no drift or lock supervision. Started at −40 °C in mode 1 and warmed to 27 °C, the ring slows by about 21 % against a band reach of about 12 %, while lock stays set.
      - serious
@@ -199,19 +199,19 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - At least four pulses for each fitted coefficient, one harmonic unless the residual needs two, maps at 2.0 and 4.0 GHz, and α as the slope at the lock phase.
      - model_agreement at every corner, and the loop bench prints α at the lock point beside the step's
-     - The map takes 12 pulses for one harmonic and 20 for two, and every map at every corner has needed the second (doc/notes/model-pull-map.md). The model bench fits maps at 2.0 and 4.0 GHz and scales the nearer one with the ring period. The loop bench prints alpha_lock from its map beside alpha_step from the transistors (map 0.53, 1.02, 0.25 and step 0.48, 0.56, 0.27 at typical, slow and fast in the clean-clone CI of c4f4ca7). model_agreement: 7.0 %, 8.0 %, 32.7 % at typical, slow and fast (CI of c4f4ca7), met at typical and slow.
+     - The map takes 12 pulses for one harmonic and 20 for two, and every map at every corner has needed the second (doc/notes/model-pull-map.md). The model bench fits maps at 2.0 and 4.0 GHz and scales the nearer one with the ring period. The loop bench prints alpha_lock from its map beside alpha_step from the transistors (map 0.53, 1.02, 0.25 and step 0.48, 0.56, 0.27 at typical, slow and fast in the clean-clone CI of 2c0810e). model_agreement: 6.9 %, 8.0 %, 32.6 % at typical, slow and fast (CI of 2c0810e), met at typical and slow.
    * - 26
      - The ten transistor cycles held track on and hold off, so the tracking source fired on every edge where the logic opens it once in 16 (vint fell 321 µV over the run at typical). div sat on the reference source's edge, 184.7 ps ahead of the buffered reference, so early never changed. At fast the ring had not settled before the step (2.4 ps a cycle at α 0.27), and the remaining settling added to the step. The model's side had no tracking.
      - serious
      - jamclk_ctrl in the transistor deck through d_cosim, from the run state. A start with early balanced, at the lock phase and within 1e-4 of frequency, with the ring moving under 1 ps in the cycle before the step. The model's side with the same pump fit.
      - lock and model_agreement at every corner, with the share of early printed
-     - jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim in one whole-deck run (doc/notes/loop-one-run.md), the pump is on hold, and vint moved -6.8, -7.8, -7.0 µV at typical, slow and fast over the run. div is placed 18 ps ahead of the buffered reference, where the early flop decides (early_share 0.08, 0.00, 0.31). Lock needs the ring to move under 1 ps in the cycle before the step (0.48, 0.45, 2.16 ps at typical, slow and fast). lock: in the clean-clone CI of c4f4ca7 the ten cycles met every test at typical and slow, and the whole row was met at slow. At typical that run's settling run missed its tracking test, which the committed settling run passes only on a difference that tracking does not make (settle-tracking-typical), and at fast the ring still moved 2.16 ps in the cycle before the step. The model's side runs with the loop bench's own pump fit and the pump on hold.
+     - jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim in one whole-deck run (doc/notes/loop-one-run.md), the pump is on hold, and vint moved -6.8, -7.8, -7.0 µV at typical, slow and fast over the run. div is placed 18 ps ahead of the buffered reference, where the early flop decides (early_share 0.08, 0.00, 0.31). Lock needs the ring to move under 1 ps in the cycle before the step (0.48, 0.45, 2.16 ps at typical, slow and fast). lock: in the clean-clone CI of 2c0810e the row was met at typical and slow, the settling run's tests included, and at fast the ring still moved 2.16 ps in the cycle before the step (pending). The model's side runs with the loop bench's own pump fit and the pump on hold.
    * - 27
      - An acquire that timed out after a band step restarted the full band search on a live clock: 1.047 N f_ref at typical (the bench read 1.0000, because it recorded the peak only without preset) and 1.2017 in the model at fast.
      - serious
      - No band search after a step. The logic sets band_fail and stays in fallback in the slower band, and the peak is recorded on every cycle after the first lock.
      - logic bench cases with a dead pump after a step each way, and model_band_step_peak
-     - The logic bench's dead-pump cases pass, with a peak of 1.0000 N f_ref warming and 1.0002 cooling (runs/logic.txt). model_band_step_peak: 1.0104, 1.0289 and 1.0282 N f_ref at typical, slow and fast (CI of 743b4fc), pending.
+     - The logic bench's dead-pump cases pass, with a peak of 1.0000 N f_ref warming and 1.0002 cooling (runs/logic.txt). model_band_step_peak: 1.0104, 1.0289 and 1.0282 N f_ref at typical, slow and fast (CIs of 743b4fc and 2c0810e), pending.
    * - 28
      - A mode written during the bias wait was lost: mode 1 and then mode 0 read mode 0 but ended in fallback, and the reverse order ended in fallback with the fallback flag low.
      - moderate
@@ -241,7 +241,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - Trim to within 1e-4 and print δ beside the spur.
      - ref_spur at every corner with δ printed
-     - The reference period is set to N free ring periods from the run itself, so no pull is needed on average, and the trim error left is the drift of the div period (trim_delta 3.0e-05, 3.0e-06, 2.4e-05). A run held at N f_ref (1 + centre/T_ref) instead read −31.7 dBc at typical, the sawtooth of its 5.9 ps centre. ref_spur: -43.7 dBc, -35.8 dBc, -47.7 dBc at typical, slow and fast over the settled cycles, met.
+     - The reference period is set to N free ring periods from the run itself, so no pull is needed on average, and the trim error left is the drift of the div period (trim_delta 3.0e-05, 3.0e-06, 2.4e-05). A run held at N f_ref (1 + centre/T_ref) instead read −31.7 dBc at typical, the sawtooth of its 5.9 ps centre. ref_spur: -43.8 dBc, -35.8 dBc, -47.7 dBc at typical, slow and fast over the settled cycles (CI of 2c0810e), met.
    * - 33
      - A timeout after a step to a slower band (cooling) returned under preset to the faster band, one reach above N f_ref (about 1.12 N f_ref), and a change to mode 1 from run would have run the band search on a live clock.
      - serious
@@ -253,7 +253,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - 200 CPU-minutes for the whole of CI as the bound, and one start-up for every whole-deck run.
      - CI's CPU recorded bench by bench
-     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 743b4fc took 62 minutes on 8 cores and 325 CPU-minutes, 150 of them in the loop bench, so the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
+     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 2c0810e took 48 minutes and 254 CPU-minutes on 6 cores, 117.5 of them in the loop bench and 50.5 in the model bench, so the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
    * - 35
      - In fallback at slow with a 1 MHz crossover the ring alone gives about 8.8 ps (6.2 ps with twice the tail) and the steering path 8.2 ps after its redesign, 10.4 ps in all against the 10 ps limit, and α above 1 is no better than 2 − α.
      - serious

@@ -34,11 +34,11 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | tracking charge a pulse, source / sink | 4.5 / 4.0 fC | 5.8 / 5.5 fC | 4.0 / 3.4 fC | 2 to 8 fC | pump bench | schematic |
 | bias unit current times R_rsil | 0.247 V | 0.250 V | 0.252 V | 0.225 to 0.275 V | bias bench | schematic |
 | bias start-up from a 0.5 ns supply ramp, latest output | 22 ns | 25 ns | 17 ns | within 1 us | bias bench | schematic |
-| transistor loop at N = 32, settling run and ten cycles | not locked (settling run's tracking test missed) | locked | not locked (ring moved 2.16 ps before the step) | locked | loop bench | schematic with a behavioural ring in the settling run |
-| reference spur over the settled cycles | -43.7 dBc | -35.8 dBc | -47.7 dBc | at most -35 dBc | loop bench | schematic |
+| transistor loop at N = 32, settling run and ten cycles | locked | locked | not locked (ring moved 2.16 ps before the step) | locked | loop bench | schematic with a behavioural ring in the settling run |
+| reference spur over the settled cycles | -43.8 dBc | -35.8 dBc | -47.7 dBc | at most -35 dBc | loop bench | schematic |
 | power, both supplies | 45.4 mW | 29.6 mW | 69.9 mW | at most 70 mW at typical | loop bench | schematic |
 | spine swing at the spine load | 532 mV | 451 mV | 577 mV | at least 400 mV | loop bench | schematic |
-| model against transistors, 20 ps phase step | 7.0 % | 8.0 % | 32.7 % | at most 20 % | loop bench | model and schematic |
+| model against transistors, 20 ps phase step | 6.9 % | 8.0 % | 32.6 % | at most 20 % | loop bench | model and schematic |
 | alpha at the lock point, pull map / transistor step | 0.53 / 0.48 | 1.02 / 0.56 | 0.25 / 0.27 | | loop bench | schematic |
 | cold start to injection lock, worst of N = 16 to 32 | 22.9 us | 22.8 us | 26.3 us | at most 30 us | model bench | model |
 | fallback phase margin, worse band | 61.7 deg | 60.1 deg | 61.7 deg | at least 60 deg (stretch) | model bench | model |
@@ -50,9 +50,9 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
-Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit c4f4ca7, recorded in `runs/loop.*.txt` (attempt 6) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
+Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
 
-The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of c4f4ca7 the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 7.0 and 8.0 % at typical and slow and 32.7 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off and then checks that tracking moves vint the right way under each sign of detuning. In the CI run of 743b4fc that check failed at typical, where early read late under both detunings, so the settling run now pulls with the map's first harmonic and aims div further ahead of ref; a rerun of the settling run alone at typical after that change gave a pass on 0.13 µV a cycle with early late under both detunings, which does not show tracking's polarity (settle-tracking-typical in signoff/pending) (doc/notes/loop-one-run.md). The clean-clone CI of c4f4ca7 took 63 minutes of wall time on 8 cores and 334 CPU-minutes, against 121 minutes and 478 CPU-minutes for 4083265 and the 200 CPU-minutes aimed at (doc/notes/loop-cpu.md).
+The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of 2c0810e the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 6.9 and 8.0 % at typical and slow and 32.6 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off, walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and then checks that early answers each sign of detuning and that tracking moves vint the right way. In that run early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical (doc/notes/loop-one-run.md). That CI run took 48 minutes of wall time and 254 CPU-minutes on 6 cores, against 121 minutes and 478 CPU-minutes for 4083265 and the 200 CPU-minutes aimed at (doc/notes/loop-cpu.md).
 
 Every row of the specification that is not met, and every part not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
