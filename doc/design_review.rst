@@ -253,7 +253,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - 200 CPU-minutes for the whole of CI as the bound, and one start-up for every whole-deck run.
      - CI's CPU recorded bench by bench
-     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 2c0810e took 48 minutes and 254 CPU-minutes on 6 cores, 117.5 of them in the loop bench and 50.5 in the model bench, so the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
+     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 2c0810e took 48 minutes and 254 CPU-minutes on 6 cores, 117.5 of them in the loop bench and 50.5 in the model bench, and a second clean clone on 2 cores took 116 minutes and 227 CPU-minutes, so a 2-core machine finishes within 120 minutes by 4 minutes and the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
    * - 35
      - In fallback at slow with a 1 MHz crossover the ring alone gives about 8.8 ps (6.2 ps with twice the tail) and the steering path 8.2 ps after its redesign, 10.4 ps in all against the 10 ps limit, and α above 1 is no better than 2 − α.
      - serious
