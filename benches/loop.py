@@ -51,6 +51,8 @@ WALK_REACH = 0.1
 WALK_TOLERANCE = 3e-12
 # the ring holds still at the injection once its phase there moves by less than this, in ring periods, a cycle
 WALK_STILL = 0.03
+# width of the settling run's behavioural injection pulse
+PULSE_WIDTH = 30e-12
 # the first reference edge comes at least this long after the stop, so that the source's change is no step
 REFERENCE_LEAD = 0.3e-9
 
@@ -137,6 +139,11 @@ def settle_detune(coefficients):
 def settle_controls(dcode, **levels):
     """Levels of the settling run's control sources: the ten dcode bits, and any of inj_en, hold and track."""
     return {f"dc{bit}": value for bit, value in enumerate(spice.bits(dcode, 10))} | levels
+
+
+def control_alters(vdd, levels):
+    """ngspice commands that set the settling run's control sources to the given levels."""
+    return [f"alter vs_{name} dc = {value * vdd:.4g}" for name, value in levels.items()]
 
 
 def free_drift(div):
@@ -529,7 +536,7 @@ class LoopBench(RingBench):
     def steering_fit(self, points):
         return ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(*self.steering_pairs(points)))
 
-    def settle_deck(self, points, start, tstop, width, step):
+    def settle_deck(self, points, start, tstop, step):
         centre, cos1, cos2, sin1, sin2 = settle_pull(self.pull["coefficients"])
         controls = []
         for name, value in settle_controls(PRESET_DCODE, inj_en=0, hold=0, track=0).items():
@@ -537,34 +544,32 @@ class LoopBench(RingBench):
                          f"xs_{name} {name} g_{name} vdd 0 sg13g2_buf_1"]
         values = dict(VDD=self.vdd, VCC=self.vcc, START=f"{START:.6e}", HIGH=f"{T_REF / 2 - EDGE:.6e}",
                       T_REF=f"{T_REF:.6e}", CONTROLS="\n".join(controls), FREQ=f"{self.target:.6e}",
-                      WIDTH=width, CENTRE=f"{centre:.4e}", COS1=f"{cos1:.4e}", COS2=f"{cos2:.4e}",
+                      WIDTH=PULSE_WIDTH, CENTRE=f"{centre:.4e}", COS1=f"{cos1:.4e}", COS2=f"{cos2:.4e}",
                       SIN1=f"{sin1:.4e}", SIN2=f"{sin2:.4e}", DIVIDE=self.divide, VCTRL=f"{start:.6f}", TH=f"{self.divide * 0.9:.6f}",
                       TSTOP=f"{tstop:.6e}", STEP=f"{step:.4e}")
         body = spice.fill(SETTLE_DECK.read_text(), values)
         return self.sim.deck("* loop bench settling run", body, parents=False,
                              behavioural=BEHAVIOURAL.read_text().replace("@FIT@", self.steering_fit(points)))
 
-    def settle_state(self, session, stop, width):
-        """At a stop of the settling run: div against the last three buffered reference edges, the delay line's last
-        delay from the reference source, and the ring's phase half a pulse after each of the last two dly edges.
-        Keeps the steering voltage over the last cycle."""
+    def settle_state(self, session, stop):
+        """At a stop of the settling run: div against the last buffered reference edge, the delay line's last delay
+        from the reference source, the ring's phase half a pulse after each of the last two dly edges, and the
+        behavioural ring's own frequency at the steering voltage of the last cycle."""
         session.send("wrdata walk.txt v(ref) v(div) v(th) v(dly) v(steer)")
         time, data = self.sim.table(session.folder, "walk.txt")
-        self.steer = float(np.mean(data[time > stop - T_REF, 4]))
         ref = measure.crossings(time, data[:, 0], self.vdd / 2)
         div = measure.crossings(time, data[:, 1], self.vdd / 2)
         dly = measure.crossings(time, data[:, 3], self.vdd / 2)
         if ref.size < 3 or div.size < 3 or dly.size < 2:
             raise SimulationFailed(f"settle: no ref, div or dly edges before {stop * 1e9:.1f} ns")
         source = START + math.floor((dly[-1] - START) / T_REF) * T_REF
-        phases = np.interp(dly[-2:] + width / 2, time, data[:, 2]) % 1.0
-        return measure.lag(div, ref[-3:]), float(dly[-1] - source), phases
+        phases = np.interp(dly[-2:] + PULSE_WIDTH / 2, time, data[:, 2]) % 1.0
+        free = float(np.interp(np.mean(data[time > stop - T_REF, 4]), *self.steering))
+        return float(measure.lag(div, ref[-1:])[0]), float(dly[-1] - source), phases, free
 
-    def settle_detune_command(self, detune):
-        """Sets the behavioural ring's own detuning so that, at the steering voltage of the last stop, it runs
-        detune away from N f_ref."""
-        free = np.interp(self.steer, *self.steering)
-        self.figures["settle_steer_ppm"] = (free / self.target - 1) * 1e6
+    def detune_command(self, free, detune):
+        """Sets the behavioural ring's own detuning so that, running free at free, it runs detune away from
+        N f_ref."""
         return f"alter vdetune dc = {self.target * (1 + detune) / free - 1:.6e}"
 
     def settle_move(self, session, delays, delay, move, stop, commands=()):
@@ -572,11 +577,10 @@ class LoopBench(RingBench):
         anchored = DelayFit(delay - (self.dcode & 7) * delays.fine_step, delays.coarse_step, delays.fine_step,
                             self.dcode >> 3)
         self.dcode, _ = anchored.code_for(delay + move)
-        session.send(*commands, *[f"alter vs_{name} dc = {value * self.vdd:.4g}"
-                                  for name, value in settle_controls(self.dcode).items() if name.startswith("dc")],
+        session.send(*commands, *control_alters(self.vdd, settle_controls(self.dcode)),
                      f"stop when time = {stop:.6e}", "resume")
 
-    def settle_walk(self, session, delays, stop, t_track, width):
+    def settle_walk(self, session, delays, stop, t_track):
         """Calibration's dcode walk on the settling run's behavioural ring, with injection on and the pump on hold,
         so that div comes to rest EARLY_LEAD ahead of ref, where the early flop decides. The first move puts the
         injection where the map's lock phase foretells that div will rest, moved toward the target by at most
@@ -590,18 +594,18 @@ class LoopBench(RingBench):
         lock = measure.lock_phase(settle_pull(self.pull["coefficients"]), 0.0)
         if lock is None:
             raise SimulationFailed("settle: the pull map has no lock phase at zero detuning")
-        lags, delay, phases = self.settle_state(session, stop, width)
-        rest = lags[-1] + wrapped(phases[-1] - lock) * period
-        aim = min(max(-EARLY_LEAD - lags[-1], -WALK_FIRST * period), WALK_FIRST * period)
+        lag, delay, phases, _ = self.settle_state(session, stop)
+        foretold = wrapped(phases[-1] - lock) * period
+        aim = min(max(-EARLY_LEAD - lag, -WALK_FIRST * period), WALK_FIRST * period)
         stop += WALK_WAIT * T_REF
-        self.settle_move(session, delays, delay, aim - (rest - lags[-1]), stop,
-                         [f"alter vs_{name} dc = {self.vdd:.4g}" for name in ("inj_en", "hold")])
+        self.settle_move(session, delays, delay, aim - foretold, stop,
+                         control_alters(self.vdd, {"inj_en": 1, "hold": 1}))
         steps = 1
         while stop < t_track - T_REF / 2:
-            lags, delay, phases = self.settle_state(session, stop, width)
-            error = -EARLY_LEAD - lags[-1]
+            lag, delay, phases, free = self.settle_state(session, stop)
+            error = -EARLY_LEAD - lag
             stop = min(stop + WALK_CYCLES * T_REF, t_track)
-            held = self.settle_detune_command(0.0)
+            held = self.detune_command(free, 0.0)
             if abs(wrapped(phases[-1] - phases[-2])) < WALK_STILL and abs(error) > WALK_TOLERANCE:
                 steps += 1
                 self.settle_move(session, delays, delay, min(max(error, -WALK_REACH * period), WALK_REACH * period),
@@ -616,7 +620,6 @@ class LoopBench(RingBench):
         injection on with the pump on hold while dcode walks div to the early flop's decision point; then
         tracking on, with a known detuning of each sign in turn, against which tracking must move vint the right
         way."""
-        width = 30e-12
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         start = vctrl - 0.002 * self.target / slope
         # every stop falls late in a reference cycle, once ref and dly are low
@@ -626,33 +629,32 @@ class LoopBench(RingBench):
         tstop = t_flip + half_cycles * T_REF
         step = largest_step(F_REF)
         try:
-            log = self.settle_session("settle", points, start, delays, t_switch, t_track, t_flip, tstop, width,
-                                      detune, step)
+            log = self.settle_session("settle", points, start, delays, t_switch, t_track, t_flip, tstop, detune, step)
         except SimulationFailed:
             # the npn13G2 thermal node can diverge on the 160 ps step when injection comes on; one rerun at a
             # quarter of the step, counted in the bench's CPU like any other run
             if "received NaN" not in (self.sim.folder / "settle" / "run.log").read_text(errors="replace"):
                 raise
             self.figures["settle_reruns"] = 1
-            log = self.settle_session("settle_fine", points, start, delays, t_switch, t_track, t_flip, tstop, width,
-                                      detune, step / 4)
+            log = self.settle_session("settle_fine", points, start, delays, t_switch, t_track, t_flip, tstop, detune,
+                                      step / 4)
         self.settle_figures(log, points, start, t_switch, t_track, t_flip, tstop)
 
-    def settle_session(self, name, points, start, delays, t_switch, t_track, t_flip, tstop, width, detune, step):
+    def settle_session(self, name, points, start, delays, t_switch, t_track, t_flip, tstop, detune, step):
         self.steering = self.steering_pairs(points)
         self.dcode = PRESET_DCODE
-        session = Session(self.sim, name, self.settle_deck(points, start, tstop, width, step))
+        session = Session(self.sim, name, self.settle_deck(points, start, tstop, step))
         try:
             session.send("set noaskquit", f"stop when time = {t_switch:.6e}", "run")
-            self.settle_walk(session, delays, t_switch, t_track, width)
+            self.settle_walk(session, delays, t_switch, t_track)
             # each half starts exactly its detuning away, the negative one first
-            self.settle_state(session, t_track, width)
-            first = self.settle_detune_command(-detune)
-            self.figures["settle_walk_free_ppm"] = self.figures["settle_steer_ppm"]
-            session.send(first, "alter vs_hold dc = 0",
-                         f"alter vs_track dc = {self.vdd:.4g}", f"stop when time = {t_flip:.6e}", "resume")
-            self.settle_state(session, t_flip, width)
-            session.send(self.settle_detune_command(detune), "resume")
+            *_, free = self.settle_state(session, t_track)
+            self.figures["settle_walk_free_ppm"] = (free / self.target - 1) * 1e6
+            session.send(self.detune_command(free, -detune), *control_alters(self.vdd, {"hold": 0, "track": 1}),
+                         f"stop when time = {t_flip:.6e}", "resume")
+            *_, free = self.settle_state(session, t_flip)
+            self.figures["settle_steer_ppm"] = (free / self.target - 1) * 1e6
+            session.send(self.detune_command(free, detune), "resume")
             return session.send("wrdata wave.txt v(ref) v(div) v(vint) v(vctrl) v(th) v(steer) v(early) v(dly)",
                                 "meas tran vctrl_start find v(vctrl) at=2e-9",
                                 f"meas tran steer_start find v(steer) at={START - 1e-9:.4e}")

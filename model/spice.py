@@ -79,13 +79,13 @@ class Simulator:
             lines += [f'.include "{ROOT / path}"' for path in PARENTS]
         if behavioural:
             (self.folder / "behavioural.sp").write_text(behavioural)
-            lines.append('.include "behavioural.sp"')
+            lines.append(f'.include "{self.folder / "behavioural.sp"}"')
         return "\n".join(lines + [body, ".end", ""])
 
     def run(self, name, deck):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck.replace('.include "behavioural.sp"', f'.include "{self.folder}/behavioural.sp"'))
+        (folder / "run.sp").write_text(deck)
         # each run is waited for on its own, so that its CPU time is its own when runs overlap; a run is
         # bounded by its stop time and largest step, never by the clock on the wall
         with open(folder / "run.log", "w") as output:
@@ -183,8 +183,7 @@ class Session:
         self.sim, self.name = sim, name
         self.folder = sim.folder / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / "run.sp").write_text(deck.replace('.include "behavioural.sp"',
-                                                         f'.include "{sim.folder}/behavioural.sp"'))
+        (self.folder / "run.sp").write_text(deck)
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
