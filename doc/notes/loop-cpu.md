@@ -30,7 +30,7 @@ A clean-clone CI of 2c0810e (`bash .ci/run`) was pinned to 6 of the 8 cores with
 
 Of the loop bench's 37.6 minutes at typical, 20.9 are the whole-deck run (32,276 steps at 38.8 ms a step), 7.2 the settling run with its dcode walk, 5.0 the pull map of 20 pulses, and the rest the band search, the trims, the delay fits and the pump fit. The whole deck cost 36 to 51 ms a step across the three corners.
 
-The second clean clone of 2c0810e, pinned to cores 0 and 1 with taskset so that signoff ran two benches at a time, took 116 minutes of wall time and 227 CPU-minutes (223.4 user, 4.0 system), and ended in the same SIGNOFF OPEN with the same 28 of 43 spec items passed. The loop bench took the same CPU as on the busy 6 cores (36.5, 37.7 and 42.7 minutes), and the rest of the run less, partly because only two issue helpers shared the other cores in its second half. A 2-core machine therefore finishes this CI within its 120 minutes, but only by 4 minutes, and the 200 CPU-minutes are not met.
+The second clean clone of 2c0810e, pinned to cores 0 and 1 with taskset so that signoff ran two benches at a time, took 116 minutes of wall time and 227 CPU-minutes (223.4 user, 4.0 system), and ended in the same SIGNOFF OPEN with the same 28 of 43 spec items passed. The loop bench took the same CPU as on the busy 6 cores (36.5, 37.7 and 42.7 minutes), and the rest of the run less, partly because only two issue helpers shared the other cores in its second half. A 2-core machine therefore finishes this CI within its 120 minutes, but only by 4 minutes, and the 200 CPU-minutes are not met. A clean clone of ef68144 (the same benches, with the settling run's code tidied) run alone on all 8 cores took 33 minutes of wall time and 180 CPU-minutes (176.8 user, 3.5 system), with the same SIGNOFF OPEN. The same work costs up to 40 % more CPU when other runs share the machine, so the total is not under 200 with any margin.
 
 The cuts of this round were small. The settling run's fallback went from 60 to 50 cycles and its probe run went, which the walk's 24 cycles took back. The divider bench holds its old code bits late into the period it lets pass (13 % fewer iterations), the first two search runs of the injection bench end once they have the crossings they read (2 %), and the noise decks start their operating points in gmin stepping (about 20 s a model corner). The block benches save only what they read, which changed neither points nor iterations (block-bench-cpu.md, model-cpu.md).
 
