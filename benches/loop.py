@@ -11,16 +11,15 @@ import numpy as np
 BENCHES = Path(__file__).resolve().parent
 sys.path[:] = [str(BENCHES.parent)] + [entry for entry in sys.path if Path(entry or ".").resolve() != BENCHES]
 from model import measure, ratings, spice
-from model.fits import pump_fit
+from model.fits import shared_pump_fit
 from model.measure import MeasureError
-from model.blocks import (PRESET_DCODE, SPINE_LOAD, START, DelayFit, RingBench, filter_preset,
-                          largest_step, rated_devices, reference_points, reference_pwl)
+from model.blocks import (LOCK_RANGE, LOCK_RANGE_SHARE, PRESET_DCODE, SPINE_LOAD, START, DelayFit, RingBench,
+                          filter_preset, largest_step, rated_devices, reference_points, reference_pwl)
 from model.spice import EDGE, F_REF, T_REF, Codes, Session, SimulationFailed, printed
+from model.store import FitStore
 
 PHASE_STEP = 20e-12
 TEN_CYCLES = 10
-LOCK_RANGE = 0.0025
-LOCK_RANGE_SHARE = 1 / 3
 # the ring may still move this much in the cycle before the step
 PRE_STEP_DRIFT = 1e-12
 # a cycle whose ring moves less than this against the one before counts as settled for the spur
@@ -714,14 +713,18 @@ class LoopBench(RingBench):
 
 
 def run_loop(bench, band=None, settle=True):
+    # the band search, the trim, the pull map, the delay line and the pump fit are shared with the model and
+    # polarity benches of the same signoff run (model/store.py)
+    store = FitStore(bench.sim)
     if band is None:
-        band = bench.search_band()
+        band, vctrl, points = bench.shared_operating_point(store, LOCK_RANGE_SHARE * LOCK_RANGE)
+    else:
+        vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
+        bench.fit_pull_map(band, vctrl, points[-1][1])
     bench.figures["band"] = band
     codes = Codes(band=band, dcode=PRESET_DCODE, divide=bench.divide)
-    vctrl, points = bench.trim_vctrl(band, LOCK_RANGE_SHARE * LOCK_RANGE)
     bench.figures["vctrl_trim_v"] = vctrl
-    delays = bench.fit_delay_line()
-    bench.fit_pull_map(band, vctrl, points[-1][1])
+    delays = bench.shared_delay_line(store)
 
     # the settling run goes first, so that its figures stand even when the whole deck stops
     if settle:
@@ -731,7 +734,7 @@ def run_loop(bench, band=None, settle=True):
     log, time, data, tstop, edges = bench.whole_run(codes, vctrl, delays)
     bench.judge(log, time, data, tstop, edges)
     try:
-        pump = pump_fit(bench.sim, bench.figures)
+        pump = shared_pump_fit(bench.sim, store, bench.figures)
     except (SimulationFailed, MeasureError) as failure:
         print(f"pump fit: {failure}", file=sys.stderr)
     else:
@@ -739,6 +742,7 @@ def run_loop(bench, band=None, settle=True):
     if settle:
         # the two runs stand for one settling run on transistors, so lock needs both
         bench.figures["locked"] = int(bench.figures["locked"] and bench.figures["settle_locked"])
+    bench.figures |= store.figures()
     steps = bench.sim.steps.get("whole", 0)
     bench.figures["whole_steps"] = steps
     if steps:

@@ -218,7 +218,7 @@ def main():
         fits["pull"] = bench.part("fit_pull", lambda: blocks.pull(fits["ring"]))
     fits["dcdl"] = bench.part("fit_dcdl", blocks.delay_line)
     fits["pump"] = bench.part("fit_pump", blocks.pump)
-    bench.figures |= blocks.figures
+    bench.figures |= blocks.figures | blocks.store.figures()
     bench.folder.mkdir(parents=True, exist_ok=True)
     (bench.folder / "fits.json").write_text(json.dumps(fits, indent=1, default=float))
 

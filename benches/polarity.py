@@ -7,7 +7,8 @@ from pathlib import Path
 sys.path[0] = str(Path(__file__).resolve().parent.parent)
 from benches.model import Bench
 from model import spice
-from model.fits import pump_fit
+from model.fits import shared_pump_fit
+from model.store import FitStore
 
 # the ring, pull-map and delay-line fits come from the model bench's run at the same corner; the pump, whose
 # tracking pair sets the polarity, is fitted here on the transistors
@@ -36,7 +37,10 @@ def main():
     fits = recorded_fits(corner)
     bench = Bench(sim)
 
-    fits["pump"] = bench.part("fit_pump", lambda: pump_fit(sim, bench.figures))
+    # the pump fit is shared with the loop and model benches of the same signoff run (model/store.py)
+    store = FitStore(sim)
+    fits["pump"] = bench.part("fit_pump", lambda: shared_pump_fit(sim, store, bench.figures))
+    bench.figures |= store.figures()
     if fits["pump"] is not None:
         bench.part("polarity", lambda: bench.polarity(fits))
     else:

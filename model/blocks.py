@@ -24,6 +24,10 @@ PULL_LEAD_CYCLES = 16
 PULL_TAIL = 1e-9
 PULL_TAIL_CYCLES = 6
 PRESET_TOLERANCE = 5e-3
+# the injection pulls the ring over about 0.25 % of N f_ref, and the loop bench trims the free ring to within a
+# third of that
+LOCK_RANGE = 0.0025
+LOCK_RANGE_SHARE = 1 / 3
 # bands lie several percent apart, so a band needs a shorter count than a trim
 BAND_WINDOW = 4.5e-9
 # the delay-line fit's reference rises at 2 and 8 ns and falls at 4 ns, so that the falling edge has left
@@ -357,6 +361,35 @@ class RingBench:
         self.figures["dcdl_coarse_step_ps"] = fit.coarse_step * 1e12
         self.figures["dcdl_fine_step_ps"] = fit.fine_step * 1e12
         return fit
+
+    def shared_delay_line(self, store):
+        """The delay-line fit of fit_delay_line, made once a corner in a signoff run (model/store.py)."""
+        def make():
+            fit = self.fit_delay_line()
+            return {"base": fit.base, "coarse": fit.coarse_step, "fine": fit.fine_step, "refbuf": self.refbuf_delay}
+        record = store.get("dcdl", make)
+        fit = DelayFit(record["base"], record["coarse"], record["fine"])
+        self.refbuf_delay = record["refbuf"]
+        self.figures["dcdl_coarse_step_ps"] = fit.coarse_step * 1e12
+        self.figures["dcdl_fine_step_ps"] = fit.fine_step * 1e12
+        return fit
+
+    def shared_operating_point(self, store, tolerance):
+        """The band nearest N f_ref at vdd/2, vctrl trimmed to N f_ref within tolerance and the pull map there, made
+        once a corner in a signoff run (model/store.py); returns the band, vctrl and the trim runs' points, and
+        leaves the map in self.pull."""
+        def make():
+            maker = RingBench(self.sim, self.divide)
+            band = maker.search_band()
+            vctrl, points = maker.trim_vctrl(band, tolerance)
+            pull = maker.fit_pull_map(band, vctrl, points[-1][1])
+            return {"band": band, "vctrl": vctrl, "points": points, "pull": pull, "lock_spacing": maker.lock_spacing,
+                    "figures": maker.figures}
+        record = store.get(f"point{self.divide}", make)
+        self.pull = record["pull"] | {"coefficients": np.array(record["pull"]["coefficients"])}
+        self.lock_spacing = record["lock_spacing"]
+        self.figures |= record["figures"]
+        return record["band"], record["vctrl"], [tuple(point) for point in record["points"]]
 
     # whole transistor deck, from zero
 

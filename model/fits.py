@@ -3,8 +3,9 @@ import math
 import numpy as np
 
 from model import measure
-from model.blocks import START, RingBench, reference_pwl
+from model.blocks import LOCK_RANGE, LOCK_RANGE_SHARE, START, RingBench, reference_pwl
 from model.spice import EDGE, F_REF, T_REF, SimulationFailed
+from model.store import FitStore
 
 ANCHORS = (0, 8, 16, 24, 31)
 TARGETS = (2.0e9, 4.0e9)
@@ -21,6 +22,9 @@ STEP_MARGIN = 1.15
 # typical and fast
 FIRST_GUESS = 2.6e9
 FIRST_LOWEST = 0.9e9
+
+# the loop bench's divide, whose band, trim and pull map the model bench shares
+SHARED_DIVIDE = 32
 
 # filter as drawn in ip/filter.sp
 FILTER = {"r": 5e3, "c1": 160e-12, "c2": 6.4e-12}
@@ -45,8 +49,9 @@ def target_tag(target):
 class BlockFits:
     """The block fits of the loop model at one corner, on the transistor cells through the signoff header."""
 
-    def __init__(self, sim):
+    def __init__(self, sim, store=None):
         self.sim = sim
+        self.store = store or FitStore(sim)
         self.bench = RingBench(sim, 32)
         self.figures = {}
         self.from_zero = False
@@ -124,15 +129,23 @@ class BlockFits:
         return {"codes": list(ANCHORS), "freq": frequencies, "vmid": vmid,
                 "k_codes": [low["band"], high["band"]], "k": [low["k_per_v"], high["k_per_v"]], "points": points}
 
-    # injection pull, with pulses 8 ns apart, at the 2.0 and 4.0 GHz operating points
+    # injection pull, with pulses 8 ns apart, at the 2.0 and 4.0 GHz operating points; at 4.0 GHz the map is the loop
+    # bench's, on the band that its search finds and at the vctrl that its trim finds (model/store.py), which were
+    # the bands of the anchor fit and within 3 mV of its vctrl at typical, slow and fast in the CI of 2c0810e
 
     def pull(self, ring):
         maps = []
         for target in TARGETS:
             point = ring["points"][target]
             tag = target_tag(target)
-            bench = RingBench(self.sim, round(target / F_REF))
-            fit = bench.fit_pull_map(point["band"], point["vctrl_v"], target, tag=f"_{tag}")
+            divide = round(target / F_REF)
+            bench = RingBench(self.sim, divide)
+            if divide == SHARED_DIVIDE:
+                band, vctrl, _ = bench.shared_operating_point(self.store, LOCK_RANGE_SHARE * LOCK_RANGE)
+                fit = bench.pull
+                self.figures |= {f"fit_pull_band_{tag}": band, f"fit_pull_vctrl_{tag}_v": vctrl}
+            else:
+                fit = bench.fit_pull_map(point["band"], point["vctrl_v"], target, tag=f"_{tag}")
             centre, cos1, cos2, sin1, sin2 = (float(value) for value in fit["coefficients"])
             maps.append({"target_hz": target, "centre": centre, "cos1": cos1, "sin1": sin1, "cos2": cos2,
                          "sin2": sin2, "coefficients": [centre, cos1, cos2, sin1, sin2], "pulses": fit["pulses"],
@@ -155,7 +168,7 @@ class BlockFits:
     # delay line, from the reference edge to dly at code 64 << 3, with coarse and fine steps
 
     def delay_line(self):
-        fit = self.bench.fit_delay_line()
+        fit = self.bench.shared_delay_line(self.store)
         self.figures["fit_dcdl_base_ps"] = fit.base * 1e12
         self.figures["fit_dcdl_coarse_ps"] = fit.coarse_step * 1e12
         self.figures["fit_dcdl_fine_ps"] = fit.fine_step * 1e12
@@ -164,7 +177,7 @@ class BlockFits:
     # detector and pump
 
     def pump(self):
-        return pump_fit(self.sim, self.figures)
+        return shared_pump_fit(self.sim, self.store, self.figures)
 
 
 # div's offset from ref in each cycle of the pump run: four detector cycles, one aligned cycle for the
@@ -223,6 +236,16 @@ def pump_fit(sim, figures):
     folder, _ = sim.run("fit_pump", sim.deck("* model bench pump fit", deck, parents=False))
     time, data = sim.table(folder)
     return pump_figures(time, data, ref, sim.vdd, figures)
+
+
+def shared_pump_fit(sim, store, figures):
+    """The pump fit, made once a corner in a signoff run (model/store.py)."""
+    def make():
+        made = {}
+        return {"fit": pump_fit(sim, made), "figures": made}
+    record = store.get("pump", make)
+    figures |= record["figures"]
+    return record["fit"]
 
 
 def _cycle(time, values, start, stop):

@@ -34,8 +34,27 @@ The second clean clone of 2c0810e, pinned to cores 0 and 1 with taskset so that 
 
 The cuts of this round were small. The settling run's fallback went from 60 to 50 cycles and its probe run went, which the walk's 24 cycles took back. The divider bench holds its old code bits late into the period it lets pass (13 % fewer iterations), the first two search runs of the injection bench end once they have the crossings they read (2 %), and the noise decks start their operating points in gmin stepping (about 20 s a model corner). The block benches save only what they read, which changed neither points nor iterations (block-bench-cpu.md, model-cpu.md).
 
+## Shared fits
+
+The loop and model benches repeated each other's transistor fits at every corner. In the CI of 2c0810e both benches mapped the injection pull at N = 32 on the same band (21, 30 and 12 at typical, slow and fast), the model at a vctrl within 3 mV of the loop bench's trim, and the loop, model and polarity benches each ran the same delay-line and pump decks. Within one signoff run these fits are now made once a corner (model/store.py): the first bench that needs a fit makes it while it holds the fit's lock, and a bench that needs it meanwhile waits for the lock and reads the result. The store lies in signoff's own build folder, which each signoff run empties, and each fit is filed under a digest of the corner's header, the cells' netlist and the fitting code, so that a planted fault's cells or another corner never read another's fit. A bench that dies frees its lock and the next makes the fit itself; outside a signoff run each bench makes its own. Each bench prints fit_NAME_read, 1 where it read the fit and 0 where it made it.
+
+The model bench's 4.0 GHz map is therefore the loop bench's: on the band that the loop bench's search finds and at the vctrl that its trim finds, where the model's own map stood on the band that its anchors pick and at the vctrl that its k pair gives. The bench prints that band and vctrl (fit_pull_band_4g, fit_pull_vctrl_4g_v). Its 2.0 GHz map, ring anchors and k pairs are its own.
+
+In the CI of 2c0810e the parts that are now made once cost the model bench about 190 s (the 4.0 GHz map), 24 s and 43 s a corner, and the polarity bench its pump fit of about 45 s.
+
+## Tried and left out: pulses half a reference period apart
+
+A pull map whose pulses come half a reference period apart costs half as much, but the pulls it reads are not the pulls of pulses a reference period apart. Run side by side at typical on the same operating points (outside signoff, schematic, the pull map alone):
+
+| map | pulses apart | centre (ps) | half-range (ps) | α at the lock point | α at the peak | residual (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 4.0 GHz, band 21, vctrl 0.588 V | 8 ns | 5.79 | 37.25 | 0.338 | 0.834 | 3.60 | 192 |
+| 4.0 GHz, band 21, vctrl 0.588 V | 4 ns | 9.75 | 42.43 | 0.342 | 0.974 | 6.56 | 102 |
+| 2.0 GHz, band 6, vctrl 0.613 V | 8 ns | 5.79 | 47.25 | 0.208 | 0.501 | 6.01 | 106 |
+| 2.0 GHz, band 6, vctrl 0.613 V | 4 ns | 7.50 | 46.76 | 0.239 | 0.510 | 4.98 | 58 |
+
+At 4.0 GHz the closer pulses moved the map's centre by 4 ps and its half-range by 14 %, as the injection bench's pulses 2.1 ns apart overstated the pull (injection-bench.md): each pulse leaves a state that lasts some nanoseconds and adds to the next one. The loop bench places its first injection at the map's lock phase, which at fast already lies some 4 ps off the transistors', so the maps keep their pulses a reference period apart, as the product gives them. The first form of this change also left the reference high for half of 8 ns, so that each pulse ran into the next one's edge; the reference of such a map must fall halfway between its pulses.
+
 ## What it would take
 
-At typical the whole deck's 32,000 steps are about 10,000 of start-up (to 51 ns), 4,800 of pull-in and 15,500 of the ten measured cycles at the 4.95 ps largest step. Device evaluation takes 82 % of a step, and the detector's and delay line's kit cells cost more than the divider's npn13G2 cells (loop-one-run.md). Two pull maps in the model bench and one in the loop bench repeat the same kind of ring-deck run, 330 ns in all at 9 ms a step. A start of the whole deck from an operating point would save the 9,000 steps, but ngspice finds none for it, and an .ic of the ring deck's operating point fails on the first step under uic. The pump's 20 mismatch samples and the three injlock corners are about a third of the rest.
-
-The loop and model benches repeat each other's transistor fits at every corner: the band search and trims, a pull map at 4.0 GHz (the loop bench's 5 minutes and one of the model bench's two), the delay-line fit and the pump fit, about 12 CPU-minutes a corner. One set of fits shared by the two benches, and pull maps whose pulses come half a reference period apart instead of a whole one, are the next cuts in reach; both change figures that rows read, so each needs its own runs at every corner.
+At typical the whole deck's 32,000 steps are about 10,000 of start-up (to 51 ns), 4,800 of pull-in and 15,500 of the ten measured cycles at the 4.95 ps largest step. Device evaluation takes 82 % of a step, and the detector's and delay line's kit cells cost more than the divider's npn13G2 cells (loop-one-run.md). A start of the whole deck from an operating point would save the 9,000 steps, but ngspice finds none for it, and an .ic of the ring deck's operating point fails on the first step under uic. The pump's 20 mismatch samples and the three injlock corners are about a third of the rest.
