@@ -31,10 +31,18 @@ def run_folder(folder):
     return None
 
 
+def _without_comments(path):
+    # signoff heads each bench's netlist with a comment that names the bench
+    lines = Path(path).read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lstrip().startswith("*")).encode()
+
+
 def digest(sim):
     text = hashlib.sha256()
-    for path in (sim.header, sim.netlist, *(ROOT / name for name in CODE)):
-        text.update(Path(path).read_bytes())
+    for path in (sim.header, sim.netlist):
+        text.update(_without_comments(path))
+    for name in CODE:
+        text.update((ROOT / name).read_bytes())
     for key in CORNER_KEYS:
         text.update(f"{key}={os.environ.get(key, '')};".encode())
     return text.hexdigest()[:16]

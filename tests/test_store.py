@@ -9,13 +9,14 @@ from model.store import FitStore, run_folder
 
 
 class FakeSim:
-    def __init__(self, folder, netlist_text="* cells\n"):
+    def __init__(self, folder, netlist_text=".subckt pump up dn\n.ends\n"):
         self.folder = folder
         folder.mkdir(parents=True, exist_ok=True)
         self.header = folder / "header.spice"
         self.header.write_text("* tt\n.temp 27\n")
         self.netlist = folder / "cells.spice"
-        self.netlist.write_text(netlist_text)
+        # signoff names the bench in the netlist's first line
+        self.netlist.write_text(f"* The cells of bench {folder.parent.name}\n" + netlist_text)
 
 
 def test_run_folder_is_above_spec(tmp_path):
@@ -43,7 +44,7 @@ def test_second_bench_reads_what_the_first_made(tmp_path):
 def test_other_cells_or_corner_make_their_own(tmp_path, monkeypatch):
     first = FitStore(FakeSim(tmp_path / "run" / "spec" / "loop" / "tt"))
     first.get("pump", lambda: {"i": 1.0})
-    patched = FitStore(FakeSim(tmp_path / "run" / "spec" / "polarity" / "tt", "* cells, pump patched\n"))
+    patched = FitStore(FakeSim(tmp_path / "run" / "spec" / "polarity" / "tt", ".subckt pump dn up\n.ends\n"))
     assert patched.get("pump", lambda: {"i": 5.0}) == {"i": 5.0}
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
     other = FitStore(FakeSim(tmp_path / "run" / "spec" / "model" / "tt"))
