@@ -47,7 +47,7 @@ Plan
      - serious
      - injlock uses one phase-response transient and two confirming runs. The model and loop benches run only the fits they need, and every bench has a CPU budget (the architecture, section Budgets).
      - CPU time of each bench, recorded with its figures at each landing
-     - CPU times are recorded in the runs folder. The whole deck takes about 42 ms a time step with KLU against 53 ms with the sparse solver (runs/loop-solver.tt.txt). The loop bench still takes 54 to 70 minutes a corner against its 25 (doc/notes/loop-cpu.md), so the CPU item stays pending. The model bench takes 14 to 18 minutes a corner, within its 20.
+     - CPU times are recorded in the runs folder, bench by bench and corner by corner for the whole CI in runs/ci-cpu.txt. The whole deck takes about 42 ms a time step with KLU against 53 ms with the sparse solver (runs/loop-solver.tt.txt). In the clean-clone CI of 2fe0a88 alone on 8 cores the loop bench took 24.7, 24.1 and 29.8 CPU-minutes at typical, slow and fast, over its 25 at fast, and the model bench 7.0, 7.3 and 8.1, within its 20, since the two benches share their transistor fits (doc/notes/loop-cpu.md).
    * - 6
      - A plain binary band search can land one spacing plus 1.6 % from the target, beyond the 5.6 % reach at slow, and rsil's −0.31 %/K drift rails vctrl within about 15 K. Acquire had no timeout, fallback had no way back to the band search, and a late vcc made every count zero, so the top band was chosen.
      - serious
@@ -253,7 +253,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - 200 CPU-minutes for the whole of CI as the bound, and one start-up for every whole-deck run.
      - CI's CPU recorded bench by bench
-     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md). A clean-clone CI of 2c0810e took 48 minutes and 254 CPU-minutes on 6 cores, 117.5 of them in the loop bench and 50.5 in the model bench, and a second clean clone on 2 cores took 116 minutes and 227 CPU-minutes, so a 2-core machine finishes within 120 minutes by 4 minutes and the 200 CPU-minutes are not met yet (loop-cpu in signoff/pending, doc/notes/loop-cpu.md).
+     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md), and the loop, model and polarity benches make their shared transistor fits once a corner (model/store.py). A clean-clone CI of 2fe0a88 alone on 8 cores took 31.5 minutes and 159.1 CPU-minutes, 78.5 of them in the loop bench and 22.5 in the model bench, recorded bench by bench in runs/ci-cpu.txt (doc/notes/loop-cpu.md). The same work cost up to 40 % more CPU on a busy machine in earlier runs.
    * - 35
      - In fallback at slow with a 1 MHz crossover the ring alone gives about 8.8 ps (6.2 ps with twice the tail) and the steering path 8.2 ps after its redesign, 10.4 ps in all against the 10 ps limit, and α above 1 is no better than 2 − α.
      - serious

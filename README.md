@@ -52,7 +52,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 
 Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They are set by the noise of vtoi on the tail lines and do not meet their limits yet. The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet.
 
-The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of 2c0810e the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 6.9 and 8.0 % at typical and slow and 32.6 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off, walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and then checks that early answers each sign of detuning and that tracking moves vint the right way. In that run early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical (doc/notes/loop-one-run.md). That CI run took 48 minutes of wall time and 254 CPU-minutes on 6 cores, and a second clean clone of the same commit on 2 cores took 116 minutes and 227 CPU-minutes, against 121 minutes and 478 CPU-minutes for 4083265 on 8 cores and the 200 CPU-minutes aimed at (doc/notes/loop-cpu.md).
+The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of 2c0810e the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 6.9 and 8.0 % at typical and slow and 32.6 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off, walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and then checks that early answers each sign of detuning and that tracking moves vint the right way. In that run early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical (doc/notes/loop-one-run.md). A clean-clone CI of 2fe0a88, in which the loop, model and polarity benches share their transistor fits (model/store.py), gave the same loop figures and model rows alone on 8 cores in 31.5 minutes of wall time and 159.1 CPU-minutes, against 121 minutes and 478 CPU-minutes for 4083265 and the 200 CPU-minutes aimed at, so that a 2-core machine finishes within CI's 120 minutes; runs/ci-cpu.txt holds its CPU bench by bench (doc/notes/loop-cpu.md).
 
 Every row of the specification that is not met, and every part not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -78,7 +78,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit'
 | `ip/` | one subcircuit a block, with the reason for each size beside the device; `divider.sp` and `jamclk.sp` are the parents |
 | `rtl/` | jamclk_ctrl and its submodules in synthesisable SystemVerilog (doc/logic.md) |
 | `sizing/` | the Python that builds the gm/ID, collector-current and CML delay tables, and the tables themselves |
-| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), the loop bench (`loop.py`, with the whole-deck and settling decks, the behavioural stand-ins and the logic's wrapper for d_cosim in `loop/`) and its full settling run (`loop_full.py`), the model bench (`model.py`), its single cold start (`coldstart.py`) and the polarity bench (`polarity.py`), and the logic bench (`logic.py`, with the loop model and testbenches in `logic/`) |
+| `benches/` | the ring, injection, delay-line, divider, pump and bias decks, the supply-ramp bench (`ramp.py`), the loop bench (`loop.py`, with the whole-deck and settling decks, the behavioural stand-ins and the logic's wrapper for d_cosim in `loop/`) and its full settling run (`loop_full.py`), the model bench (`model.py`), its single cold start (`coldstart.py`) and the polarity bench (`polarity.py`), the logic bench (`logic.py`, with the loop model and testbenches in `logic/`), and the CPU record of a signoff run (`cpu_record.py`) |
 | `model/` | the ngspice runner and raw-file reader (`spice.py`), the ring, pull-map and delay-line runs on transistors (`blocks.py`) and the block fits, the loop model (Verilog-A ring, XSPICE detector, divider and pump, and the logic through d_cosim, doc/model.md), the noise budget (doc/noise.md), the spur, jitter and injection-pull extraction on edge times, and the device rating check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest; `cases/` holds the project's own inputs and `faults/` the planted faults |

@@ -11,28 +11,27 @@ The whole of CI should cost at most 200 CPU-minutes, so that a machine of 2 core
 
 ## Where it stands
 
-A clean-clone CI of 2c0810e (`bash .ci/run`) was pinned to 6 of the 8 cores with taskset, while a second clean clone of the same commit ran on the other 2. It took 48 minutes of wall time and 254 CPU-minutes (249.5 user, 4.2 system), and ended in SIGNOFF OPEN with every failure on the pending list. The CPU of each bench below is what the command benches printed, and for the deck benches the time between each run's deck and its log, which is close to its CPU with one thread a run:
+A clean-clone CI of 2fe0a88 (`bash .ci/run`), run alone on all 8 cores, took 31.5 minutes of wall time and 159.1 CPU-minutes (155.9 user, 3.3 system) and ended in SIGNOFF OPEN, 28 of 43 spec items passed and every failure on the pending list. runs/ci-cpu.txt holds its CPU by bench and by corner, written by benches/cpu_record.py from the run folders: what the project's commands printed, and for the deck benches the time from each run's deck to its log, which is close to its CPU with one thread a run.
 
 | bench | typical | slow | fast | CPU-minutes |
 |---|---|---|---|---|
-| loop | 37.6 | 36.0 | 43.9 | 117.5 |
-| model | 15.8 | 16.1 | 18.6 | 50.5 |
-| injlock | | | | 22.0 |
-| pump, three corners and 20 samples at typical | | | | 17.2 |
-| supply ramp | | | | 12.1 |
-| divider | | | | 10.5 |
-| dcdl | | | | 4.9 |
-| ring | | | | 4.7 |
-| polarity | 1.1 | 1.2 | 0.9 | 3.1 |
-| bias, five runs | | | | 2.1 |
-| logic | 0.6 | | | 0.6 |
-| faults, four (the pump deck at three corners twice, the polarity bench, the logic bench) | | | | about 12 |
+| loop | 24.7 | 24.1 | 29.8 | 78.5 |
+| model | 7.0 | 7.3 | 8.1 | 22.5 |
+| injlock | 4.4 | 4.0 | 5.6 | 14.1 |
+| pump, three corners and 20 samples at typical | | | | 13.5 |
+| supply ramp | 2.5 | 2.6 | 3.3 | 8.4 |
+| divider | 2.0 | 2.0 | 2.5 | 6.5 |
+| ring | 1.2 | 1.1 | 1.3 | 3.7 |
+| dcdl | 1.1 | 1.3 | 1.0 | 3.4 |
+| bias, five runs | | | | 1.2 |
+| polarity | 0.2 | 0.2 | 0.2 | 0.6 |
+| logic | 0.4 | | | 0.4 |
+| faults, four | | | | 5.9 |
+| benches and faults | | | | 158.6 |
 
-Of the loop bench's 37.6 minutes at typical, 20.9 are the whole-deck run (32,276 steps at 38.8 ms a step), 7.2 the settling run with its dcode walk, 5.0 the pull map of 20 pulses, and the rest the band search, the trims, the delay fits and the pump fit. The whole deck cost 36 to 51 ms a step across the three corners.
+Every loop and model figure that a row reads came out as in the CI of 2c0810e. Of the loop bench's 24.7 minutes at typical, 14.7 are the whole-deck run (32,276 steps), 4.6 the settling run and 3.0 the pull map of 20 pulses. The model bench read the 4.0 GHz map, the delay-line fit and the pump fit from the store at every corner but made the pump fit, which the loop bench reads at its end (fit_NAME_read in each bench's output).
 
-The second clean clone of 2c0810e, pinned to cores 0 and 1 with taskset so that signoff ran two benches at a time, took 116 minutes of wall time and 227 CPU-minutes (223.4 user, 4.0 system), and ended in the same SIGNOFF OPEN with the same 28 of 43 spec items passed. The loop bench took the same CPU as on the busy 6 cores (36.5, 37.7 and 42.7 minutes), and the rest of the run less, partly because only two issue helpers shared the other cores in its second half. A 2-core machine therefore finishes this CI within its 120 minutes, but only by 4 minutes, and the 200 CPU-minutes are not met. A clean clone of ef68144 (the same benches, with the settling run's code tidied) run alone on all 8 cores took 33 minutes of wall time and 180 CPU-minutes (176.8 user, 3.5 system), with the same SIGNOFF OPEN. The same work costs up to 40 % more CPU when other runs share the machine, so the total is not under 200 with any margin.
-
-The cuts of this round were small. The settling run's fallback went from 60 to 50 cycles and its probe run went, which the walk's 24 cycles took back. The divider bench holds its old code bits late into the period it lets pass (13 % fewer iterations), the first two search runs of the injection bench end once they have the crossings they read (2 %), and the noise decks start their operating points in gmin stepping (about 20 s a model corner). The block benches save only what they read, which changed neither points nor iterations (block-bench-cpu.md, model-cpu.md).
+That leaves about 41 CPU-minutes under the 200 for the drawn ring's extracted runs. The earlier runs show how much the load of the machine moves these figures. A clean clone of 2c0810e pinned to 6 cores took 48 minutes and 254 CPU-minutes while a second clone of the same commit ran on the other 2 cores, which took 116 minutes of wall time and 227 CPU-minutes. A clean clone of ef68144 (the same benches) alone on 8 cores took 33 minutes and 180 CPU-minutes. The loop bench took 37.6, 36.0 and 43.9 CPU-minutes in the busy 6-core run against 24.7, 24.1 and 29.8 here, so the same work costs up to 40 % more CPU on a busy machine.
 
 ## Shared fits
 
@@ -40,7 +39,7 @@ The loop and model benches repeated each other's transistor fits at every corner
 
 The model bench's 4.0 GHz map is therefore the loop bench's: on the band that the loop bench's search finds and at the vctrl that its trim finds, where the model's own map stood on the band that its anchors pick and at the vctrl that its k pair gives. The bench prints that band and vctrl (fit_pull_band_4g, fit_pull_vctrl_4g_v). Its 2.0 GHz map, ring anchors and k pairs are its own.
 
-In the CI of 2c0810e the parts that are now made once cost the model bench about 190 s (the 4.0 GHz map), 24 s and 43 s a corner, and the polarity bench its pump fit of about 45 s.
+In the CI of 2c0810e the parts that are now made once cost the model bench about 190 s (the 4.0 GHz map), 24 s and 43 s a corner, and the polarity bench its pump fit of about 45 s. The 4.0 GHz map that the model takes from the loop bench differs from its own in the figures that no row reads: at typical its centre is 6.33 ps where the model's own map gave 7.58 ps, and α at its lock point 0.267 against 0.129 (the model bench's output in the CI of 2fe0a88 against runs/model.tt.txt). The first CI of this change filed each bench's fits apart, because signoff heads each bench's netlist with a comment that names the bench, so the digest now leaves out comment lines.
 
 ## Tried and left out: pulses half a reference period apart
 
