@@ -253,7 +253,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - 200 CPU-minutes for the whole of CI as the bound, and one start-up for every whole-deck run.
      - CI's CPU recorded bench by bench
-     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md), and the loop, model and polarity benches make their shared transistor fits once a corner (model/store.py). A clean-clone CI of 2fe0a88 alone on 8 cores took 31.5 minutes and 159.1 CPU-minutes, 78.5 of them in the loop bench and 22.5 in the model bench, recorded bench by bench in runs/ci-cpu.txt (doc/notes/loop-cpu.md). The same work cost up to 40 % more CPU on a busy machine in earlier runs.
+     - One whole-deck run now pays the start-up once (doc/notes/loop-one-run.md), and the loop, model and polarity benches make their shared transistor fits once a corner (model/store.py). A clean-clone CI of 2fe0a88 alone on 8 cores took 31.5 minutes and 159.1 CPU-minutes, 78.5 of them in the loop bench and 22.5 in the model bench, recorded bench by bench in runs/ci-cpu.txt, and a clean clone of 0cd68a0 pinned to 2 cores took 84 minutes and 163 CPU-minutes beside other simulations (doc/notes/loop-cpu.md).
    * - 35
      - In fallback at slow with a 1 MHz crossover the ring alone gives about 8.8 ps (6.2 ps with twice the tail) and the steering path 8.2 ps after its redesign, 10.4 ps in all against the 10 ps limit, and α above 1 is no better than 2 − α.
      - serious
