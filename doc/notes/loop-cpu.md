@@ -29,7 +29,7 @@ A clean-clone CI of 2fe0a88 (`bash .ci/run`), run alone on all 8 cores, took 31.
 | faults, four | | | | 5.9 |
 | benches and faults | | | | 158.6 |
 
-Every loop and model figure that a row reads came out as in the CI of 2c0810e. Of the loop bench's 24.7 minutes at typical, 14.7 are the whole-deck run (32,276 steps), 4.6 the settling run and 3.0 the pull map of 20 pulses. The model bench read the 4.0 GHz map, the delay-line fit and the pump fit from the store at every corner but made the pump fit, which the loop bench reads at its end (fit_NAME_read in each bench's output).
+Every loop and model figure that a row reads came out as in the CI of 2c0810e. Of the loop bench's 24.7 minutes at typical, 14.7 are the whole-deck run (32,276 steps), 4.6 the settling run and 3.0 the pull map of 20 pulses. At every corner the model bench read the 4.0 GHz map and the delay-line fit from the store and made the pump fit, which the loop bench reads at its end and the polarity bench at its start (fit_NAME_read in each bench's output).
 
 A second clean clone, of 0cd68a0 (the same benches with the CPU record added), was pinned to 2 cores with taskset while three issue helpers ran their own simulations on the other 6. It took 84.2 minutes of wall time (5,051 s) and 163.4 CPU-minutes (160.1 user, 3.3 system), ended in the same SIGNOFF OPEN with 28 of 43 spec items and the faults 4 of 4, and so finished 36 minutes inside CI's 120. That leaves about 41 CPU-minutes under the 200 for the drawn ring's extracted runs. The earlier runs show how much the load of the machine moves these figures. A clean clone of 2c0810e pinned to 6 cores took 48 minutes and 254 CPU-minutes while a second clone of the same commit ran on the other 2 cores, which took 116 minutes of wall time and 227 CPU-minutes. A clean clone of ef68144 (the same benches) alone on 8 cores took 33 minutes and 180 CPU-minutes. The loop bench took 37.6, 36.0 and 43.9 CPU-minutes in the busy 6-core run against 24.7, 24.1 and 29.8 here, so the same work costs up to 40 % more CPU on a busy machine.
 
