@@ -12,8 +12,8 @@ import numpy as np
 sys.path[0] = str(Path(__file__).resolve().parent.parent)
 from model import deck, figures, measure, spice
 from model.deck import CTRL_START, F_REF, T_REF, ModelError
-from model.fits import FILTER, TARGETS, BlockFits
-from model.noise import NoiseError, budget
+from model.fits import FILTER, BlockFits
+from model.noise import NoiseError, budget, model_fits
 
 DIVIDES = range(16, 33)
 FIRST_EDGE = 10e-9
@@ -179,24 +179,18 @@ class Bench:
     def phase_margin(self, fits):
         pump = fits["pump"]
         i_cp = (pump["i_up"] + pump["i_dn"]) / 2
-        margins = []
+        loops = {}
         for target, point in fits["ring"]["points"].items():
-            margin, crossover = figures.phase_margin(i_cp, FILTER["r"], FILTER["c1"], FILTER["c2"], point["k_per_v"],
-                                                     F_REF)
             tag = f"{target / 1e9:.0f}g"
-            self.figures[f"phase_margin_deg_{tag}"] = margin
-            self.figures[f"crossover_mhz_{tag}"] = crossover / 1e6
-            margins.append(margin)
-        self.figures["phase_margin_deg"] = min(margins)
+            loops[tag] = figures.phase_margin(i_cp, FILTER["r"], FILTER["c1"], FILTER["c2"], point["k_per_v"], F_REF)
+            self.figures[f"phase_margin_deg_{tag}"] = loops[tag][0]
+            self.figures[f"crossover_mhz_{tag}"] = loops[tag][1] / 1e6
+        _, margin, crossover = figures.worse_band(loops)
+        self.figures["phase_margin_deg"] = margin
+        self.figures["crossover_mhz"] = crossover / 1e6
 
     def noise(self, fits):
-        points = {target: {key: fits["ring"]["points"][target][key] for key in ("band", "vctrl_v", "k_per_v")}
-                  for target in TARGETS}
-        pump = fits["pump"]
-        values = budget(self.sim.folder, self.sim.header, self.sim.netlist,
-                        {"ring": points, "alpha": {entry["target_hz"]: entry["alpha_lock"] for entry in fits["pull"]["maps"]},
-                         "i_cp_a": (pump["i_up"] + pump["i_dn"]) / 2,
-                         "pump_on_s": pump["overlap"]})
+        values = budget(self.sim.folder, self.sim.header, self.sim.netlist, model_fits(fits))
         self.figures |= {f"noise_{name}": value for name, value in values.items()
                          if name not in ("jitter_inj_ps", "jitter_pll_ps")}
         self.model_cpu += values.get("noise_cpu_s", 0.0)

@@ -132,6 +132,25 @@ def phase_margin(i_cp, resistance, c1, c2, k, f_ref):
     return float(180 + np.degrees(np.angle(gain(crossover)))), float(crossover / (2 * np.pi))
 
 
+def worse_band(loops):
+    """The band of smaller phase margin, from a mapping of band to (margin in degrees, crossover in Hz), as
+    (band, margin, crossover). The filter's margin peaks between its zero and pole, so this is also the band
+    whose crossover lies farther from that peak."""
+    if not loops:
+        raise MeasureError("no bands to pick the worse from")
+    checked = {}
+    for band, pair in loops.items():
+        try:
+            margin, crossover = (float(value) for value in pair)
+        except (TypeError, ValueError):
+            raise MeasureError(f"band {band}: margin and crossover are garbled: {pair!r}") from None
+        if not np.isfinite(margin) or not np.isfinite(crossover) or crossover <= 0:
+            raise MeasureError(f"band {band}: margin {margin} and crossover {crossover} are not usable")
+        checked[band] = (margin, crossover)
+    band = min(checked, key=lambda key: checked[key][0])
+    return band, *checked[band]
+
+
 def response_error_pct(model, transistor, step):
     """Rms difference between two phase-step responses (div's move since the cycle before the step, one value
     a reference cycle), in percent of the step."""

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -10,17 +11,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
+from model import measure  # noqa: E402
 from sizing.kit import CELLS as KIT_CELLS, spiceinit  # noqa: E402
 
 F_REF = 125e6
 BAND = (10e3, 62.5e6)
 OUTPUTS = (2.0e9, 4.0e9)
 
-# alpha of the weakest corner: 20 ps of peak pull at 4.0 GHz through alpha T / (2 pi)
-ALPHA_WEAKEST = 0.5
-
 # the detector's reset pulse budget is 100 to 200 ps; its top is taken when no fit is given
 PUMP_ON_S = 200e-12
+
+# in the run state the main pump is held, and the tracking pair, half the main pair, opens for one pulse
+# of about 4 fC every 16 reference cycles
+TRACK_EVERY = 16
+TRACK_CHARGE = 4e-15
 
 STEPS_PER_CYCLE = 200
 START_CYCLES = 3
@@ -299,19 +303,38 @@ def pump_to_output(gain, n, i_cp):
     return np.abs(2 * math.pi * n / _positive(i_cp, "I_cp") * gain / (1 + gain)) ** 2
 
 
-def injection_corner(alpha, f_ref=F_REF):
-    return _positive(alpha, "alpha") * f_ref / (2 * math.pi)
+def _alpha(alpha):
+    alpha = _positive(alpha, "alpha")
+    if alpha >= 2:
+        raise NoiseError(f"alpha {alpha:.3g} is not below 2, where injection locking is unstable")
+    return alpha
+
+
+def _delay(freq, f_ref):
+    return np.exp(-2j * math.pi * _array(freq, "frequency") / _positive(f_ref, "reference frequency"))
 
 
 def injection_highpass(freq, alpha, f_ref=F_REF):
-    """|H|^2 of the ring's phase error under injection, f^2 / (f^2 + f_inj^2)."""
-    ratio = _array(freq, "frequency") / injection_corner(alpha, f_ref)
-    return ratio ** 2 / (1 + ratio ** 2)
+    """|H|^2 of the ring's phase error under injection, |1 - z^-1|^2 / |1 - (1 - alpha) z^-1|^2 with
+    z = exp(j 2 pi f / f_ref)."""
+    alpha = _alpha(alpha)
+    delay = _delay(freq, f_ref)
+    return np.abs(1 - delay) ** 2 / np.abs(1 - (1 - alpha) * delay) ** 2
 
 
 def injection_lowpass(freq, alpha, f_ref=F_REF):
-    """|H|^2 that the injection instant's timing noise reaches the ring with, 1 - the high pass."""
-    return 1 - injection_highpass(freq, alpha, f_ref)
+    """|1 - H|^2, alpha^2 / |1 - (1 - alpha) z^-1|^2, that the injection instant's timing reaches the ring with."""
+    alpha = _alpha(alpha)
+    delay = _delay(freq, f_ref)
+    return alpha ** 2 / np.abs(1 - (1 - alpha) * delay) ** 2
+
+
+def track_to_vctrl(freq, r, c1, c2):
+    """|Z|^2 (ohm^2) from a current into vint to the voltage at vctrl, 1 / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))."""
+    for value, name in ((r, "R"), (c1, "C1"), (c2, "C2")):
+        _positive(value, name)
+    s = 2j * math.pi * _array(freq, "frequency")
+    return np.abs(1 / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))) ** 2
 
 
 def fm_phase_noise(freq, s_v, k, f_out):
@@ -756,33 +779,79 @@ def _tag(f_out):
     return f"{f_out / 1e9:.1f}".replace(".", "g")
 
 
-def ring_point(figures, f_out, vdd, low=0.35):
-    """Band, vctrl and k for f_out from the ring bench's printed band figures: the measured band
-    whose log-linear tuning reaches f_out nearest the middle of the control range."""
-    high = vdd - low
-    best = None
-    for key, value in figures.items():
-        match = re.fullmatch(r"f_low_ghz_band(\d+)", key)
-        if not match:
-            continue
-        band = int(match[1])
-        try:
-            f_low, f_high = 1e9 * float(value), 1e9 * float(figures[f"f_high_ghz_band{band}"])
-        except (KeyError, TypeError, ValueError):
-            raise NoiseError(f"band {band} has no usable high-end frequency") from None
-        if not 0 < f_low < f_high:
-            raise NoiseError(f"band {band} does not tune upwards")
-        k = math.log(f_high / f_low) / (high - low)
-        vctrl = low + math.log(f_out / f_low) / k
-        if low <= vctrl <= high and (best is None or abs(vctrl - vdd / 2) < abs(best["vctrl_v"] - vdd / 2)):
-            best = {"band": band, "vctrl_v": vctrl, "k_per_v": k}
-    if best is None:
-        raise NoiseError(f"no measured band reaches {f_out / 1e9:.1f} GHz inside the control range")
-    return best
+def _output(key):
+    try:
+        value = float(key)
+    except (TypeError, ValueError):
+        raise NoiseError(f"output frequency is not a number: {key!r}") from None
+    for f_out in OUTPUTS:
+        if abs(value / f_out - 1) < 0.01:
+            return f_out
+    return None
+
+
+def map_alpha(entry):
+    """alpha of one pull map at its lock point: the map's own alpha_lock when it holds one, otherwise the
+    slope over the ring period where the map rises through its centre (its stable zero)."""
+    if not isinstance(entry, dict):
+        raise NoiseError("a pull map must be a mapping")
+    if entry.get("alpha_lock") is not None:
+        return _alpha(entry["alpha_lock"])
+    try:
+        period = 1 / _positive(entry["target_hz"], "pull map frequency")
+        coefficients = [float(entry[name]) for name in ("centre", "cos1", "cos2", "sin1", "sin2")]
+        phase = measure.lock_phase(coefficients, coefficients[0])
+        if phase is None:
+            raise NoiseError("the pull map never rises through its centre")
+        return _alpha(measure.alpha_at(coefficients, phase, period))
+    except KeyError as missing:
+        raise NoiseError(f"pull map has no {missing.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise NoiseError(f"pull map is garbled: {error}") from None
+
+
+def lock_alphas(fits):
+    """alpha at the lock point for each output: a fits key alpha_lock (one number, or one for each output),
+    otherwise the pull map fitted at that output."""
+    given = fits.get("alpha_lock")
+    if given is not None and not isinstance(given, dict):
+        return dict.fromkeys(OUTPUTS, _alpha(given))
+    if isinstance(given, dict):
+        found = {_output(key): value for key, value in given.items()}
+    else:
+        maps = (fits.get("pull") or {}).get("maps") if isinstance(fits.get("pull"), dict) else None
+        if not maps:
+            raise NoiseError("fits give neither alpha_lock nor pull maps")
+        found = {}
+        for entry in maps:
+            if not isinstance(entry, dict) or "target_hz" not in entry:
+                raise NoiseError("a pull map has no target_hz")
+            found[_output(entry["target_hz"])] = entry
+    alphas = {}
+    for f_out in OUTPUTS:
+        if f_out not in found:
+            raise NoiseError(f"no alpha at the lock point for {f_out / 1e9:.1f} GHz")
+        value = found[f_out]
+        alphas[f_out] = map_alpha(value) if isinstance(value, dict) else _alpha(value)
+    return alphas
+
+
+def model_fits(fits):
+    """The budget's inputs from the model bench's block fits, as held in memory or in its fits.json."""
+    try:
+        points = {_output(key): point for key, point in fits["ring"]["points"].items()}
+        pump = fits["pump"]
+        return {"ring": {f_out: {key: points[f_out][key] for key in ("band", "vctrl_v", "k_per_v")}
+                         for f_out in OUTPUTS if f_out in points},
+                "pull": fits["pull"], "i_cp_a": (float(pump["i_up"]) + float(pump["i_dn"])) / 2,
+                "pump_on_s": float(pump["overlap"]),
+                "track_charge_c": (float(pump["q_tup"]) + float(pump["q_tdn"])) / 2}
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise NoiseError(f"model fits are garbled: {error!r}") from None
 
 
 def _fits(fits):
-    if not isinstance(fits, dict) or "ring" not in fits:
+    if not isinstance(fits, dict) or not isinstance(fits.get("ring"), dict):
         raise NoiseError("fits need a ring entry for each output frequency")
     points = {}
     for f_out in OUTPUTS:
@@ -794,47 +863,32 @@ def _fits(fits):
             points[f_out] = (band, float(entry["vctrl_v"]), _positive(entry["k_per_v"], "k"))
         except (KeyError, TypeError, ValueError) as error:
             raise NoiseError(f"ring point for {f_out / 1e9:.1f} GHz is garbled: {error!r}") from None
-    # alpha at the lock point, one for every output frequency or one for all
-    alpha = fits.get("alpha")
-    if isinstance(alpha, dict):
-        try:
-            alpha = {f_out: _positive(alpha[f_out], f"measured alpha at {f_out / 1e9:.1f} GHz") for f_out in OUTPUTS}
-        except KeyError as missing:
-            raise NoiseError(f"no measured alpha for {float(missing.args[0]) / 1e9:.1f} GHz") from None
-    elif alpha is not None:
-        alpha = dict.fromkeys(OUTPUTS, _positive(alpha, "measured alpha"))
+    alphas = lock_alphas(fits)
     i_cp = fits.get("i_cp_a")
     i_cp = None if i_cp is None else _positive(i_cp, "I_cp")
     pump_on = _positive(fits.get("pump_on_s", PUMP_ON_S), "pump on-time")
-    return points, alpha, i_cp, pump_on
+    track_charge = _positive(fits.get("track_charge_c", TRACK_CHARGE), "tracking charge")
+    return points, alphas, i_cp, pump_on, track_charge
 
 
-def budget(folder, header, netlist, fits):
-    """Jitter budget of one corner, rms over 10 kHz to 62.5 MHz with an ideal reference, in ps.
+# sources, simulated once a corner
 
-    The figures are estimates from simulated sensitivities and device noise: ngspice devices are
-    silent in transient, so nothing here is the jitter of a simulated waveform.
-    """
-    points, alpha_measured, i_cp_fit, pump_on = _fits(fits)
-    runner = Runner(Path(folder) / "noise", header, netlist)
-    figures = {"alpha_used": ALPHA_WEAKEST, "f_inj_mhz": injection_corner(ALPHA_WEAKEST) / 1e6,
-               "pump_on_ps": pump_on * 1e12, "reference_dbc": REFERENCE_DBC}
-    if alpha_measured is not None:
-        figures |= {f"alpha_measured_{_tag(f_out)}": value for f_out, value in alpha_measured.items()}
-
+def sources(runner, points):
+    """Noise of every source on the budget's grid: the ring's phase noise, vtoi's and the filter's voltage
+    at vctrl, the pump's current with both sources on, and the timing of the reference path's edges."""
     r, c1, c2, freq, s_filter = filter_noise(runner, "filter")
-    s_filter = _on_grid(freq, s_filter, "filter")
-    figures |= {"filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12}
+    found = {"grid": GRID.tolist(), "filter": {"r": r, "c1": c1, "c2": c2,
+                                               "psd": _on_grid(freq, s_filter, "filter").tolist()}}
 
     path = path_noise(runner, "path")
     groups = {"refbuf": [node for node in path if node[0].startswith("r")],
               "dcdl": [node for node in path if node[0].startswith("d") and node[0] not in PULSER_PATH],
               "pulser": [node for node in path if node[0] in PULSER_PATH]}
-    timing = {group: edge_timing_psd(GRID, [entry[1:] for entry in nodes]) for group, nodes in groups.items()}
-    spectra = {}
-    s_reference = 2 * 10 ** (REFERENCE_DBC / 10) * np.ones_like(GRID)
+    found["timing"] = {group: edge_timing_psd(GRID, [entry[1:] for entry in nodes]).tolist()
+                       for group, nodes in groups.items()}
 
     # one pump run, at the 4.0 GHz point; vctrl differs by tens of mV between the two points
+    found["outputs"] = {}
     for f_target in sorted(OUTPUTS, reverse=True):
         tag = _tag(f_target)
         band, vctrl, k = points[f_target]
@@ -843,60 +897,130 @@ def budget(folder, header, netlist, fits):
         vfreq, s_vtoi = vtoi_noise(runner, f"vtoi_{tag}", band, vctrl)
         if f_target == max(OUTPUTS):
             i_cp, pfreq, s_pump = pump_noise(runner, "pump", band, vctrl)
-            figures["i_cp_measured_ua"] = i_cp * 1e6
-            if i_cp_fit is not None:
-                i_cp = i_cp_fit
-        f_out = isf["f"]
-        n = round(f_target / F_REF)
+            found["pump"] = {"i_cp_a": i_cp, "psd": _on_grid(pfreq, s_pump, "pump").tolist()}
         c_white, c_flicker = ring_coefficients(isf["phases"], isf["isf"], isf["op_phases"].ravel(),
                                                white.ravel(), flicker.ravel())
+        found["outputs"][tag] = {
+            "target_hz": f_target, "f_out": isf["f"], "band": band, "vctrl_v": vctrl, "k_per_v": k,
+            "ring": ring_phase_noise(GRID, isf["f"], c_white, c_flicker).tolist(),
+            "vtoi": _on_grid(vfreq, s_vtoi, "vtoi").tolist(),
+            "isf_peak_ps_per_fc": float(np.max(np.abs(isf["isf"]))) * 1e12 * 1e-15,
+            "ring_white_s2hz": c_white, "ring_flicker_s2": c_flicker}
+    return found
 
-        free = {"ring": ring_phase_noise(GRID, f_out, c_white, c_flicker),
-                "vtoi": fm_phase_noise(GRID, _on_grid(vfreq, s_vtoi, "vtoi"), k, f_out),
+
+# shaping and integration
+
+def _source(found, *keys):
+    value = found
+    try:
+        for key in keys:
+            value = value[key]
+    except (KeyError, TypeError, IndexError):
+        raise NoiseError(f"noise sources have no {'.'.join(keys)}") from None
+    if isinstance(value, list):
+        array = _array(value, ".".join(keys), GRID.size)
+        if array.size != GRID.size:
+            raise NoiseError(f"{'.'.join(keys)} holds {array.size} values for {GRID.size} grid points")
+        return array
+    return value
+
+
+def shape(found, alphas, i_cp=None, pump_on=PUMP_ON_S, track_charge=TRACK_CHARGE):
+    """Jitter in ps of every source with injection and in fallback, from the sources that sources() gives.
+
+    With injection every source that moves the ring's frequency (its own devices, vtoi, the filter and the
+    tracking pump) is high-passed by H, and the timing of the injection instant reaches the ring through
+    1 - H, both at the corner's alpha at the lock point. In fallback the ring side is high-passed by
+    1 / (1 + G), the pump reaches the output through 2 pi N / I_cp G / (1 + G) and the reference path
+    through G / (1 + G).
+    """
+    grid = _source(found, "grid")
+    if not np.allclose(grid, GRID, rtol=1e-9):
+        raise NoiseError("noise sources are on another frequency grid")
+    r, c1, c2 = (_positive(_source(found, "filter", name), f"filter {name}") for name in ("r", "c1", "c2"))
+    s_filter = _source(found, "filter", "psd")
+    timing = {group: _source(found, "timing", group) for group in ("refbuf", "dcdl", "pulser")}
+    s_pump = _source(found, "pump", "psd")
+    i_cp_measured = _positive(_source(found, "pump", "i_cp_a"), "measured I_cp")
+    i_cp = i_cp_measured if i_cp is None else _positive(i_cp, "I_cp")
+    pump_on, track_charge = _positive(pump_on, "pump on-time"), _positive(track_charge, "tracking charge")
+    s_reference = 2 * 10 ** (REFERENCE_DBC / 10) * np.ones_like(GRID)
+
+    # tracking pair: half the noise of one main source, on for 2 q / I_cp once every TRACK_EVERY cycles
+    s_track = s_pump / 4 * (2 * track_charge / i_cp) * F_REF / TRACK_EVERY
+    figures = {"pump_on_ps": pump_on * 1e12, "track_charge_fc": track_charge * 1e15,
+               "reference_dbc": REFERENCE_DBC, "filter_r_kohm": r / 1e3, "filter_c1_pf": c1 * 1e12,
+               "filter_c2_pf": c2 * 1e12, "i_cp_measured_ua": i_cp_measured * 1e6}
+    spectra = {}
+    for f_target in sorted(OUTPUTS, reverse=True):
+        tag = _tag(f_target)
+        if f_target not in alphas:
+            raise NoiseError(f"no alpha at the lock point for {f_target / 1e9:.1f} GHz")
+        alpha = _alpha(alphas[f_target])
+        f_out = _positive(_source(found, "outputs", tag, "f_out"), "ring frequency")
+        k = _positive(_source(found, "outputs", tag, "k_per_v"), "k")
+        n = round(f_target / F_REF)
+
+        free = {"ring": _source(found, "outputs", tag, "ring"),
+                "vtoi": fm_phase_noise(GRID, _source(found, "outputs", tag, "vtoi"), k, f_out),
                 "filter": fm_phase_noise(GRID, s_filter, k, f_out)}
         gain = open_loop(GRID, i_cp, r, c1, c2, k)
         f_c, margin = crossover(i_cp, r, c1, c2, k)
-        high = vco_to_output(gain)
         closed = np.abs(gain / (1 + gain)) ** 2
-        pll = {name: psd * high for name, psd in free.items()}
-        pll["pump"] = pump_to_output(gain, n, i_cp) * _on_grid(pfreq, s_pump, "pump") * pump_on * F_REF
+        pll = {name: psd * vco_to_output(gain) for name, psd in free.items()}
+        pll["pump"] = pump_to_output(gain, n, i_cp) * s_pump * pump_on * F_REF
         pll["refbuf"] = (2 * math.pi * f_out) ** 2 * timing["refbuf"] * closed
-        inj = {name: psd * injection_highpass(GRID, ALPHA_WEAKEST) for name, psd in free.items()}
-        low = injection_lowpass(GRID, ALPHA_WEAKEST)
+
+        high, low = injection_highpass(GRID, alpha), injection_lowpass(GRID, alpha)
+        inj = {name: psd * high for name, psd in free.items()}
+        inj["pump"] = fm_phase_noise(GRID, s_track * track_to_vctrl(GRID, r, c1, c2), k, f_out) * high
         for group, psd in timing.items():
             inj[group] = (2 * math.pi * f_out) ** 2 * psd * low
 
-        for mode, parts in (("inj", inj), ("pll", pll)):
+        figures[f"alpha_lock_{tag}"] = alpha
+        for mode, parts, passed in (("inj", inj, low), ("pll", pll, closed)):
             for name, psd in parts.items():
                 figures[f"jitter_{mode}_{name}_ps_{tag}"] = integrate_jitter(GRID, psd, f_out) * 1e12
             total = sum(parts.values())
             figures[f"jitter_{mode}_ps_{tag}"] = integrate_jitter(GRID, total, f_out) * 1e12
-            if mode == "inj":
-                with_reference = total + n * n * s_reference * low
-            else:
-                with_reference = total + n * n * s_reference * closed
+            with_reference = total + n * n * s_reference * passed
             figures[f"jitter_{mode}_ref_ps_{tag}"] = integrate_jitter(GRID, with_reference, f_out) * 1e12
             spectra[(tag, mode)] = parts
-        if alpha_measured is not None:
-            alpha = alpha_measured[f_target]
-            measured = sum(psd * injection_highpass(GRID, alpha) for psd in free.values())
-            measured += sum((2 * math.pi * f_out) ** 2 * psd * injection_lowpass(GRID, alpha)
-                            for psd in timing.values())
-            figures[f"jitter_inj_alpha_measured_ps_{tag}"] = integrate_jitter(GRID, measured, f_out) * 1e12
 
         one_mhz = np.argmin(abs(GRID - 1e6))
-        figures |= {f"f_ring_ghz_{tag}": f_out / 1e9, f"band_{tag}": band, f"vctrl_v_{tag}": vctrl, f"k_per_v_{tag}": k,
-                    f"isf_peak_ps_per_fc_{tag}": float(np.max(np.abs(isf["isf"]))) * 1e12 * 1e-15,
-                    f"ring_white_s2hz_{tag}": c_white, f"ring_flicker_s2_{tag}": c_flicker,
+        figures |= {f"f_ring_ghz_{tag}": f_out / 1e9, f"band_{tag}": _source(found, "outputs", tag, "band"),
+                    f"vctrl_v_{tag}": _source(found, "outputs", tag, "vctrl_v"), f"k_per_v_{tag}": k,
+                    f"isf_peak_ps_per_fc_{tag}": _source(found, "outputs", tag, "isf_peak_ps_per_fc"),
+                    f"ring_white_s2hz_{tag}": _source(found, "outputs", tag, "ring_white_s2hz"),
+                    f"ring_flicker_s2_{tag}": _source(found, "outputs", tag, "ring_flicker_s2"),
                     f"ring_pn_1mhz_dbc_{tag}": 10 * math.log10(free["ring"][one_mhz] / 2),
                     f"free_pn_1mhz_dbc_{tag}": 10 * math.log10(sum(free.values())[one_mhz] / 2),
                     f"i_cp_ua_{tag}": i_cp * 1e6, f"fc_mhz_{tag}": f_c / 1e6, f"phase_margin_deg_{tag}": margin}
-        _write_spectra(Path(folder) / "noise" / f"spectra_{tag}.csv", f_out, spectra[(tag, "inj")], spectra[(tag, "pll")])
 
     for mode in ("inj", "pll"):
-        key, value = worst({tag: figures[f"jitter_{mode}_ps_{_tag(f)}"] for f in OUTPUTS for tag in [_tag(f)]})
+        key, value = worst({_tag(f): figures[f"jitter_{mode}_ps_{_tag(f)}"] for f in OUTPUTS})
         figures[f"jitter_{mode}_ps"] = value
         figures[f"jitter_{mode}_worst_ghz"] = float(key.replace("g", "."))
+    return figures, spectra
+
+
+def budget(folder, header, netlist, fits):
+    """Jitter budget of one corner, rms over 10 kHz to 62.5 MHz with an ideal reference, in ps.
+
+    The figures are estimates from simulated sensitivities and device noise: ngspice devices are
+    silent in transient, so nothing here is the jitter of a simulated waveform. The sources are kept in
+    noise/sources.json, which shape() can take again with other loop settings.
+    """
+    points, alphas, i_cp, pump_on, track_charge = _fits(fits)
+    runner = Runner(Path(folder) / "noise", header, netlist)
+    found = sources(runner, points)
+    (Path(folder) / "noise" / "sources.json").write_text(json.dumps(found))
+    figures, spectra = shape(found, alphas, i_cp, pump_on, track_charge)
+    for tag in {key for key, _ in spectra}:
+        f_out = found["outputs"][tag]["f_out"]
+        _write_spectra(Path(folder) / "noise" / f"spectra_{tag}.csv", f_out, spectra[(tag, "inj")],
+                       spectra[(tag, "pll")])
     for group in ("filter", "path", "isf", "ring", "vtoi", "pump"):
         figures[f"cpu_{group}_s"] = sum(cpu for run, cpu in runner.cpu.items() if run.startswith(group))
     figures["noise_cpu_s"] = sum(runner.cpu.values())
@@ -923,16 +1047,7 @@ def _standalone(corner, folder):
     cells = tomllib.loads((ROOT / "signoff" / "jamclk.toml").read_text())["library"]["cells"]
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join((ROOT / "ip" / f"{cell}.sp").read_text() for cell in cells) + "\n")
-    return header, netlist, kit.corner(corner)["vdd"]
-
-
-def _recorded(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match:
-            found[match[1]] = float(match[2])
-    return found
+    return header, netlist
 
 
 def main(argv=None):
@@ -942,15 +1057,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="noise budget of one corner outside signoff")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--fits", type=Path, help="the model bench's fits.json (runs/model.CORNER.fits.json)")
+    parser.add_argument("--sources", type=Path, help="sources.json of an earlier budget, shaped again without ngspice")
     arguments = parser.parse_args(argv)
-    header, netlist, vdd = _standalone(arguments.corner, arguments.out)
-    ring = _recorded(ROOT / "runs" / f"ring.{arguments.corner}.txt")
-    fits = {"ring": {f_out: ring_point(ring, f_out, vdd) for f_out in OUTPUTS}}
-    injlock = ROOT / "runs" / f"injlock.{arguments.corner}.txt"
-    if injlock.is_file():
-        fits["alpha"] = _recorded(injlock)["alpha"]
+    record = arguments.fits or ROOT / "runs" / f"model.{arguments.corner}.fits.json"
+    fits = model_fits(json.loads(record.read_text()))
     start = time.process_time()
-    figures = budget(arguments.out, header, netlist, fits)
+    if arguments.sources:
+        points, alphas, i_cp, pump_on, track_charge = _fits(fits)
+        figures, _ = shape(json.loads(arguments.sources.read_text()), alphas, i_cp, pump_on, track_charge)
+    else:
+        header, netlist = _standalone(arguments.corner, arguments.out)
+        figures = budget(arguments.out, header, netlist, fits)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"python_cpu_s = {time.process_time() - start:.3g}")

@@ -192,16 +192,52 @@ def test_loop_refuses_a_missing_value():
         noise.open_loop([1e6], **(LOOP | {"r": -5e3}))
 
 
-def test_injection_corner_at_the_weakest_alpha():
-    corner = noise.injection_corner(0.5)
-    assert corner == pytest.approx(0.5 * 125e6 / (2 * math.pi))
-    assert noise.injection_highpass([corner], 0.5)[0] == pytest.approx(0.5)
-    freq = np.array([1e4, 1e6, 1e8])
-    total = noise.injection_highpass(freq, 0.5) + noise.injection_lowpass(freq, 0.5)
-    assert total == pytest.approx(np.ones(3))
-    assert noise.injection_highpass([1e6], 0.5)[0] == pytest.approx(1 / (1 + corner ** 2 / 1e12))
+def test_injection_highpass_at_half_the_reference_and_near_zero():
+    for alpha in (0.3, 1.0, 1.6):
+        assert noise.injection_highpass([62.5e6], alpha)[0] == pytest.approx(4 / (2 - alpha) ** 2, rel=1e-9)
+        assert noise.injection_lowpass([62.5e6], alpha)[0] == pytest.approx(alpha ** 2 / (2 - alpha) ** 2, rel=1e-9)
+        low = 1e3
+        assert noise.injection_highpass([low], alpha)[0] == pytest.approx(
+            (2 * math.pi * low / 125e6) ** 2 / alpha ** 2, rel=1e-3)
+        assert noise.injection_lowpass([low], alpha)[0] == pytest.approx(1, rel=1e-3)
+
+
+def test_injection_highpass_corner_follows_alpha():
+    # for small alpha the corner is alpha f_ref / (2 pi), where the high pass is a half
+    alpha = 0.02
+    corner = alpha * 125e6 / (2 * math.pi)
+    assert noise.injection_highpass([corner], alpha)[0] == pytest.approx(0.5, rel=0.02)
+    # a weaker injection passes more of the ring's noise at every offset
+    freq = np.array([1e5, 1e6, 1e7])
+    assert np.all(noise.injection_highpass(freq, 0.25) > noise.injection_highpass(freq, 0.5))
+    assert np.all(noise.injection_lowpass(freq, 0.25) < noise.injection_lowpass(freq, 0.5) * 1.0001)
+
+
+def test_injection_paths_are_complementary():
+    freq = np.logspace(4, math.log10(62.5e6), 9)
+    for alpha in (0.2, 1.0, 1.8):
+        delay = np.exp(-2j * math.pi * freq / 125e6)
+        high = (1 - delay) / (1 - (1 - alpha) * delay)
+        assert noise.injection_highpass(freq, alpha) == pytest.approx(np.abs(high) ** 2)
+        assert noise.injection_lowpass(freq, alpha) == pytest.approx(np.abs(1 - high) ** 2)
+
+
+@pytest.mark.parametrize("alpha", [None, "x", 0.0, -0.5, 2.0, 2.5, float("nan")])
+def test_injection_shaping_refuses_an_alpha_outside_0_to_2(alpha):
     with pytest.raises(NoiseError):
-        noise.injection_corner(0)
+        noise.injection_highpass([1e6], alpha)
+    with pytest.raises(NoiseError):
+        noise.injection_lowpass([1e6], alpha)
+
+
+def test_tracking_current_reaches_vctrl_through_both_capacitors():
+    low = noise.track_to_vctrl([1e3], 5e3, 160e-12, 6.4e-12)[0]
+    assert low == pytest.approx(1 / (2 * math.pi * 1e3 * 166.4e-12) ** 2, rel=1e-3)
+    pole = 1 / (2 * math.pi * 5e3 * 160e-12 * 6.4e-12 / 166.4e-12)
+    at_pole = noise.track_to_vctrl([pole], 5e3, 160e-12, 6.4e-12)[0]
+    assert at_pole == pytest.approx(0.5 / (2 * math.pi * pole * 166.4e-12) ** 2, rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.track_to_vctrl([1e3], 5e3, None, 6.4e-12)
 
 
 def test_fm_noise_of_a_white_control_voltage():
@@ -234,49 +270,171 @@ def test_worst_refuses_missing_or_garbled_figures(figures):
         noise.worst(figures)
 
 
-RING = {"f_low_ghz_band7": 1.6, "f_high_ghz_band7": 2.6, "f_low_ghz_band22": 3.1, "f_high_ghz_band22": 4.9,
-        "f_low_ghz_band30": 4.2, "f_high_ghz_band30": 6.5}
+POINT = {"band": 22, "vctrl_v": 0.6, "k_per_v": 0.9}
+# a one-harmonic map of 40 ps amplitude at 4.0 GHz: its slope at the rising centre is 2 pi 40 ps a cycle
+MAP_4G = {"target_hz": 4.0e9, "centre": 5e-12, "cos1": 0.0, "sin1": 40e-12, "cos2": 0.0, "sin2": 0.0}
+MAP_2G = MAP_4G | {"target_hz": 2.0e9, "sin1": 80e-12}
 
 
-def test_ring_point_takes_the_band_nearest_mid_range():
-    point = noise.ring_point(RING, 4.0e9, 1.2)
-    assert point["band"] == 22
-    k = math.log(4.9 / 3.1) / 0.5
-    assert point["k_per_v"] == pytest.approx(k)
-    assert point["vctrl_v"] == pytest.approx(0.35 + math.log(4.0 / 3.1) / k)
-    assert noise.ring_point(RING, 2.0e9, 1.2)["band"] == 7
+def test_map_alpha_is_the_slope_at_the_rising_centre():
+    assert noise.map_alpha(MAP_4G) == pytest.approx(2 * math.pi * 40e-12 * 4.0e9, rel=1e-6)
+    # the falling centre of the same map is unstable and must not be taken
+    assert noise.map_alpha(MAP_4G | {"sin1": -40e-12}) == pytest.approx(2 * math.pi * 40e-12 * 4.0e9, rel=1e-6)
+    assert noise.map_alpha(MAP_4G | {"alpha_lock": 0.27}) == pytest.approx(0.27)
 
 
-def test_ring_point_refuses_an_unreachable_or_garbled_band():
-    with pytest.raises(NoiseError):
-        noise.ring_point(RING, 8.0e9, 1.2)
-    with pytest.raises(NoiseError):
-        noise.ring_point({"f_low_ghz_band3": 1.0}, 1.2e9, 1.2)
-    with pytest.raises(NoiseError):
-        noise.ring_point({"f_low_ghz_band3": 2.0, "f_high_ghz_band3": 1.0}, 1.5e9, 1.2)
+def test_map_alpha_takes_the_steeper_of_two_rising_centres():
+    steep = MAP_4G | {"sin1": 20e-12, "sin2": 20e-12}
+    slopes = [2 * math.pi * 20e-12 * (math.cos(2 * math.pi * x) + 2 * math.cos(4 * math.pi * x)) * 4e9
+              for x in np.linspace(0, 1, 20001)]
+    assert noise.map_alpha(steep) == pytest.approx(max(slopes), rel=1e-3)
 
 
-def test_fits_need_both_ring_points():
-    point = {"band": 22, "vctrl_v": 0.6, "k_per_v": 0.9}
+@pytest.mark.parametrize("entry", [None, {}, MAP_4G | {"sin1": "x"}, {k: v for k, v in MAP_4G.items() if k != "cos2"},
+                                   MAP_4G | {"target_hz": 0}, MAP_4G | {"sin1": 0.0},
+                                   MAP_4G | {"alpha_lock": -0.2}, MAP_4G | {"alpha_lock": 2.4}])
+def test_map_alpha_refuses_a_missing_or_garbled_map(entry):
     with pytest.raises(NoiseError):
-        noise._fits({"ring": {4.0e9: point}})
-    with pytest.raises(NoiseError):
-        noise._fits({"ring": {2.0e9: point, 4.0e9: point | {"k_per_v": "x"}}})
-    with pytest.raises(NoiseError):
-        noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": -0.5})
-    points, alpha, i_cp, pump_on = noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": 0.57})
-    assert points[4.0e9] == (22, 0.6, 0.9) and alpha == {2.0e9: 0.57, 4.0e9: 0.57}
-    assert i_cp is None and pump_on == noise.PUMP_ON_S
+        noise.map_alpha(entry)
 
 
-def test_alpha_for_each_output():
-    point = {"band": 22, "vctrl_v": 0.6, "k_per_v": 0.9}
-    _, alpha, _, _ = noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {2.0e9: 0.4, 4.0e9: 0.8}})
-    assert alpha == {2.0e9: 0.4, 4.0e9: 0.8}
+def test_lock_alphas_match_each_map_to_its_output_in_either_order():
+    for maps in ([MAP_2G, MAP_4G], [MAP_4G, MAP_2G]):
+        alphas = noise.lock_alphas({"pull": {"maps": maps}})
+        assert alphas[2.0e9] == pytest.approx(2 * math.pi * 80e-12 * 2.0e9, rel=1e-6)
+        assert alphas[4.0e9] == pytest.approx(2 * math.pi * 40e-12 * 4.0e9, rel=1e-6)
+
+
+def test_a_fits_key_alpha_lock_comes_before_the_maps():
+    fits = {"pull": {"maps": [MAP_2G, MAP_4G]}}
+    assert noise.lock_alphas(fits | {"alpha_lock": 0.4}) == {2.0e9: 0.4, 4.0e9: 0.4}
+    by_output = noise.lock_alphas(fits | {"alpha_lock": {"2000000000.0": 0.3, 4.0e9: 0.6}})
+    assert by_output == {2.0e9: 0.3, 4.0e9: 0.6}
+
+
+@pytest.mark.parametrize("fits", [{}, {"pull": {}}, {"pull": {"maps": [MAP_4G]}}, {"pull": {"maps": [MAP_4G, {}]}},
+                                  {"alpha_lock": {4.0e9: 0.5}}, {"alpha_lock": "x"}, {"alpha_lock": 0.0},
+                                  {"alpha_lock": {"two": 0.5, 4.0e9: 0.5}}])
+def test_lock_alphas_refuse_missing_or_garbled_fits(fits):
     with pytest.raises(NoiseError):
-        noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {4.0e9: 0.8}})
+        noise.lock_alphas(fits)
+
+
+def test_fits_need_both_ring_points_and_an_alpha():
+    pull = {"pull": {"maps": [MAP_2G, MAP_4G]}}
     with pytest.raises(NoiseError):
-        noise._fits({"ring": {2.0e9: point, 4.0e9: point}, "alpha": {2.0e9: 0.4, 4.0e9: -0.8}})
+        noise._fits({"ring": {4.0e9: POINT}} | pull)
+    with pytest.raises(NoiseError):
+        noise._fits({"ring": {2.0e9: POINT, 4.0e9: POINT | {"k_per_v": "x"}}} | pull)
+    with pytest.raises(NoiseError):
+        noise._fits({"ring": {2.0e9: POINT, 4.0e9: POINT}})
+    points, alphas, i_cp, pump_on, charge = noise._fits({"ring": {2.0e9: POINT, 4.0e9: POINT}, "alpha_lock": 0.57})
+    assert points[4.0e9] == (22, 0.6, 0.9) and alphas == {2.0e9: 0.57, 4.0e9: 0.57}
+    assert i_cp is None and pump_on == noise.PUMP_ON_S and charge == noise.TRACK_CHARGE
+
+
+RECORD = {"ring": {"points": {"2000000000.0": POINT | {"f_mid_hz": 2e9}, "4000000000.0": POINT | {"band": 21}}},
+          "pull": {"maps": [MAP_2G, MAP_4G]},
+          "pump": {"i_up": 25e-6, "i_dn": 27e-6, "overlap": 137e-12, "q_tup": 4.4e-15, "q_tdn": 4.2e-15}}
+
+
+def test_model_fits_read_the_recorded_fits():
+    fits = noise.model_fits(RECORD)
+    assert fits["ring"][4.0e9] == POINT | {"band": 21}
+    assert fits["i_cp_a"] == pytest.approx(26e-6) and fits["pump_on_s"] == pytest.approx(137e-12)
+    assert fits["track_charge_c"] == pytest.approx(4.3e-15)
+    points, alphas, i_cp, _, _ = noise._fits(fits)
+    assert points[2.0e9] == (22, 0.6, 0.9) and alphas[4.0e9] == pytest.approx(2 * math.pi * 0.16, rel=1e-6)
+
+
+def test_model_fits_refuse_a_garbled_record():
+    with pytest.raises(NoiseError):
+        noise.model_fits({"ring": RECORD["ring"], "pull": RECORD["pull"]})
+    with pytest.raises(NoiseError):
+        noise.model_fits(RECORD | {"pump": RECORD["pump"] | {"q_tup": "x"}})
+
+
+# shaping of recorded sources
+
+def flat_sources(level_v=1e-16, level_timing=1e-30, level_pump=1e-24, i_cp=25e-6):
+    grid = noise.GRID.tolist()
+    flat = lambda value: [value] * len(grid)  # noqa: E731
+    output = lambda f_out: {"target_hz": f_out, "f_out": f_out, "band": 20, "vctrl_v": 0.6, "k_per_v": 0.5,  # noqa: E731
+                            "ring": flat(1e-20), "vtoi": flat(level_v), "isf_peak_ps_per_fc": 2.5,
+                            "ring_white_s2hz": 0.0, "ring_flicker_s2": 0.0}
+    return {"grid": grid, "filter": {"r": 5e3, "c1": 160e-12, "c2": 6.4e-12, "psd": flat(0.0)},
+            "timing": {"refbuf": flat(0.0), "dcdl": flat(level_timing), "pulser": flat(0.0)},
+            "pump": {"i_cp_a": i_cp, "psd": flat(level_pump)},
+            "outputs": {"4g0": output(4.0e9), "2g0": output(2.0e9)}}
+
+
+def test_shape_integrates_each_source_through_its_own_path():
+    alpha = 0.5
+    found = flat_sources()
+    figures, _ = noise.shape(found, {2.0e9: alpha, 4.0e9: alpha})
+    grid = noise.GRID
+    fm = (0.5 * 4.0e9) ** 2 * 1e-16 / grid ** 2
+    expected = noise.integrate_jitter(grid, fm * noise.injection_highpass(grid, alpha), 4.0e9) * 1e12
+    assert figures["jitter_inj_vtoi_ps_4g0"] == pytest.approx(expected, rel=1e-9)
+    timing = (2 * math.pi * 4.0e9) ** 2 * 1e-30 * noise.injection_lowpass(grid, alpha)
+    assert figures["jitter_inj_dcdl_ps_4g0"] == pytest.approx(
+        noise.integrate_jitter(grid, timing, 4.0e9) * 1e12, rel=1e-9)
+    gain = noise.open_loop(grid, 25e-6, 5e3, 160e-12, 6.4e-12, 0.5)
+    assert figures["jitter_pll_vtoi_ps_4g0"] == pytest.approx(
+        noise.integrate_jitter(grid, fm * noise.vco_to_output(gain), 4.0e9) * 1e12, rel=1e-9)
+    assert figures["alpha_lock_4g0"] == alpha
+    f_c, margin = noise.crossover(25e-6, 5e3, 160e-12, 6.4e-12, 0.5)
+    assert figures["fc_mhz_4g0"] == pytest.approx(f_c / 1e6) and figures["phase_margin_deg_4g0"] == pytest.approx(margin)
+
+
+def test_shape_passes_more_ring_side_noise_at_the_weaker_alpha():
+    found = flat_sources(level_timing=0.0)
+    strong, _ = noise.shape(found, {2.0e9: 1.0, 4.0e9: 1.0})
+    weak, _ = noise.shape(found, {2.0e9: 0.25, 4.0e9: 0.25})
+    # white frequency noise below the corner: the jitter goes as 1 / sqrt(alpha) for small alpha
+    assert 1.6 < weak["jitter_inj_vtoi_ps_4g0"] / strong["jitter_inj_vtoi_ps_4g0"] < 2.4
+    assert weak["jitter_inj_ps"] > strong["jitter_inj_ps"]
+
+
+def test_shape_reports_the_worse_output_in_either_order():
+    found = flat_sources(level_timing=0.0)
+    low, _ = noise.shape(found, {2.0e9: 0.2, 4.0e9: 1.0})
+    high, _ = noise.shape(found, {2.0e9: 1.0, 4.0e9: 0.2})
+    assert low["jitter_inj_worst_ghz"] == 2.0 and high["jitter_inj_worst_ghz"] == 4.0
+    assert low["jitter_inj_ps"] == pytest.approx(low["jitter_inj_ps_2g0"])
+    assert high["jitter_inj_ps"] == pytest.approx(high["jitter_inj_ps_4g0"])
+
+
+def test_shape_scales_the_tracking_pump_by_its_duty():
+    found = flat_sources(level_v=0.0, level_timing=0.0)
+    one, _ = noise.shape(found, {2.0e9: 0.5, 4.0e9: 0.5}, track_charge=4e-15)
+    two, _ = noise.shape(found, {2.0e9: 0.5, 4.0e9: 0.5}, track_charge=8e-15)
+    assert two["jitter_inj_pump_ps_4g0"] == pytest.approx(math.sqrt(2) * one["jitter_inj_pump_ps_4g0"], rel=1e-9)
+    grid = noise.GRID
+    s_track = 1e-24 / 4 * (2 * 4e-15 / 25e-6) * 125e6 / 16
+    expected = noise.fm_phase_noise(grid, s_track * noise.track_to_vctrl(grid, 5e3, 160e-12, 6.4e-12), 0.5, 4.0e9)
+    expected = noise.integrate_jitter(grid, expected * noise.injection_highpass(grid, 0.5), 4.0e9) * 1e12
+    assert one["jitter_inj_pump_ps_4g0"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_shape_refuses_missing_or_garbled_sources():
+    alphas = {2.0e9: 0.5, 4.0e9: 0.5}
+    found = flat_sources()
+    del found["timing"]["dcdl"]
+    with pytest.raises(NoiseError):
+        noise.shape(found, alphas)
+    found = flat_sources()
+    found["outputs"]["4g0"]["vtoi"] = found["outputs"]["4g0"]["vtoi"][:-1]
+    with pytest.raises(NoiseError):
+        noise.shape(found, alphas)
+    found = flat_sources()
+    found["pump"]["psd"][3] = float("nan")
+    with pytest.raises(NoiseError):
+        noise.shape(found, alphas)
+    with pytest.raises(NoiseError):
+        noise.shape(flat_sources(), {4.0e9: 0.5})
+    with pytest.raises(NoiseError):
+        noise.shape(flat_sources(), {2.0e9: 0.5, 4.0e9: 2.0})
 
 
 # probe copies
