@@ -1059,9 +1059,12 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--fits", type=Path, help="the model bench's fits.json (runs/model.CORNER.fits.json)")
     parser.add_argument("--sources", type=Path, help="sources.json of an earlier budget, shaped again without ngspice")
+    parser.add_argument("--alpha", type=float, help="alpha at the lock point for both outputs, in place of the maps'")
     arguments = parser.parse_args(argv)
     record = arguments.fits or ROOT / "runs" / f"model.{arguments.corner}.fits.json"
     fits = model_fits(json.loads(record.read_text()))
+    if arguments.alpha is not None:
+        fits["alpha_lock"] = arguments.alpha
     start = time.process_time()
     if arguments.sources:
         points, alphas, i_cp, pump_on, track_charge = _fits(fits)

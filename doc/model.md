@@ -57,14 +57,14 @@ The pull-map run holds the ring at its band and vctrl with injection on. Each re
 
 `measure.pull_map` fits one harmonic (c₀, a₁, b₁) and keeps it unless its rms residual exceeds 10 % of its half-range. The second harmonic then needs 20 pulses, four for each of five coefficients, and a second run of eight pulses 3/8 of a period apart, moved by 1/48 of a period so that no pulse repeats one of the first run, brings them to 20. A map fitted with fewer pulses a coefficient is refused.
 
-α is the share of a small timing error that one injection removes: the slope of the map over the ring period, α = (dP/dφ)/T, at the lock phase. The lock phase is where the map gives the pull that the free ring needs each reference period, on the rising side (the steepest, where there are two). The trimmed ring runs at N f_ref (1 + c₀/T_ref), so the model bench reads α where P equals its centre (`alpha_lock`). The peak of the slope (`alpha_peak`) is printed beside it, and the noise budget takes the lock value.
+α is the share of a small timing error that one injection removes: the slope of the map over the ring period, α = (dP/dφ)/T, at the lock phase. The lock phase is where the map gives the pull that the free ring needs each reference period, on the rising side (the steepest, where there are two). The trimmed ring runs at N f_ref (1 + c₀/T_ref), so the model bench reads α where P equals its centre (`alpha_lock`). The peak of the slope (`alpha_peak`) is printed beside it, and the noise budget takes the lock value of each output's map (doc/noise.md).
 
 ## Cases
 
 | case | run | figure |
 |---|---|---|
 | cold start | N = 16 to 32, 34 µs each, from vctrl = 0 | `model.lock_us`, the latest time at which lock and track are set and stay so for 2 µs with N ring cycles in every reference period |
-| fallback margin | from the fits, per band of 2.0 and 4.0 GHz | `model.phase_margin_deg`, the smaller |
+| fallback margin | from the fitted pump current and k and the filter as drawn, per band of 2.0 and 4.0 GHz | `model.phase_margin_deg`, the smaller, and `model.crossover_mhz`, the crossover of that band |
 | warm-up at 5 K/ms | the N = 32 start, then from 24 µs to 100 µs the ring slows by 0.31 %/K and the injection path grows by 0.8 ps/K | `model.drift_locked`, `model.drift_spur_dbc` over the last 4 µs |
 | band step | N = 32, then from 24 µs to 100 µs a warm-up of 1.5 K/µs, fast enough to use up the band's reach and step bands | `model.band_step_peak_ratio`, the highest mean frequency over a reference period after lock is first set, over N f_ref |
 | tracking polarity | N = 32, then at 24 µs the ring is detuned by 30 % of the way from the pull map's centre to its peak; once with the fitted pump, once with its tracking pair swapped | `model.tracking_polarity`, 1 when the first holds lock to 44 µs and the second does not |
@@ -97,11 +97,12 @@ Every figure below comes from the model, with block fits made on the schematic a
 |---|---|---|---|---|
 | cold start to injection lock, latest of N = 16 to 32 | 22.9 µs | 22.8 µs | 26.3 µs | at most 30 µs |
 | fallback phase margin, worse band | 61.7° | 60.1° | 61.7° | at least 60° (stretch) |
+| fallback crossover of the same band | 2.21 MHz | 2.44 MHz | 2.22 MHz | near 1.2 MHz planned |
 | warm-up at 5 K/ms: lock held, spur | held, −64.5 dBc | held, −56.1 dBc | held, −68.8 dBc | held, at most −35 dBc |
 | peak mean frequency through band steps, over N f_ref | 1.0104 | 1.0105 | 1.2025 | at most 1.01 |
 | tracking polarity | met | met | met | fitted holds, swapped loses |
 | fitted tracking charge, up and down | 4.48, 4.33 fC | 5.70, 5.79 fC | 4.09, 3.74 fC |  |
-| rms jitter with injection at α 0.5, in fallback | 7.61, 20.5 ps | 9.00, 23.2 ps | 6.83, 18.6 ps | at most 5, 10 ps |
+| rms jitter with injection at α 0.5 and the former shaping, in fallback | 7.61, 20.5 ps | 9.00, 23.2 ps | 6.83, 18.6 ps | at most 5, 10 ps |
 | pull map at 2.0 GHz: pulses, harmonics, residual | 20, 2, 6.0 ps | 20, 2, 5.9 ps | 20, 2, 5.8 ps |  |
 | pull map at 2.0 GHz: centre, half-range | 5.8, 47.3 ps | 8.9, 63.8 ps | 2.6, 24.9 ps |  |
 | pull map at 2.0 GHz: α at the lock phase, peak, local | 0.21, 0.50, 0.26 | 0.39, 0.75, 0.51 | 0.14, 0.23, 0.09 |  |
@@ -109,7 +110,9 @@ Every figure below comes from the model, with block fits made on the schematic a
 | pull map at 4.0 GHz: centre, half-range | 7.6, 40.8 ps | 9.1, 44.5 ps | 3.4, 20.8 ps |  |
 | pull map at 4.0 GHz: α at the lock phase, peak, local | 0.13, 0.86, 0.31 | 0.59, 1.11, 0.64 | 0.18, 0.39, 0.23 |  |
 
-Every N from 16 to 32 locks at every corner. The maps keep their second harmonic at both frequencies and every corner, and their α at the lock phase differs from the slope of the pulses near it by up to a factor of 2.4 (doc/notes/model-pull-map.md). The noise budget's row figures are taken at α = 0.5. The budget also prints the injection jitter at each map's α at the lock phase, which is higher than at 0.5 wherever that α is lower.
+Every N from 16 to 32 locks at every corner. The maps keep their second harmonic at both frequencies and every corner, and their α at the lock phase differs from the slope of the pulses near it by up to a factor of 2.4 (doc/notes/model-pull-map.md). The jitter row above comes from the budget as it was, at α = 0.5 for every corner. The budget now takes each map's α at the lock phase with a discrete high-pass, which on the recorded fits of each corner gives 18.0, 11.5 and 15.1 ps with injection at typical, slow and fast (runs/noise.*.txt, doc/noise.md).
+
+The margin and crossover do not depend on N, because k is fractional. They use the filter as drawn in `ip/filter.sp` and the fitted pump current and k, and every corner's crossover lies near 2.2 MHz because the fitted k is 0.84 to 1.10 /V where the plan has 0.4 /V. The filter's own passives move with the corner. With R, C₁ and C₂ as simulated at the corner, about 10 % above nominal at slow and 10 % below at fast, the noise budget finds 55.0° at 2.56 MHz at slow and 65.4° at 2.05 MHz at fast in the worse band (runs/noise.slow.txt, runs/noise.fast.txt), so the stretch margin of 60° is met at slow only with the passives at nominal.
 
 At typical and slow the band-step peak comes from the fallback loop's acquisition after a step to a faster band: from the preset some 20 % below N f_ref the loop overshoots by about 1 %. At fast an acquisition after a band step timed out and the logic restarted the band search, which ran the ring some 20 % over N f_ref while lock was clear.
 

@@ -2,7 +2,9 @@
 
 The noise budget estimates the rms jitter of the output from 10 kHz to 62.5 MHz with an ideal reference, with injection and in fallback, at 2.0 and 4.0 GHz, and reports the worse of the two frequencies. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate built from simulated sensitivities and device noise. None is the jitter of a simulated waveform.
 
-The model bench calls `budget(folder, header, netlist, fits)` in `model/noise.py` at each corner with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The fits give the ring's band, vctrl and fractional tuning k for each output frequency, and optionally the corner's measured alpha, the pump current and the pump's on-time. `python3 -m model.noise --corner C --out DIR` runs the same budget outside signoff from the ring and injection records in `runs/`.
+The model bench calls `budget(folder, header, netlist, fits)` in `model/noise.py` at each corner with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and with its own block fits turned into the budget's inputs by `model_fits`. These give the ring's band, vctrl and fractional tuning k for each output frequency, the pull maps fitted at 2.0 and 4.0 GHz, the pump current, the pump's on-time (the detector's overlap) and the tracking charge. The budget keeps every simulated source on its frequency grid in `noise/sources.json`, and `shape` turns such a file into the figures again without ngspice, so that another α or loop can be tried on the same sources.
+
+`python3 -m model.noise --corner C --out DIR` runs the same budget outside signoff on the fits that the model bench recorded at that corner (`runs/model.C.fits.json`, or `--fits FILE`). With `--sources FILE` it shapes the sources of an earlier run and simulates nothing, and `--alpha A` puts one α in place of the maps' at both outputs.
 
 ## Sources
 
@@ -11,7 +13,7 @@ The model bench calls `budget(folder, header, netlist, fits)` in `model/noise.py
 | ring | impulse sensitivity function (ISF) from 20 differential kicks of 1 fC, one transient of ilro with vtoi, bias, spine and cmlbuf as in the ring bench, 200 steps a cycle; `.noise` of each stage's differential output current at 3 points over an eighth of a clean cycle after the kicks, with ilro alone and its outputs, tail lines and ib_inj held at their levels from the transient | timing drift of the ring |
 | vtoi | `.noise` of v(tsw, tcc) at the operating point of the ring bench's circuit, referred to vctrl through the transfer at 1 kHz | frequency modulation through k |
 | filter | `.noise` at vctrl of the filter alone | frequency modulation through k |
-| pump | `.noise` of the current into a held vctrl with both sources on, scaled by the share of the reference period that both conduct | current at the pump output |
+| pump | `.noise` of the current into a held vctrl with both sources on, scaled by the share of the reference period that both conduct | current at the pump output in fallback, and the tracking pair's current into vint with injection |
 | refbuf, dcdl, pulser | one reference edge through refbuf, dcdl at coarse 64 and fine 0, and ilro's pulse generator; at each node's crossing, the node's current and its `.noise` with every path node held at its level | timing of the injection instant, or of the reference in fallback |
 
 The kick charge enters the positive output of the kicked stage and leaves the negative one. A kick at phase x after the stage's rising zero crossing moves the later edges by h(x) q, and the 20 kicks step through the cycle while rotating over the four stages. Since the ring is differential, h(x + 1/2) = −h(x), and the samples of all stages are folded into one half cycle. The shift is read at least half a period after each kick, against a period fitted over the clean cycles before and after the kicks.
@@ -26,7 +28,15 @@ summed over the four stages, with ⟨⟩ the mean over half a cycle and K the 1/
 
 In fallback the open loop at the reference is G(f) = I_cp Z(f) k f_ref / (j2πf), with Z = (R + 1/(sC1)) ∥ 1/(sC2), independent of N. The ring, vtoi and filter noise reach the output through |1/(1 + G)|², the pump's current noise through |2πN/I_cp · G/(1 + G)|², and the refbuf's timing noise through |G/(1 + G)|².
 
-With injection the ring side is high-passed by f² / (f² + f_inj²), with f_inj = α f_ref / 2π, and the timing of the injection instant reaches the output through the complement f_inj² / (f² + f_inj²). The budget takes α = 0.5 at every corner, the weakest corner's value by the output-site formula (20 ps at 4.0 GHz is α T / 2π), which puts f_inj at 9.95 MHz. The corner's measured α is printed beside it, with the injection jitter that it would give.
+With injection, each injection removes the share α of the ring's timing error relative to the injection instant, once a reference period. The ring side (its own devices, vtoi, the filter and the tracking pump, all of which move the ring's frequency) is therefore shaped by the discrete high-pass
+
+|H|² = |1 − z⁻¹|² / |1 − (1 − α) z⁻¹|², z = exp(j2πf/f_ref),
+
+and the timing of the injection instant (refbuf, dcdl, pulser, and the reference when one is added) by the complement |1 − H|² = α² / |1 − (1 − α) z⁻¹|². The form holds for every α between 0 and 2. For small α its corner is α f_ref/2π, and at f_ref/2 the high-pass is 4/(2 − α)². A value outside 0 to 2 is refused.
+
+α is the one at the lock point of each output, at the corner. It is the slope of that output's pull map over the ring period where the map rises through its centre, which is where the trimmed ring locks (doc/model.md). A map that carries its own `alpha_lock` is taken at that value, and a fits key `alpha_lock` (one number, or one for each output) overrides the maps. The jitter with injection goes roughly as α^−½, so the corner with the weakest lock point sets the row. The α of the peak slope, and the peak pull of the injection bench, are not used, because the loop does not lock there.
+
+In the run state the main pump is held. The tracking pair, half the main pair, opens once every 16 reference cycles for 2q/I_cp, with q the fitted tracking charge. Its noise is taken as a quarter of the measured noise of both main sources on, times that duty, and it reaches vctrl from vint through 1/(s(C₁ + C₂)(1 + sRC₁C₂/(C₁ + C₂))).
 
 Each edge of the reference path is one node with its driving current I at the crossing and a window τ = vdd / slew. Noise charge inside the window moves the crossing by 1/I per coulomb, so one edge each reference period gives
 
@@ -34,36 +44,29 @@ S_t(f) = Σ (S_w τ / f_ref + τ² K / f) / I².
 
 ## Figures
 
-The typical figures come from `python3 -m model.noise --corner tt` on the schematic with the ring re-sized for floorplan wire loads (runs/noise.tt.txt). The fits were the ring bench's bands 22 and 6 near the middle of vctrl and the injection bench's alpha.
-
-| figure at tt | 2.0 GHz | 4.0 GHz | limit |
-|---|---|---|---|
-| jitter with injection, α = 0.5 | 7.51 ps | 7.48 ps | 5 ps |
-| of which vtoi | 7.34 ps | 7.28 ps | |
-| of which ring | 1.51 ps | 1.60 ps | |
-| of which dcdl, pulser, refbuf | 0.42, 0.19, 0.05 ps | 0.42, 0.19, 0.05 ps | |
-| jitter with injection at the measured α = 0.98 | 4.95 ps | 4.95 ps | |
-| jitter in fallback | 20.1 ps | 20.1 ps | 10 ps |
-| of which vtoi | 19.7 ps | 19.6 ps | |
-| of which ring | 3.96 ps | 4.23 ps | |
-| of which filter, pump | 1.10, 0.93 ps | 1.09, 0.92 ps | |
-| free-running ring devices alone at 1 MHz | −88.7 dBc/Hz | −82.2 dBc/Hz | |
-| ISF peak | 2.61 ps/fC | 2.65 ps/fC | |
-| fallback crossover and phase margin | 2.23 MHz, 61.6° | 2.19 MHz, 61.9° | |
-
-The same budget at the slow and fast corners (runs/noise.slow.txt, runs/noise.fast.txt) gives the following, each the worse of the two frequencies.
+Each corner's figures come from `python3 -m model.noise --corner C --out build/noise-C` on the schematic, with the fits that the model bench recorded in `runs/model.C.fits.json` (runs/noise.tt.txt, runs/noise.slow.txt, runs/noise.fast.txt). Each row gives the worse of 2.0 and 4.0 GHz unless it names the frequency.
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| jitter with injection, α = 0.5 | 7.51 ps | 8.82 ps | 6.81 ps | 5 ps |
-| jitter in fallback | 20.1 ps | 22.7 ps | 18.4 ps | 10 ps |
-| vtoi's part with injection, 4.0 GHz | 7.28 ps | 7.31 ps | 6.70 ps | |
-| ring's part with injection, 4.0 GHz | 1.60 ps | 2.23 ps | 1.15 ps | |
-| measured α, and the injection jitter at it, 4.0 GHz | 0.98, 4.95 ps | 1.10, 4.73 ps | 0.57, 6.31 ps | |
+| α at the lock point, 2.0 and 4.0 GHz | 0.21, 0.13 | 0.39, 0.59 | 0.14, 0.18 | |
+| jitter with injection | 18.0 ps (4.0 GHz) | 11.5 ps (2.0 GHz) | 15.1 ps (2.0 GHz) | 5 ps |
+| of which vtoi | 17.7 ps | 11.1 ps | 14.9 ps | |
+| of which ring | 3.27 ps | 2.82 ps | 2.30 ps | |
+| of which filter, tracking pump | 0.88, 0.74 ps | 0.51, 0.29 ps | 0.62, 0.60 ps | |
+| of which dcdl, pulser, refbuf | 0.33, 0.14, 0.03 ps | 0.68, 0.32, 0.08 ps | 0.21, 0.11, 0.02 ps | |
+| jitter in fallback | 20.5 ps | 23.2 ps | 18.6 ps | 10 ps |
+| of which vtoi, 4.0 GHz | 20.0 ps | 20.8 ps | 18.0 ps | |
+| of which ring, 4.0 GHz | 4.07 ps | 5.63 ps | 2.95 ps | |
+| fallback crossover and margin at the corner's filter, 2.0 GHz | 2.21 MHz, 61.7° | 2.56 MHz, 55.0° | 2.03 MHz, 65.6° | |
+| fallback crossover and margin at the corner's filter, 4.0 GHz | 2.20 MHz, 61.8° | 2.35 MHz, 56.9° | 2.05 MHz, 65.4° | |
 
-Both rows fail at every corner, and the vtoi sets both. At typical its noise on the tail lines is 121 nV/√Hz white and 711 nV/√Hz at 10 kHz referred to vctrl, and the ring turns it into frequency through k = 0.95 /V. The ring's own devices give 1.6 ps with injection and 4.2 ps in fallback there. The fallback loop uses the measured k, not the plan's 0.4 /V, so with the filter and pump as drawn its crossover is 2.2 MHz instead of 1 MHz.
+The former shaping, a continuous high-pass with its corner at α f_ref/2π and α = 0.5 at every corner, gave 7.61, 9.00 and 6.83 ps with injection in the model bench of the CI of 2fe0a88 (runs/model.*.txt), whose fallback figures equal these runs' to six digits. The lower α at the lock point accounts for most of the rise. The same sources shaped by the discrete form at α = 0.5 give 8.60, 10.2 and 7.76 ps (runs/noise-alpha.txt), because the discrete high-pass passes more than the continuous one towards f_ref/2. The fallback figures do not change.
 
-A reference with a flat floor of −150 dBc/Hz, added for information, moves no figure by more than 0.01 ps (`jitter_*_ref_ps`). `doc/phase-noise.png` shows the phase noise by source at 4.0 GHz, drawn by `model/plot_noise.py` from the typical run's spectra.
+Both rows fail at every corner, and vtoi sets both. Its noise on the tail lines, referred to vctrl, reaches the ring's frequency through k = 0.98 /V at typical. With injection, nearly all of it lies below the injection corner, which α at the lock point puts at 2.6 to 4.1 MHz at typical. The fallback loop uses the measured k, not the plan's 0.4 /V, so with the filter and pump as drawn its crossover is 2.0 to 2.6 MHz instead of near 1 MHz. The crossover and margin above use the filter's R, C₁ and C₂ as simulated at the corner, which lie about 10 % above nominal at slow and 10 % below at fast, so they differ from the model bench's `crossover_mhz` and `phase_margin_deg`, which use the values drawn in `ip/filter.sp`.
+
+The α of the recorded fits is that of the maps fitted in the model bench run of 13613a6. The CI of 2fe0a88 shares the loop bench's 4.0 GHz map and read α = 0.27 at typical, 0.30 at slow and 0.20 at fast there (runs/model.*.txt), so the 4.0 GHz figures above move with whichever map the bench fits.
+
+A reference with a flat floor of −150 dBc/Hz, added for information, moves no figure by more than 0.01 ps (`jitter_*_ref_ps`). `doc/phase-noise.png` shows the phase noise by source at 4.0 GHz, drawn by `model/plot_noise.py` from the spectra of an earlier typical run (`runs/noise.tt.spectra_4g0.csv`) with the former shaping at α = 0.5.
 
 ## What the budget leaves out
 
@@ -77,4 +80,4 @@ The pump's on-time is taken as 200 ps, the top of the detector's reset pulse bud
 
 ## Run time
 
-The typical run took 271 s of CPU at one ngspice thread, of which 193 s were the two kick transients, 43 s the reference path, 23 s the ring's held points and 13 s the vtoi, pump and filter. The slow and fast runs took 288 s and 281 s. The budget allows 3 minutes a corner. Each kick transient runs about 8600 steps (20 kicks 1.55 cycles apart, after 5 cycles of start and clean running, at 200 steps a cycle) at about 11 ms a step.
+The typical run took 110 s of CPU at one ngspice thread, of which 83 s were the two kick transients, 14 s the reference path, 8 s the ring's held points and 4 s the vtoi, pump and filter. The slow and fast runs took 142 s and 119 s. The budget allows 3 minutes a corner. Each kick transient runs about 8600 steps (20 kicks 1.55 cycles apart, after 5 cycles of start and clean running, at 200 steps a cycle). Shaping recorded sources again takes well under a second.
