@@ -110,7 +110,7 @@ Every figure below comes from the model, with block fits made on the schematic a
 | pull map at 4.0 GHz: centre, half-range | 7.6, 40.8 ps | 9.1, 44.5 ps | 3.4, 20.8 ps |  |
 | pull map at 4.0 GHz: α at the lock phase, peak, local | 0.13, 0.86, 0.31 | 0.59, 1.11, 0.64 | 0.18, 0.39, 0.23 |  |
 
-Every N from 16 to 32 locks at every corner. The maps keep their second harmonic at both frequencies and every corner, and their α at the lock phase differs from the slope of the pulses near it by up to a factor of 2.4 (doc/notes/model-pull-map.md). The jitter row above comes from the budget as it was, at α = 0.5 for every corner. The budget now takes each map's α at the lock phase with a discrete high-pass, which on the recorded fits of each corner gives 18.0, 11.5 and 15.1 ps with injection at typical, slow and fast (runs/noise.*.txt, doc/noise.md).
+Every N from 16 to 32 locks at every corner. The maps keep their second harmonic at both frequencies and every corner, and their α at the lock phase differs from the slope of the pulses near it by up to a factor of 2.4 (doc/notes/model-pull-map.md). The jitter row above comes from the budget as it was, at α = 0.5 for every corner. The budget now takes each map's α at the lock phase with a discrete high-pass, which on the recorded fits of each corner gives 18.0, 11.5 and 15.1 ps with injection at typical, slow and fast (runs/noise.*.txt, doc/noise.md). A model bench run at typical with its own fits gives 13.7 ps with injection, 20.5 ps in fallback and `crossover_mhz` = 2.21 MHz beside a margin of 61.7°, and locks every N by 22.9 µs (runs/model-noise.tt.txt).
 
 The margin and crossover do not depend on N, because k is fractional. They use the filter as drawn in `ip/filter.sp` and the fitted pump current and k, and every corner's crossover lies near 2.2 MHz because the fitted k is 0.84 to 1.10 /V where the plan has 0.4 /V. The filter's own passives move with the corner. With R, C₁ and C₂ as simulated at the corner, about 10 % above nominal at slow and 10 % below at fast, the noise budget finds 55.0° at 2.56 MHz at slow and 65.4° at 2.05 MHz at fast in the worse band (runs/noise.slow.txt, runs/noise.fast.txt), so the stretch margin of 60° is met at slow only with the passives at nominal.
 

@@ -64,7 +64,7 @@ The former shaping, a continuous high-pass with its corner at α f_ref/2π and �
 
 Both rows fail at every corner, and vtoi sets both. Its noise on the tail lines, referred to vctrl, reaches the ring's frequency through k = 0.98 /V at typical. With injection, nearly all of it lies below the injection corner, which α at the lock point puts at 2.6 to 4.1 MHz at typical. The fallback loop uses the measured k, not the plan's 0.4 /V, so with the filter and pump as drawn its crossover is 2.0 to 2.6 MHz instead of near 1 MHz. The crossover and margin above use the filter's R, C₁ and C₂ as simulated at the corner, which lie about 10 % above nominal at slow and 10 % below at fast, so they differ from the model bench's `crossover_mhz` and `phase_margin_deg`, which use the values drawn in `ip/filter.sp`.
 
-The α of the recorded fits is that of the maps fitted in the model bench run of 13613a6. The CI of 2fe0a88 shares the loop bench's 4.0 GHz map and read α = 0.27 at typical, 0.30 at slow and 0.20 at fast there (runs/model.*.txt), so the 4.0 GHz figures above move with whichever map the bench fits.
+The α of the recorded fits is that of the maps fitted in the model bench run of 13613a6. The CI of 2fe0a88 shares the loop bench's 4.0 GHz map and read α = 0.27 at typical, 0.30 at slow and 0.20 at fast there (runs/model.*.txt), so the 4.0 GHz figures above move with whichever map the bench fits. The model bench at typical, which fitted the same maps as that CI, gives 13.7 ps with injection at 2.0 GHz (α 0.21) and 11.8 ps at 4.0 GHz (α 0.27), and 20.5 ps in fallback (runs/model-noise.tt.txt).
 
 A reference with a flat floor of −150 dBc/Hz, added for information, moves no figure by more than 0.01 ps (`jitter_*_ref_ps`). `doc/phase-noise.png` shows the phase noise by source at 4.0 GHz, drawn by `model/plot_noise.py` from the spectra of an earlier typical run (`runs/noise.tt.spectra_4g0.csv`) with the former shaping at α = 0.5.
 
