@@ -136,3 +136,22 @@ def test_response_error_is_rms_over_the_step():
         figures.response_error_pct(model, transistor, 0)
     with pytest.raises(MeasureError):
         figures.response_error_pct(model, transistor, "twenty")
+
+
+def test_worse_band_takes_the_smaller_margin_in_either_order():
+    assert figures.worse_band({"2g": (61.7, 2.21e6), "4g": (60.1, 2.44e6)}) == ("4g", 60.1, 2.44e6)
+    assert figures.worse_band({"2g": (60.1, 2.44e6), "4g": (61.7, 2.21e6)}) == ("2g", 60.1, 2.44e6)
+
+
+def test_worse_band_pairs_the_margin_with_its_own_crossover():
+    margin, crossover = figures.phase_margin(25e-6, 5e3, 160e-12, 6.4e-12, 0.4, 125e6)
+    faster = figures.phase_margin(25e-6, 5e3, 160e-12, 6.4e-12, 0.9, 125e6)
+    band, worse, at = figures.worse_band({"2g": (margin, crossover), "4g": faster})
+    assert band == "4g" and worse == faster[0] and at == pytest.approx(2.2 * crossover, rel=0.15)
+
+
+@pytest.mark.parametrize("loops", [{}, {"2g": None}, {"2g": (60.0,)}, {"2g": ("x", 1e6)}, {"2g": (60.0, float("nan"))},
+                                   {"2g": (60.0, -1e6)}, {"2g": (60.0, 1e6), "4g": (float("nan"), 1e6)}])
+def test_worse_band_refuses_missing_or_garbled_loops(loops):
+    with pytest.raises(MeasureError):
+        figures.worse_band(loops)
