@@ -159,7 +159,7 @@ A second reading of the plan worked the run-state sequences through at the worst
      - moderate
      - The formula is taken per site. α stays under 1.8 (72 ps) at the strongest corner, and the jitter budget uses α = 0.5.
      - injlock bench prints α by the output-site formula, and the model's jitter estimate at the weakest corner's α
-     - The injlock bench prints α by the output-site formula, 0.98, 1.10 and 0.57 at typical, slow and fast. The noise budget takes α = 0.5 and prints the corner's own beside it (runs/model.*.txt). Its jitter estimates, 7.62 ps with injection and 20.5 ps in fallback at typical, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.
+     - The injlock bench prints α by the output-site formula, 0.98, 1.10 and 0.57 at typical, slow and fast. The noise budget takes α at the lock point of each output from the model bench's pull maps (doc/noise.md). Its jitter estimates, 13.7 ps with injection and 20.5 ps in fallback at typical in the clean-clone CI of 1f893e9, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.
 
 Third round
 -----------
@@ -181,19 +181,19 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - Steer about half of each tail from the loop, the rest from a fixed line. A larger steering core and degenerated MOS mirrors. k near 0.5 /V.
      - jitter_injection and jitter_fallback at every corner, and a .noise ranking of vtoi's devices before and after
-     - Open. The steering path is redesigned in the next piece of work, and both jitter rows stay pending with their estimates (7.61, 9.00 and 6.83 ps with injection and 20.5, 23.2 and 18.6 ps in fallback at typical, slow and fast).
+     - Open. A first attempt (six of each stage's ten tail units steered, four on a filtered fixed line, a steering core four times larger and 0.3 V of degeneration in the input mirror) gave k of 0.56 to 0.63 /V at typical and cut vtoi's part to 2.44 ps with injection and 6.93 ps in fallback in a .noise ranking by device (7.09 and 19.1 ps before), and the model bench on it estimated 4.12, 4.94 and 4.71 ps with injection and 9.09, 12.05 and 8.08 ps in fallback at typical, slow and fast. It did not land, because the transistor loop then missed lock at typical and slow and model_agreement at slow (doc/notes/tuning-path-attempt.md). jitter_injection and jitter_fallback stay pending at 13.7, 11.8 and 15.1 ps and 20.5, 23.2 and 18.6 ps (clean-clone CI of 1f893e9).
    * - 23
      - ib_cp spreads from 11.8 to 43.2 µA over the crossings (3.7 to 1), so with k's own spread the fallback crossover leaves the factor of two about its design value that keeps 60° of margin.
      - serious
      - ib_cp from a source whose spread, together with k's, keeps the crossover within 0.7 to 1.5 MHz.
      - model bench prints the crossover and margin at every corner and crossing
-     - Open, with the tuning path of row 22. The margin row is met at the three corners (61.7°, 60.1° and 61.7°), but the crossings are not run.
+     - Open. The model bench prints the crossover and margin of the worse band at every corner, 2.21 MHz and 61.7°, 2.44 MHz and 60.1°, and 2.22 MHz and 61.7° at typical, slow and fast (clean-clone CI of 1f893e9), and the crossings are not run. A bias cell that sets ib_cp by vt over two units of the filter resistor's geometry held I_cp R_zero k within 1.34 to 1 over the corners and crossings, but the divider bench then miscounted at slow, so it was taken out (doc/notes/bias-crossings.md).
    * - 24
      - The injection pulse is five inverter delays wide, 18, 49 and 72 ps at fast, typical and slow, so α from the peak pull spreads from 0.57 to 1.10 and the weakest corner sets the jitter.
      - serious
      - The pulse width follows the ring's stage delay, so that α at the lock point stays within 0.7 to 1.3 at every corner and crossing.
      - injlock bench prints α at the lock point from a small phase step at every corner and crossing
-     - Open, with the tuning path of row 22.
+     - Open. A pulser whose width is set by an rppd and cap_cmim delay gave α at the lock point of 0.75 to 1.09 at every corner and crossing on the injection bench, with injection_range met, but its pull is a sawtooth that the model's one-harmonic map reads at about twice that α, so it waits for a pull table in the model (doc/notes/pulser-tracking.md).
    * - 25
      - The pull map fitted five coefficients to 7 pulses. Its second harmonic (29.0 ps) exceeded its first (24.6 ps), so its steepest slope read α = 1.66 where the transistor step gave 0.41, and at slow the model moved 28 ps where the transistors moved 4.2 ps. One 4.0 GHz map served every N.
      - serious
@@ -229,13 +229,13 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - The filter's resistor is bypassed while en is low and through the bias wait, which ends once the line has settled, and the model carries the line's settling.
      - model cold starts at every N and corner
-     - Open, with the fixed line of row 22.
+     - Open, with the fixed line of row 22. In the first attempt the filter was shorted while en was low and for 83 to 115 ns after en rose, and the fixed lines were within 5e-5 of their current at 130 ns at every corner (doc/notes/tuning-path-attempt.md).
    * - 31
      - At vdd = 1.14 V (a control range of ±0.22 V) k = 0.5 /V reaches 11.6 % and 10.4 % against the 12.1 % planned for 25 K of drift, and one I_cp per corner leaves k's allowed 2.4:1 wider than the crossover's 2.14:1 window.
      - serious
      - 15 K of drift per band (9 % reach, k at least 0.43 /V at the weakest corner), and k within 1.8:1 inside a corner.
      - ring bench prints the reach at the low supply, and the crossover at every corner
-     - Open, with the tuning path of row 22.
+     - Open, with row 22. The first attempt gave k of at least 0.48 /V at fast and within 1.16 to 1 inside each corner, and a reach of 13.1 to 16.5 % at vdd = 1.14 V at slow in bands 0 and 31 (doc/notes/tuning-path-attempt.md).
    * - 32
      - The ten cycles' trim to a third of the locking range left δ up to 8.3e-4, which injection pulls back by 6.7 ps a period, a spur of −31.5 dBc that measures the trim and not the design.
      - serious
@@ -259,4 +259,4 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - The ring's noise ranked by device and lowered (twice the tail), a crossover near 1.2 MHz, the steering path within 4 ps, α within 0.7 to 1.3, and the discrete high-pass in the budget.
      - jitter_fallback at every corner with the ring's part printed
-     - Open, with the tuning path of row 22.
+     - Partly. The budget takes α at the lock point of each output and shapes the ring side by the discrete high-pass (doc/noise.md). The ring's noise is not ranked by device yet, and the tail current is unchanged. jitter_fallback: 20.5, 23.2 and 18.6 ps at typical, slow and fast (clean-clone CI of 1f893e9), pending.
