@@ -35,7 +35,7 @@ The polarity case held at slow and fast, but at typical the swapped pump held lo
 
 The transistor loop bench (`signoff sim` of the loop bench at each corner, same cells as the model runs) missed rows that are met today.
 
-- At typical the ten cycles met every test (32 ring cycles in every reference cycle, 0.93 ps of drift before the step, moves of 10.0 ps and then 20.8 ps after the 20 ps step), but the settling run's fallback loop was still 225 ps off the reference after its 50 cycles, so lock was 0. The lower k lowers the fallback crossover, and the lag fell from 590 ps to 130 ps over those cycles. The settling run with 100 fallback cycles was started and is not judged here.
+- At typical the ten cycles met every test (32 ring cycles in every reference cycle, 0.93 ps of drift before the step, moves of 10.0 ps and then 20.8 ps after the 20 ps step), but the settling run's fallback loop was still 225 ps off the reference after its 50 cycles, so lock was 0. The lower k lowers the fallback crossover, and the lag fell from 590 ps to 130 ps over those cycles. With 100 fallback cycles and the bias cell and cmlbuf of main, the loop bench at typical met lock (the fallback loop 88 ps off at the switch, 0.07 ps of drift before the step), model_agreement at 2.5 %, the spur at −50.7 dBc and power at 50.0 mW, with loop_ratings still at 2 pairs in cmlbuf (`signoff sim` of the loop bench at typical, 2,237 CPU-s, of which 528 s in the settling run and 1,253 s in the whole deck).
 - At slow the ring still moved 9.8 ps in the cycle before the step. The pull map gave a lock phase of 0.54 and α = 1.54, the transistors settled toward 0.40 with α = 0.73, and the three pull-in cycles that the logic's first gated cycle leaves were too few. model_agreement read 81.6 % (met at 8.0 % today).
 - At fast the ring moved 1.9 ps before the step, and model_agreement read 36.0 %, both pending today.
 
