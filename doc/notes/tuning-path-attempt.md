@@ -39,4 +39,4 @@ The transistor loop bench (`signoff sim` of the loop bench at each corner, same 
 - At slow the ring still moved 9.8 ps in the cycle before the step. The pull map gave a lock phase of 0.54 and α = 1.54, the transistors settled toward 0.40 with α = 0.73, and the three pull-in cycles that the logic's first gated cycle leaves were too few. model_agreement read 81.6 % (met at 8.0 % today).
 - At fast the ring moved 1.9 ps before the step, and model_agreement read 36.0 %, both pending today.
 
-So the tuning path waits for a pull map that follows the transistors' lock phase and α (review row 25), or a lock plan that does not depend on the map's phase.
+With 100 fallback cycles and the bias cell and cmlbuf of main, the loop bench at slow met lock (ring cycles 32 in every reference cycle), model_agreement at 11.6 %, the spur at −43.4 dBc and loop_ratings at 0 (`signoff sim` of the loop bench at slow). The failure at slow above therefore came with the bias cell and cmlbuf that were taken out, not with the tuning path alone. The fast corner, the model bench at every corner and a clean-clone CI have not been run on this set of cells, so it has not landed yet.
