@@ -181,7 +181,7 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - serious
      - Steer about half of each tail from the loop, the rest from a fixed line. A larger steering core and degenerated MOS mirrors. k near 0.5 /V.
      - jitter_injection and jitter_fallback at every corner, and a .noise ranking of vtoi's devices before and after
-     - Open. A first attempt (six of each stage's ten tail units steered, four on a filtered fixed line, a steering core four times larger and 0.3 V of degeneration in the input mirror) gave k of 0.56 to 0.63 /V at typical and cut vtoi's part to 2.44 ps with injection and 6.93 ps in fallback in a .noise ranking by device (7.09 and 19.1 ps before), and the model bench on it estimated 4.12, 4.94 and 4.71 ps with injection and 9.09, 12.05 and 8.08 ps in fallback at typical, slow and fast. It did not land, because the transistor loop then missed lock at typical and slow and model_agreement at slow (doc/notes/tuning-path-attempt.md). jitter_injection and jitter_fallback stay pending at 13.7, 11.8 and 15.1 ps and 20.5, 23.2 and 18.6 ps (clean-clone CI of 1f893e9).
+     - Open. A first attempt (six of each stage's ten tail units steered, four on a filtered fixed line, a steering core four times larger and 0.3 V of degeneration in the input mirror) gave k of 0.56 to 0.63 /V at typical and cut vtoi's part to 2.44 ps with injection and 6.93 ps in fallback in a .noise ranking by device (7.09 and 19.1 ps before), and the model bench on it estimated 4.12, 4.94 and 4.71 ps with injection and 9.09, 12.05 and 8.08 ps in fallback at typical, slow and fast. With a bias cell and cmlbuf that were taken out again, the transistor loop missed lock at typical and slow. With main's bias and cmlbuf and 100 fallback cycles in the settling run it met lock at typical and slow (model_agreement 2.5 % and 11.6 %), but the fast corner, the model bench on those cells and a clean-clone CI have not been run, so it has not landed (doc/notes/tuning-path-attempt.md). jitter_injection and jitter_fallback stay pending at 13.7, 11.8 and 15.1 ps and 20.5, 23.2 and 18.6 ps (clean-clone CI of 1f893e9).
    * - 23
      - ib_cp spreads from 11.8 to 43.2 µA over the crossings (3.7 to 1), so with k's own spread the fallback crossover leaves the factor of two about its design value that keeps 60° of margin.
      - serious
