@@ -260,3 +260,9 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - The ring's noise ranked by device and lowered (twice the tail), a crossover near 1.2 MHz, the steering path within 4 ps, α within 0.7 to 1.3, and the discrete high-pass in the budget.
      - jitter_fallback at every corner with the ring's part printed
      - Partly. The budget takes α at the lock point of each output and shapes the ring side by the discrete high-pass (doc/noise.md). The ring's noise is not ranked by device yet, and the tail current is unchanged. jitter_fallback: 20.5, 23.2 and 18.6 ps at typical, slow and fast (clean-clone CI of 1f893e9), pending.
+   * - 36
+     - With kit cells from their layouts the switch gate peaks at 0.55 to 0.61 V, and injection_range misses at every corner.
+     - serious
+     - Whole edges on the switch and a pull map keeping the measured shape.
+     - injection_range, injection_lock
+     - Open (doc/notes/ring-pulser.md).
