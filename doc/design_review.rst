@@ -261,8 +261,8 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - jitter_fallback at every corner with the ring's part printed
      - Partly. The budget takes α at the lock point of each output and shapes the ring side by the discrete high-pass (doc/noise.md). The ring's noise is not ranked by device yet, and the tail current is unchanged. jitter_fallback: 20.5, 23.2 and 18.6 ps at typical, slow and fast (clean-clone CI of 1f893e9), pending.
    * - 36
-     - With kit cells from their layouts the switch gate peaks at 0.55 to 0.61 V, and injection_range misses at every corner.
+     - With extracted kit cells the switch gate peaks at 0.55 to 0.61 V, and injection_range misses everywhere.
      - serious
      - Whole edges on the switch and a pull map keeping the measured shape.
-     - injection_range, injection_lock
+     - injection_range with extracted kit cells
      - Open (doc/notes/ring-pulser.md).
