@@ -80,7 +80,7 @@ ikick ringp 0 pulse(0 0.3m 20p 10p 10p 50p)
 * 0 band, 1 vctrl, 2 f, 3 T0, 4 pulse latency from vsrc, 5 ring crossing before
 * the primer, 6 centre, 7 half-range, 8 alpha, 9 pulse width, 10 vdd,
 * 11 icc off, 12 idd off, 13 icc on, 14 idd on, 15 vce max, 16 previous f,
-* 17 previous vctrl, 18 lv max, 19 alpha_slope, 21 mid-range
+* 17 previous vctrl, 18 lv max, 19 alpha_slope, 21 mid-range, 22 gate peak
 let st = vector(24)
 let th = vector(16)
 let pl = vector(16)
@@ -88,14 +88,14 @@ let tc = vector(17)
 let bk = vector(17)
 let cw = vector(12)
 let tpl = vector(16)
-let xk = vector(8)
-let dk = vector(8)
+let xk = vector(9)
+let dk = vector(9)
 let lock = vector(2)
 let walk = vector(2)
 let drift = vector(2)
 let ftarget = 4e9
 let nref = 32
-let npulse = 5
+let npulse = 9
 let st[0] = 22
 let st[1] = 0.6
 let st[16] = 0
@@ -292,16 +292,27 @@ while k < 18
     let bk[kp] = b
     let tc[kp] = clast
   end
-  * the primer's latency from source edge to switch gate sets the later edges
+  * the primer's latency from source edge to the peak at the switch gate sets the later edges
+  * The gate may never reach vdd/2, so its width there is read only where it does.
   if k = 1
     let vp = v(xring.pulse)
     let half = st[10]/2
+    let tpk = -1
+    let gpk = -1
+    meas tran tpk max_at vp from=$&tdn
+    meas tran gpk max vp from=$&tdn
+    let st[22] = gpk
     let tp = -1
     let tq = -1
     meas tran tp when vp=$&half rise=1
     meas tran tq when vp=$&half fall=1
-    let st[9] = tq - tp
-    let lat = tp - tdn
+    let st[9] = -1
+    if tp > 0
+      if tq > tp
+        let st[9] = tq - tp
+      end
+    end
+    let lat = tpk - tdn
     let st[4] = lat
   end
   if k < 17
@@ -400,16 +411,17 @@ let st[18] = vecmax(v(xring.si))
 destroy all
 delete all
 
-* confirming runs at +-0.25% about the middle of the pull range
-* The lock range runs from the smallest pull to the largest, so the runs are
-* centred between the two and not on the mean pull. Each starts with its first
-* pulse at the lock point that the response predicts. Near the edge of the
-* range the slope is small and a locked ring settles slowly, so lock is judged
-* by a phase move that shrinks over the last three periods.
+* confirming runs at +-0.25% about 32 f_ref
+* Tracking leaves the ring free-running at 32 f_ref, so the range that counts
+* runs from zero pull both ways. Each run starts with its first pulse at the
+* lock point that the response predicts. Near the edge of the range the slope
+* is small and a locked ring settles slowly, so lock is judged by a phase move
+* that shrinks over the last three periods, or that stays under the 0.25 ps
+* that the crossings resolve.
 let side = 0
 while side < 2
   let t0 = st[3]
-  let tcen = nref*t0 + st[21]
+  let tcen = nref*t0
   if side = 0
     let tr = tcen/1.0025
   else
@@ -464,10 +476,7 @@ while side < 2
   let tstep = t0/50
   tran $&tstep $&tstop 0 $&tstep
   let vd = v(ringp) - v(ringn)
-  let vp = v(xring.pulse)
-  let half = st[10]/2
-  let tp = -1
-  meas tran tp when vp=$&half rise=1
+  let tp = tfirst
   let k = 0
   while k < npulse
     let tpk = tp + k*tr
@@ -506,6 +515,13 @@ while side < 2
         let lock[side] = 1
       end
     end
+    if abs(dk[kl]) < 0.25e-12
+      if abs(dk[kp]) < 0.25e-12
+        if abs(dk[kq]) < 0.25e-12
+          let lock[side] = 1
+        end
+      end
+    end
   end
   if side = 0
     let st[13] = -mean(i(vccr))
@@ -523,9 +539,21 @@ while side < 2
 end
 
 * figures
-let tref = nref*st[3] + st[21]
+* the range is the shorter reach of the pull from zero
+let tref = nref*st[3]
+let pull_max_ps = 1e12*vecmax(pl)
+let pull_min_ps = 1e12*vecmin(pl)
+let reach = vecmax(pl)
+if -vecmin(pl) < reach
+  let reach = -vecmin(pl)
+end
+if reach < 0
+  let reach = 0
+end
+let range_pct = 100*reach/tref
 let peak_pull_ps = 1e12*st[7]
-let range_pct = 100*st[7]/tref
+let gate_peak_v = st[22]
+let locked = lock[0]*lock[1]
 let alpha = st[8]
 let alpha_slope = st[19]
 let pulse_width_ps = 1e12*st[9]
@@ -546,16 +574,24 @@ let vce_max_v = st[15]
 let lv_max_v = st[18]
 echo "range_pct = $&range_pct"
 echo "peak_pull_ps = $&peak_pull_ps"
+echo "pull_max_ps = $&pull_max_ps"
+echo "pull_min_ps = $&pull_min_ps"
+echo "gate_peak_v = $&gate_peak_v"
 echo "centre_ps = $&centre_ps"
 echo "mid_ps = $&mid_ps"
 echo "alpha = $&alpha"
 echo "alpha_slope = $&alpha_slope"
-echo "pulse_width_ps = $&pulse_width_ps"
+if st[9] > 0
+  echo "pulse_width_ps = $&pulse_width_ps"
+else
+  echo "the switch gate never crossed vdd/2, so pulse_width_ps is not printed"
+end
 echo "band = $&band"
 echo "vctrl_v = $&vctrl_v"
 echo "f_free_ghz = $&f_free_ghz"
 echo "lock_plus = $&lock_plus"
 echo "lock_minus = $&lock_minus"
+echo "locked = $&locked"
 echo "walk_plus_ps = $&walk_plus_ps"
 echo "walk_minus_ps = $&walk_minus_ps"
 echo "drift_plus_ps = $&drift_plus_ps"

@@ -159,7 +159,7 @@ A second reading of the plan worked the run-state sequences through at the worst
      - moderate
      - The formula is taken per site. α stays under 1.8 (72 ps) at the strongest corner, and the jitter budget uses α = 0.5.
      - injlock bench prints α by the output-site formula, and the model's jitter estimate at the weakest corner's α
-     - The injlock bench prints α by the output-site formula, 0.98, 1.10 and 0.57 at typical, slow and fast. The noise budget takes α at the lock point of each output from the model bench's pull maps (doc/noise.md). Its jitter estimates, 13.7 ps with injection and 20.5 ps in fallback at typical in the clean-clone CI of 1f893e9, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.
+     - The injlock bench prints α by the output-site formula, 0.25, 0.28 and 0.03 at typical, slow and fast with the kit cells' extracted layouts, where the pulser's runt leaves injection_range pending (review row 36). The noise budget takes α at the lock point of each output from the model bench's pull maps (doc/noise.md). Its jitter estimates, 13.7 ps with injection and 20.5 ps in fallback at typical in the clean-clone CI of 1f893e9, miss their limits because of the noise of vtoi on the tail lines, so those rows are pending.
 
 Third round
 -----------
@@ -264,5 +264,5 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - With extracted kit cells the switch gate peaks at 0.55 to 0.61 V, and injection_range misses everywhere.
      - serious
      - Whole edges on the switch and a pull map keeping the measured shape.
-     - injection_range with extracted kit cells
-     - Open (doc/notes/ring-pulser.md).
+     - injection_range and injection_lock, kit cells extracted
+     - Open, both pending (doc/notes/ring-pulser.md).

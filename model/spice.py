@@ -82,7 +82,8 @@ class Simulator:
             lines.append(f'.include "{self.folder / "behavioural.sp"}"')
         return "\n".join(lines + [body, ".end", ""])
 
-    def run(self, name, deck):
+    def run(self, name, deck, may_fail=()):
+        """Runs a deck in its own folder; a failed measure of a name in may_fail is not a failure."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck)
@@ -94,8 +95,12 @@ class Simulator:
             _, status, usage = os.wait4(process.pid, 0)
         self.cpu[name] = usage.ru_utime + usage.ru_stime
         log = (folder / "run.log").read_text(errors="replace")
+        checked = log
+        if may_fail:
+            names = "|".join(re.escape(measure) for measure in may_fail)
+            checked = re.sub(rf"(?mi)^\s*(meas\s+\w+\s+({names})\s.*failed!|error: measure\s+({names})\s.*)$", "", log)
         if os.waitstatus_to_exitcode(status) or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                                                         r"no such vector|failed!", log):
+                                                         r"no such vector|failed!", checked):
             raise SimulationFailed(f"{name}: ngspice failed, see {folder / 'run.log'}")
         rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", log)
         self.steps[name] = int(rows[1]) if rows else 0

@@ -21,8 +21,10 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | highest band at the high end of vctrl | 7.46 GHz | 5.01 GHz | 10.67 GHz | at least 4.0 GHz | ring bench | schematic |
 | smallest overlap of adjacent bands | 48 % | 45 % | 47 % | at least 3 % | ring bench | schematic |
 | fractional tuning k, over bands | 0.87 to 0.97 /V | 0.93 to 1.10 /V | 0.75 to 0.85 /V | within 2.4:1 | ring bench | schematic |
-| peak pull of the injection at 4.0 GHz, pulses 8 ns apart | 38.9 ps (0.49 %) | 43.9 ps (0.55 %) | 22.6 ps (0.28 %) | 20 ps (0.25 %) | injlock bench | schematic |
-| alpha of the injection, output site | 0.98 | 1.10 | 0.57 | under 1.8 | injlock bench | schematic |
+| injection locking range from zero pull at 4.0 GHz, pulses 8 ns apart | 0.104 %, fails | 0.114 %, fails | 0.014 %, fails | at least 0.25 % | injlock bench | schematic, kit cells extracted |
+| injection lock 0.25 % below and above 32 f_ref | fails on both sides | fails on both sides | fails on both sides | locked | injlock bench | schematic, kit cells extracted |
+| peak of the injection switch's gate / half-range of the pull | 0.61 V / 10.0 ps | 0.60 V / 11.1 ps | 0.55 V / 1.2 ps | | injlock bench | schematic, kit cells extracted |
+| alpha of the injection, output site | 0.25 | 0.28 | 0.03 | under 1.8 | injlock bench | schematic, kit cells extracted |
 | coarse delay step, largest | 8.1 ps | 10.4 ps | 7.2 ps | at most 12 ps | dcdl bench | schematic |
 | coarse delay step, smallest | 5.4 ps | 8.7 ps | 3.9 ps | above 0 | dcdl bench | schematic |
 | coarse delay span | 836 ps | 1174 ps | 654 ps | at least 500 ps | dcdl bench | schematic |
@@ -51,7 +53,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
-Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They take each output's alpha at the lock point from the model bench's pull maps and come from the clean-clone CI of 1f893e9, as do the crossover figures. They are set by the noise of vtoi on the tail lines and do not meet their limits yet. A steering path that steers six of each stage's ten tail units brought them to 4.1 to 4.9 ps with injection in the model bench, and the transistor loop locks with it at typical and slow once the settling run's fallback loop gets 100 cycles. It has not landed, because the fast corner, the model bench on its final cells and a clean-clone CI have not been run (doc/notes/tuning-path-attempt.md). The logic figures come from the logic bench in Icarus (`runs/logic.txt`). Nothing in the table comes from an extracted layout, since none exists yet. The injection figures come from the kit cells' schematic netlists. The pulser's switch gate sees a runt there (0.69 V at typical), and with the kit cells taken from their extracted layouts the locking range falls to 0.105, 0.113 and 0.015 % at typical, slow and fast (doc/notes/ring-pulser.md).
+Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They take each output's alpha at the lock point from the model bench's pull maps and come from the clean-clone CI of 1f893e9, as do the crossover figures. They are set by the noise of vtoi on the tail lines and do not meet their limits yet. A steering path that steers six of each stage's ten tail units brought them to 4.1 to 4.9 ps with injection in the model bench, and the transistor loop locks with it at typical and slow once the settling run's fallback loop gets 100 cycles. It has not landed, because the fast corner, the model bench on its final cells and a clean-clone CI have not been run (doc/notes/tuning-path-attempt.md). The logic figures come from the logic bench in Icarus (`runs/logic.txt`). None of the project's blocks is drawn yet. The injection bench takes the kit's standard cells from their extracted layouts, and every other bench takes them from the kit's schematic netlists. The pulser's switch gate sees a runt, so the injection locking range and lock fail at every corner (doc/notes/ring-pulser.md). With the kit cells' schematics the runt is higher (0.69 V at typical) and the pull reaches 0.49 %, which is what the model, loop and polarity benches see. The logic bench takes the alpha of both corners from the model bench's maps. At the injection bench's slow alpha (0.28) its alpha_slow_corner case misses (runs/logic.txt).
 
 The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of 2c0810e the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 6.9 and 8.0 % at typical and slow and 32.6 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off, walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and then checks that early answers each sign of detuning and that tracking moves vint the right way. In that run early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical (doc/notes/loop-one-run.md). A clean-clone CI of 2fe0a88, in which the loop, model and polarity benches share their transistor fits (model/store.py), gave the same loop figures and model rows alone on 8 cores in 31.5 minutes of wall time and 159.1 CPU-minutes, against 121 minutes and 478 CPU-minutes for 4083265 and the 200 CPU-minutes aimed at, so that a 2-core machine finishes within CI's 120 minutes; runs/ci-cpu.txt holds its CPU bench by bench. A clean clone of 0cd68a0 pinned to 2 cores took 84 minutes and 163 CPU-minutes on a machine that was running other simulations beside it (doc/notes/loop-cpu.md).
 

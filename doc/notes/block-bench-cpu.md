@@ -49,7 +49,7 @@ The old and the new deck were run side by side at each corner, one thread each, 
 | slow | 47,215 / 46,168 | 181,195 / 177,819 | 350 / 328 |
 | fast | 47,635 / 46,588 | 249,448 / 244,114 | 541 / 521 |
 
-The new runs are the ones in runs/injlock.*.txt. The cut is 2% of the iterations at every corner. The CPU times differ by 1% to 6%, which is within what the load alone moves them.
+The new runs were recorded in runs/injlock.*.txt, which now hold the runs with the kit cells' extracted layouts (doc/notes/injection-bench.md). The cut is 2% of the iterations at every corner. The CPU times differ by 1% to 6%, which is within what the load alone moves them.
 
 ### Where the time goes now
 

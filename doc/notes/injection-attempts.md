@@ -2,7 +2,7 @@
 
 The locking range at N = 32 is the half-range of the phase response, (max - min)/2 of the pull per pulse, divided by the 8 ns reference period. A range of 0.25% needs a half-range of 20 ps at every corner, and alpha must stay under 1.8 at the strongest corner. The pulser of five inverter delays is the same in every attempt.
 
-ilro contains attempt 6: 20 ib_inj units (2 mA at tt) drawn from the stage 1 output op1 through one npn cascode, with a 20 uA trickle from the cascode emitter to vss and an idle copy of the cascode and trickle on on1. The figures below come from the injlock bench on the schematic with the floorplan's wire loads (doc/notes/ring-wire-loads.md), with pulses 8 ns apart (runs/injlock.tt.txt, runs/injlock.slow.txt and runs/injlock.fast.txt). With 3 fF a node the same bench gave 37.7 ps at tt, 41.9 ps at slow and 22.6 ps at fast.
+ilro contains attempt 6: 20 ib_inj units (2 mA at tt) drawn from the stage 1 output op1 through one npn cascode, with a 20 uA trickle from the cascode emitter to vss and an idle copy of the cascode and trickle on on1. The figures below come from the injlock bench with the kit cells' schematic netlists and the floorplan's wire loads (doc/notes/ring-wire-loads.md), with pulses 8 ns apart, its range taken as the half-range over the reference period. The bench now takes the kit cells from their extracted layouts, where the pulse is a runt and the range falls to 0.104, 0.114 and 0.014 % (doc/notes/ring-pulser.md), and its records hold those runs. With 3 fF a node the same bench gave 37.7 ps at tt, 41.9 ps at slow and 22.6 ps at fast.
 
 | corner | peak pull (ps) | range (%) | mean pull (ps) | middle of the range (ps) | alpha | alpha_slope | lock at +0.25%, -0.25% | pulse at the switch (ps) | vce max (V) |
 |---|---|---|---|---|---|---|---|---|---|

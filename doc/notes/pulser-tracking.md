@@ -1,6 +1,6 @@
 # Pulse width from an RC delay
 
-The pulser of five inverter delays gives a pulse of 49, 72 and 18 ps at typical, slow and fast, so the injected charge and α at the lock point follow the gate delays (α at the lock point 0.58 at typical on the injection bench, runs/injlock.tt.txt). A pulser whose width is set by an rppd and cap_cmim delay was drawn and run on the injection bench, and it is not yet in ilro.
+The pulser of five inverter delays gives a pulse of 49, 72 and 18 ps at typical, slow and fast, so the injected charge and α at the lock point follow the gate delays (α at the lock point 0.58 at typical on the injection bench with the kit cells' schematics). A pulser whose width is set by an rppd and cap_cmim delay was drawn and run on the injection bench, and it is not yet in ilro.
 
 ## The RC pulser
 

@@ -2,21 +2,23 @@
 
 ## Fault
 
-The pulser forms a low pulse of five sg13g2_inv_1 delays in an sg13g2_nand3_1 and drives the gate of a 40 um switch under twenty ib_inj units through an inv_1, inv_2 and inv_4. The nand3_1 cannot pull the chain's input down inside that window, so the gate never reaches the rail. With the kit cells' schematic netlists the gate peaks at 0.69 V at typical, and the injection bench passes, because it judges the width at vdd/2 and never the peak, and centres its confirming runs on the middle of the pull range instead of on 32 f_ref. The kit cells are drawn, and their extracted layouts (capacitance only, devices with pre_layout=0) are faster, which narrows the window further. A version of the injection bench that takes every kit cell from its extracted layout (`signoff extract` in its run folder), judges the range as the smaller reach from zero pull and confirms lock 0.25 % below and above 32 f_ref, with nine pulses a run, gives the following. The switch conducts only partly, and the ring locks on neither side at any corner.
+The pulser forms a low pulse of five sg13g2_inv_1 delays in an sg13g2_nand3_1 and drives the gate of a 40 um switch under twenty ib_inj units through an inv_1, inv_2 and inv_4. The nand3_1 cannot pull the chain's input down inside that window, so the gate never reaches the rail and the switch conducts only partly. With the kit cells' schematic netlists the gate peaks at 0.69 V at typical. The kit cells are drawn, and their extracted layouts (capacitance only, devices with pre_layout=0) are faster, which narrows the window further.
 
-| corner | gate peak | width at vdd/2 | half-range of the pull | pull min, max | range from zero pull | lock at +-0.25 % |
+The injection bench takes every kit cell from its extracted layout (doc/notes/injection-bench.md), judges the range as the shorter reach from zero pull and confirms lock 0.25 % below and above 32 f_ref. It gives the following at each corner (`signoff sim`, runs/injlock.*.txt). The ring locks on neither side at any corner, so injection_range and injection_lock are pending.
+
+| corner | gate peak | width at vdd/2 | half-range of the pull | pull min, max | range from zero pull | slide a period at +-0.25 % |
 |---|---|---|---|---|---|---|
-| tt | 0.61 V | 14 ps | 10.0 ps | -8.4, 11.7 ps | 0.105 % | neither |
-| slow | 0.60 V | 31 ps | 11.1 ps | -13.1, 9.1 ps | 0.113 % | neither |
-| fast | 0.55 V | never crosses | 1.3 ps | -1.2, 1.4 ps | 0.015 % | neither |
+| tt | 0.61 V | 14 ps | 10.0 ps | -8.3, 11.6 ps | 0.104 % | 28.8, 26.3 ps |
+| slow | 0.60 V | 31 ps | 11.1 ps | -13.0, 9.2 ps | 0.114 % | 29.1, 26.8 ps |
+| fast | 0.55 V | never crosses | 1.2 ps | -1.2, 1.3 ps | 0.014 % | 21.4, 21.2 ps |
 
-The figures come from `signoff sim` of that bench at each corner, with the ring on its schematic. That bench, its records and a row for lock sit on the branch issue23-bench and have not landed: fed to the logic bench, the slow corner's alpha of 0.28 from its record makes the alpha_slow_corner case miss (8 failed checks), so the logic_bench row, met now, would fail until the pulser is mended.
+The model, loop and polarity benches still run the kit cells' schematics, where the runt is higher and the pull reaches 0.49 % at typical, so their rows do not show the fault. The logic bench takes the slow corner's alpha from the model bench's slow map (0.88). At the injection bench's slow alpha with extracted cells (0.279), its alpha_slow_corner case misses with 8 failed checks, as calibration then runs 55.7 us (runs/logic.txt).
 
 A stronger final driver does not help, because the narrow pulse dies earlier in the heavier chain. The pulse must be wider, or the switch must see whole edges.
 
 ## Attempts that did not land
 
-Each pulser below was run on the injection bench at every corner with extracted kit cells (`signoff sim`, beside other simulations on 8 cores). The eight-unit RC pulser and the sixteen-unit pair of switches met the range and locked on both sides at every corner, and both then broke rows of the loop and model benches that hold now. Their ilro netlists are kept on the branches pulser-rc-wip and pulser-series-wip.
+Each pulser below was run on the injection bench at every corner with extracted kit cells (`signoff sim`, beside other simulations on 8 cores). The eight-unit RC pulser and the sixteen-unit pair of switches met the range and locked on both sides at every corner, and both then broke rows of the loop and model benches that hold now. Their ilro netlists did not land and are not kept in the repository.
 
 | pulser | gate peak, tt / slow / fast | range from zero pull, tt / slow / fast | lock at +-0.25 % |
 |---|---|---|---|

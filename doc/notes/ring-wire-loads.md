@@ -68,6 +68,6 @@ The slow top band keeps 25% above 4.0 GHz and the fast bottom band 14% below 2.0
 
 ## Injection
 
-The pull of a pulse depends on the capacitance of op1 at the operating point, and at 4.0 GHz that is set by the frequency and not by how it divides between wire and band units. The injlock bench picks a band with fewer units on (band 21 at tt, 29 at slow and 13 at fast, against 22, 31 and 14 with 3 fF a node), and the pull stayed where it was: 38.9 ps at tt, 43.9 ps at slow and 22.6 ps at fast, with alpha 0.98, 1.10 and 0.57 (runs/injlock.tt.txt, runs/injlock.slow.txt, runs/injlock.fast.txt, schematic). ib_inj and the pulse were therefore left as they were. The fast corner keeps 2.6 ps above the 20 ps that 0.25% needs, the same margin as before.
+The pull of a pulse depends on the capacitance of op1 at the operating point, and at 4.0 GHz that is set by the frequency and not by how it divides between wire and band units. The injlock bench picks a band with fewer units on (band 21 at tt, 29 at slow and 13 at fast, against 22, 31 and 14 with 3 fF a node), and the pull stayed where it was: 38.9 ps at tt, 43.9 ps at slow and 22.6 ps at fast, with alpha 0.98, 1.10 and 0.57 (injlock bench with the kit cells' schematics, records since replaced by the runs with their extracted layouts). ib_inj and the pulse were therefore left as they were. The fast corner keeps 2.6 ps above the 20 ps that 0.25% needs, the same margin as before.
 
 More margin at fast cannot come from more units alone. A copy of the injlock bench with 26 ib_inj units and the switch widened in proportion (w = 52 um, ng = 10) lost the pulse at fast, where the sg13g2_inv_4 no longer took the wider gate past vdd/2 and the pull fell to 11 ps, and at slow it narrowed the pulse from 72 ps to 44 ps and the pull from 43.9 ps to 24.7 ps, with the +0.25% run out of lock (schematic, with the committed cmlbuf). A stronger pulse needs a stronger driver stage in the pulser first.
