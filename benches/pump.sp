@@ -6,25 +6,25 @@ vvss vss 0 0
 xhigh high vdd vss sg13g2_tiehi
 xlow low vdd vss sg13g2_tielo
 
-* clocks at 125 MHz with 100 ps edges
+* clocks at 125 MHz, ref with 100 ps edges
 * div runs one warm-up cycle, three cycles at -60, 0 and +60 ps, and one tracking cycle. Its source
 * lags by 53 ps so that the offsets, which are measured at the pfd pins, centre on zero. The second
 * source runs the offsets in reverse order, so that early is set before the tracking cycle and the
-* copy on it gives a tracking sink pulse where the others give a source pulse. div falls with ref,
-* so that the falling edges share their breakpoints.
+* copy on it gives a tracking sink pulse where the others give a source pulse. div falls when ref
+* does, with the 60 ps edges of the divider's converter.
 vref src_ref 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
 vdiv src_div 0 pwl(0 0
-+ 1.0530n 0 1.1530n {vdd} 5.0000n {vdd} 5.1000n 0
-+ 8.9930n 0 9.0930n {vdd} 13.0000n {vdd} 13.1000n 0
-+ 17.0530n 0 17.1530n {vdd} 21.0000n {vdd} 21.1000n 0
-+ 25.1130n 0 25.2130n {vdd} 29.0000n {vdd} 29.1000n 0
-+ 33.0530n 0 33.1530n {vdd} 37.0000n {vdd} 37.1000n 0)
++ 1.0530n 0 1.1130n {vdd} 5.0000n {vdd} 5.0600n 0
++ 8.9930n 0 9.0530n {vdd} 13.0000n {vdd} 13.0600n 0
++ 17.0530n 0 17.1130n {vdd} 21.0000n {vdd} 21.0600n 0
++ 25.1130n 0 25.1730n {vdd} 29.0000n {vdd} 29.0600n 0
++ 33.0530n 0 33.1130n {vdd} 37.0000n {vdd} 37.0600n 0)
 vdivr src_divr 0 pwl(0 0
-+ 1.0530n 0 1.1530n {vdd} 5.0000n {vdd} 5.1000n 0
-+ 9.1130n 0 9.2130n {vdd} 13.0000n {vdd} 13.1000n 0
-+ 17.0530n 0 17.1530n {vdd} 21.0000n {vdd} 21.1000n 0
-+ 24.9930n 0 25.0930n {vdd} 29.0000n {vdd} 29.1000n 0
-+ 33.0530n 0 33.1530n {vdd} 37.0000n {vdd} 37.1000n 0)
++ 1.0530n 0 1.1130n {vdd} 5.0000n {vdd} 5.0600n 0
++ 9.1130n 0 9.1730n {vdd} 13.0000n {vdd} 13.0600n 0
++ 17.0530n 0 17.1130n {vdd} 21.0000n {vdd} 21.0600n 0
++ 24.9930n 0 25.0530n {vdd} 29.0000n {vdd} 29.0600n 0
++ 33.0530n 0 33.1130n {vdd} 37.0000n {vdd} 37.0600n 0)
 * track rises between the last offset cycle and the tracking cycle
 vtrack src_track 0 pwl(0 0 30n 0 30.1n {vdd})
 
@@ -37,15 +37,24 @@ bpace pace 0 v = (time > 8n && time - 8n*floor(time/8n) > 1.05n && time - 8n*flo
 cpace pace 0 1p
 
 * one copy for each held vctrl, which the filter capacitors hold within a few millivolts
-* xdivbuf stands for the output stage of cml2cmos, xvtoiload for the vtoi input, xtrackbuf for the
-* logic's track output, and the inverters for the logic inputs
+* ref and div carry their loads of the top level: ref the delay line at code 512 with the pulser's
+* inv_2 on dly and 20 fF of wire, div the div4 flop and 20 fF of wire. xdivc and xdivd are the output
+* cells of cml2cmos, xvtoiload stands for the vtoi input, xtrackbuf for the logic's track output, and
+* the inverters for the logic inputs.
 
 * vctrl held at 0.35, offsets in reverse order, tracking sink
 rref1 src_ref ref_in1 50
 rdiv1 src_divr div_in1 50
 rtrack1 src_track track_in1 50
 xrefbuf1 ref_in1 ref1 vdd vss refbuf
-xdivbuf1 div1 div_in1 vdd vss sg13g2_buf_2
+xdivc1 divc1 div_in1 vdd vss sg13g2_inv_1
+xdivd1 div1 divc1 vdd vss sg13g2_inv_4
+xdiv4_1 div1 high div4_1 vdd vss div4
+cwdiv1 div1 vss 20f
+xdcdl1 ref1 low low low low low low low low low high dly1 vdd vss dcdl
+xdlyload1 dlyn1 dly1 vdd vss sg13g2_inv_2
+cwdly1 dly1 vss 10f
+cwref1 ref1 vss 20f
 xtrackbuf1 track1 track_in1 vdd vss sg13g2_buf_1
 xen1 en1 vdd vss sg13g2_tiehi
 xbias1 en1 ib_vtoi1 ib_cp1 ib_cml1 ib_ring1 ib_inj1 vdd vcc vss bias
@@ -66,7 +75,14 @@ rref2 src_ref ref_in2 50
 rdiv2 src_div div_in2 50
 rtrack2 src_track track_in2 50
 xrefbuf2 ref_in2 ref2 vdd vss refbuf
-xdivbuf2 div2 div_in2 vdd vss sg13g2_buf_2
+xdivc2 divc2 div_in2 vdd vss sg13g2_inv_1
+xdivd2 div2 divc2 vdd vss sg13g2_inv_4
+xdiv4_2 div2 high div4_2 vdd vss div4
+cwdiv2 div2 vss 20f
+xdcdl2 ref2 low low low low low low low low low high dly2 vdd vss dcdl
+xdlyload2 dlyn2 dly2 vdd vss sg13g2_inv_2
+cwdly2 dly2 vss 10f
+cwref2 ref2 vss 20f
 xtrackbuf2 track2 track_in2 vdd vss sg13g2_buf_1
 xen2 en2 vdd vss sg13g2_tiehi
 xbias2 en2 ib_vtoi2 ib_cp2 ib_cml2 ib_ring2 ib_inj2 vdd vcc vss bias
@@ -87,7 +103,14 @@ rref3 src_ref ref_in3 50
 rdiv3 src_div div_in3 50
 rtrack3 src_track track_in3 50
 xrefbuf3 ref_in3 ref3 vdd vss refbuf
-xdivbuf3 div3 div_in3 vdd vss sg13g2_buf_2
+xdivc3 divc3 div_in3 vdd vss sg13g2_inv_1
+xdivd3 div3 divc3 vdd vss sg13g2_inv_4
+xdiv4_3 div3 high div4_3 vdd vss div4
+cwdiv3 div3 vss 20f
+xdcdl3 ref3 low low low low low low low low low high dly3 vdd vss dcdl
+xdlyload3 dlyn3 dly3 vdd vss sg13g2_inv_2
+cwdly3 dly3 vss 10f
+cwref3 ref3 vss 20f
 xtrackbuf3 track3 track_in3 vdd vss sg13g2_buf_1
 xen3 en3 vdd vss sg13g2_tiehi
 xbias3 en3 ib_vtoi3 ib_cp3 ib_cml3 ib_ring3 ib_inj3 vdd vcc vss bias
@@ -103,8 +126,10 @@ xloadl3 vlo_l3 vlo3 vdd vss sg13g2_inv_1
 xloadh3 vhi_l3 vhi3 vdd vss sg13g2_inv_1
 .ic v(vctrl3)={vdd-0.35} v(vint3)={vdd-0.35} v(out3)={vdd-0.35} v(outi3)={vdd-0.35}
 
-* The operating point always needs gmin stepping here, so the direct attempt is skipped.
-.options klu noopiter
+* The operating point always needs gmin stepping here, so the direct attempt is skipped. At ss,
+* -40 C and low supplies gmin stepping ends in a NaN without rshunt; its 1 pA at 1 V is under
+* 0.01 fC a cycle.
+.options klu noopiter rshunt=1e12
 
 .control
 tran 20p 40n 0 160p

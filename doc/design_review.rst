@@ -266,3 +266,9 @@ A review of the logic, model and corner landing found the cases 22 to 29 in the 
      - Whole edges on the switch and a pull map keeping the measured shape.
      - injection_range and injection_lock, kit cells extracted
      - Open, both pending (doc/notes/ring-pulser.md).
+   * - 37
+     - With its top-level load, div from an inv_2 gave 52.4 ps phase error at slow and cold and 46.8 ps in mismatch.
+     - serious
+     - cml2cmos ends in an inv_4, and the pump bench loads both nets as the top level.
+     - phase_error_slow_cold, phase_error_mismatch
+     - Met (doc/notes/pfd-div-edge.md).

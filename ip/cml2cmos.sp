@@ -29,6 +29,6 @@ XM8 nb nb vss vss sg13_lv_nmos w=2u l=0.26u ng=1 m=1 $ gm/id 11 at 100 uA, table
 
 * output
 XU1 c b vdd vss sg13g2_inv_1
-XU2 div c vdd vss sg13g2_inv_2
+XU2 div c vdd vss sg13g2_inv_4 $ fanout 4, a sharp div edge into the detector, div4 and 20 fF of wire
 
 .ends cml2cmos

@@ -31,9 +31,10 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | coarse span around code 64 | 830 ps | 1164 ps | 650 ps | at least 620 ps | dcdl bench | schematic |
 | fine delay step, largest | 1.39 ps | 1.84 ps | 1.08 ps | at most 2 ps at slow | dcdl bench | schematic |
 | divider counting right at N = 16, 32, 63 | 5 GHz | 5 GHz | 5 GHz | at least 5 GHz | divider bench | schematic |
-| static phase error of detector and pump | 13.9 ps | 25.0 ps | 23.6 ps | at most 40 ps | pump bench | schematic |
-| the same over 20 mismatch samples | 34.0 ps worst | | | at most 40 ps | pump bench | schematic |
-| tracking charge a pulse, source / sink | 4.5 / 4.0 fC | 5.8 / 5.5 fC | 4.0 / 3.4 fC | 2 to 8 fC | pump bench | schematic |
+| static phase error of detector and pump, ref and div loaded as in the top level | 15.8 ps | 26.0 ps | 25.9 ps | at most 40 ps | pump bench | schematic |
+| the same at slow process, -40 C and low supplies | | 29.7 ps | | at most 40 ps | pump bench | schematic |
+| the same over 20 mismatch samples | 30.6 ps worst | | | at most 40 ps | pump bench | schematic |
+| tracking charge a pulse, source / sink | 4.5 / 4.0 fC | 5.7 / 5.5 fC | 4.1 / 3.4 fC | 2 to 8 fC | pump bench | schematic |
 | bias unit current times R_rsil | 0.247 V | 0.250 V | 0.252 V | 0.225 to 0.275 V | bias bench | schematic |
 | bias start-up from a 0.5 ns supply ramp, latest output | 22 ns | 25 ns | 17 ns | within 1 us | bias bench | schematic |
 | transistor loop at N = 32, settling run and ten cycles | locked | locked | not locked (ring moved 2.16 ps before the step) | locked | loop bench | schematic with a behavioural ring in the settling run |
@@ -53,7 +54,7 @@ jamclk is the fabric clock IP of a network-on-chip switch die in IHP SG13G2. It 
 | full transistor settling run from the presets, N = 32 / N = 16 | locked after 8 / 14 cycles | | | locked | `make loop32-full`, `make loop16-full` | schematic, the ring before its wire loads were raised |
 | logic bench: failed checks, cases, unknown outputs after reset | 0, 25, 0 | | | 0, at least 6, 0 | logic bench | RTL |
 
-Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They take each output's alpha at the lock point from the model bench's pull maps and come from the clean-clone CI of 1f893e9, as do the crossover figures. They are set by the noise of vtoi on the tail lines and do not meet their limits yet. A steering path that steers six of each stage's ten tail units brought them to 4.1 to 4.9 ps with injection in the model bench, and the transistor loop locks with it at typical and slow once the settling run's fallback loop gets 100 cycles. It has not landed, because the fast corner, the model bench on its final cells and a clean-clone CI have not been run (doc/notes/tuning-path-attempt.md). The logic figures come from the logic bench in Icarus (`runs/logic.txt`). None of the project's blocks is drawn yet. The injection bench takes the kit's standard cells from their extracted layouts, and every other bench takes them from the kit's schematic netlists. The pulser's switch gate sees a runt, so the injection locking range and lock fail at every corner (doc/notes/ring-pulser.md). With the kit cells' schematics the runt is higher (0.69 V at typical) and the pull reaches 0.49 %, which is what the model, loop and polarity benches see. The logic bench takes the alpha of both corners from the model bench's maps. At the injection bench's slow alpha (0.28) its alpha_slow_corner case misses (runs/logic.txt).
+Every block figure comes from a `signoff sim` run of the committed bench at that corner, recorded with its command and CPU time in `runs/`, and the loop and model figures come from a clean-clone CI run (`.ci/run`) of commit 2c0810e, recorded in `runs/loop.*.txt` (attempt 7) and read from the same run's model-bench and polarity-bench logs. The ring carries wire loads of 11 to 18 fF a node taken from a floorplan of the stages and band units (doc/notes/ring-wire-loads.md), so that an extracted ring keeps its range. The model bench fits the ring, injection, pump and delay line on the schematic at its corner and then runs the loop model with the logic. The jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). They take each output's alpha at the lock point from the model bench's pull maps and come from the clean-clone CI of 1f893e9, as do the crossover figures. They are set by the noise of vtoi on the tail lines and do not meet their limits yet. A steering path that steers six of each stage's ten tail units brought them to 4.1 to 4.9 ps with injection in the model bench, and the transistor loop locks with it at typical and slow once the settling run's fallback loop gets 100 cycles. It has not landed, because the fast corner, the model bench on its final cells and a clean-clone CI have not been run (doc/notes/tuning-path-attempt.md). The logic figures come from the logic bench in Icarus (`runs/logic.txt`). None of the project's blocks is drawn yet. The injection bench takes the kit's standard cells from their extracted layouts, and every other bench takes them from the kit's schematic netlists. The pulser's switch gate sees a runt, so the injection locking range and lock fail at every corner (doc/notes/ring-pulser.md). With the kit cells' schematics the runt is higher (0.69 V at typical) and the pull reaches 0.49 %, which is what the model, loop and polarity benches see. The logic bench runs its slow-corner case at the injection bench's slow alpha of 0.28 and meets it, with little margin: with the pump record before the div edge was repaired it missed (runs/logic.txt).
 
 The loop bench runs the whole transistor deck once (doc/notes/loop-one-run.md). It starts from zero and stops after each div edge until two div periods agree within 3e-5, then sets the reference period to the last div period, so that each injection pulls by nothing on average, as tracking leaves the product. It places the first reference edge and dcode from the ring's own edges, with div 18 ps ahead of the buffered reference, where the early flop decides, and goes on through three pull-in cycles, the 20 ps step and ten cycles. jamclk_ctrl drives dcode, hold, inj_en and track through d_cosim from the run state, and its first gated cycle falls past the run's end, so the pump stays on hold. In the clean-clone CI run of 2c0810e the ten cycles kept 32 ring cycles in every reference cycle at every corner, and the ring moved 0.48, 0.45 and 2.16 ps in the cycle before the step at typical, slow and fast, so the ten cycles met every test at typical and slow and missed the 1 ps at fast, where the transistors' α is 0.27. The spur over the settled cycles met its row at every corner, and the model followed the step within 6.9 and 8.0 % at typical and slow and 32.6 % at fast. The settling run before it, with a behavioural ring, locks through the transistor pump with injection off, walks dcode with the pump on hold until div rests where the early flop decides, as calibration does, and then checks that early answers each sign of detuning and that tracking moves vint the right way. In that run early read late under the negative and early under the positive detuning at every corner (0 and 1 at typical and slow, 0 and 0.91 at fast), and vint moved +28.3 and −27.9 µV a cycle at typical (doc/notes/loop-one-run.md). A clean-clone CI of 2fe0a88, in which the loop, model and polarity benches share their transistor fits (model/store.py), gave the same loop figures and model rows alone on 8 cores in 31.5 minutes of wall time and 159.1 CPU-minutes, against 121 minutes and 478 CPU-minutes for 4083265 and the 200 CPU-minutes aimed at, so that a 2-core machine finishes within CI's 120 minutes; runs/ci-cpu.txt holds its CPU bench by bench. A clean clone of 0cd68a0 pinned to 2 cores took 84 minutes and 163 CPU-minutes on a machine that was running other simulations beside it (doc/notes/loop-cpu.md).
 

@@ -146,7 +146,7 @@ The logic bench (`python3 benches/logic.py`, bench logic of signoff/jamclk.toml)
 
 The model (benches/logic/loop_model.sv) takes one step at each reference edge. The ring frequency of each band follows f_low · exp(k (vctrl − 0.35 V)) with f_low and k interpolated from the ring record. Phase error is carried from edge to edge, and the detector and pump move vint and vctrl through the filter. The pull of an injection pulse is a sine of peak α T/2π about its centre, both scaled from 4 GHz by the ring period, with its lock point at the last pulse's delay (dcdl record). The ring settles where the pull cancels the free-running step, and a phase error from there falls by (1 − α) with each pulse. A pulse is lost, and the ring runs free, when the free-running step and the centre together exceed the peak pull. early, inwin, vlo and vhi follow from the phase error and vctrl, and a stopped reference leaves the pump's down current on. The peak output frequency is recorded on every cycle after the first lock of a case, under preset or not.
 
-The model's numbers are written by benches/logic/fits.py into tests/cases/logic_fits_pkg.sv, which says so in its first line. The tracking charges (4.48 fC up, 4.33 fC down) and the pull's centre (7.6 ps) and α (0.82) come from the 4.0 GHz map of the model bench's typical fits (runs/model.tt.fits.json). The model pulls along a sinusoid, so its α is the one whose peak pull, α T/(2π), equals the amplitude of the map's first harmonic, the slow corner's α (0.88) in the same way from the model bench's slow fits (runs/model.slow.fits.json), and the bands, pump and delay line from runs/ring.tt.txt, runs/pump.tt.txt and runs/dcdl.tt.txt. The filter and preset resistor are those of ip/filter.sp and ip/pump.sp, and the lock window is the detector's measured ±60 ps. The bench refuses to run when the package is not what fits.py writes from the current records. Note that the map's own slope at its lock phase is lower (0.13 from the two-harmonic curve, 0.31 from the measured pulses about it) and the transistor step response at typical gives about 0.41, so the bench runs at a stronger pull than the transistors show. With α = 0.31 the sinusoid's peak pull falls to 12.5 ps, and three cases then miss (zero_near_code_end, trim_end_recalibration and window_run_warm_up).
+The model's numbers are written by benches/logic/fits.py into tests/cases/logic_fits_pkg.sv, which says so in its first line. The tracking charges (4.48 fC up, 4.33 fC down) and the pull's centre (7.6 ps) and α (0.82) come from the 4.0 GHz map of the model bench's typical fits (runs/model.tt.fits.json). The model pulls along a sinusoid, so its α is the one whose peak pull, α T/(2π), equals the amplitude of the map's first harmonic, the slow corner's α (0.28, with the kit cells' extracted layouts) from runs/injlock.slow.txt, and the bands, pump and delay line from runs/ring.tt.txt, runs/pump.tt.txt and runs/dcdl.tt.txt. The filter and preset resistor are those of ip/filter.sp and ip/pump.sp, and the lock window is the detector's measured ±60 ps. The bench refuses to run when the package is not what fits.py writes from the current records. Note that the map's own slope at its lock phase is lower (0.13 from the two-harmonic curve, 0.31 from the measured pulses about it) and the transistor step response at typical gives about 0.41, so the bench runs at a stronger pull than the transistors show. With α = 0.31 the sinusoid's peak pull falls to 12.5 ps, and three cases then miss (zero_near_code_end, trim_end_recalibration and window_run_warm_up).
 
 Every case also checks three invariants on every change: dcode and inj_en move only while ref_clk is low; lock and inj_en are low whenever the band moves; and preset has been on for at least 500 cycles whenever the band moves to a faster one.
 

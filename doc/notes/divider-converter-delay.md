@@ -10,4 +10,4 @@ The 8.2 kohm and 7.8 kohm rppd divider behind each follower fed 8 um comparator 
 
 ## Fix
 
-An 18 fF cap_cmim across each upper divider resistor passes the edge, and the comparator pair is 4 um wide. The delay is now 228 ps at tt and 355 ps at slow.
+An 18 fF cap_cmim across each upper divider resistor passes the edge, and the comparator pair is 4 um wide. The delay was then 228 ps at tt and 355 ps at slow, and runs/divider.*.txt holds the present figures.

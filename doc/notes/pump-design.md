@@ -21,30 +21,29 @@ hold or preset forces both switch drives off, so the output is disconnected. pre
 
 ## Pump bench
 
-benches/pump.sp holds three copies of refbuf, pfd, pump and filter, fed from one 125 MHz reference through 50 ohm. The filter of each copy starts at one vctrl value (0.35 V, vdd/2 and vdd - 0.35 V) and holds it within a few millivolts over the run. After one warm-up cycle, div is offset by -60, 0 and +60 ps from ref, one offset a cycle, and the offsets are measured at the pfd pins. The copy at 0.35 V takes the offsets in reverse order from a second div source. The charge of each cycle is read from the running integral of the current through a 0 V source in series with the pump output (pump-bench-charge.md). The zero-charge offset is interpolated between the middle cycle and the outer cycle on the other side of zero charge, and phase_error_ps is the largest magnitude of the three. The slopes of the charge against offset on each side of zero are printed as gain_min_ua and gain_max_ua, and the up and dn width at zero offset as reset_pulse_ps.
+benches/pump.sp holds three copies of refbuf, pfd, pump and filter, fed from one 125 MHz reference through 50 ohm. ref and div carry their top-level loads: ref the delay line at code 512, with the pulser's sg13g2_inv_2 and 10 fF on dly, and 20 fF of wire, div the div4 flop and 20 fF of wire. div is driven from a 60 ps edge through cml2cmos's output cells, sg13g2_inv_1 into sg13g2_inv_4 (pfd-div-edge.md). The filter of each copy starts at one vctrl value (0.35 V, vdd/2 and vdd - 0.35 V) and holds it within a few millivolts over the run. After one warm-up cycle, div is offset by -60, 0 and +60 ps from ref, one offset a cycle, and the offsets are measured at the pfd pins. The copy at 0.35 V takes the offsets in reverse order from a second div source. The charge of each cycle is read from the running integral of the current through a 0 V source in series with the pump output (pump-bench-charge.md). The zero-charge offset is interpolated between the middle cycle and the outer cycle on the other side of zero charge, and phase_error_ps is the largest magnitude of the three. The slopes of the charge against offset on each side of zero are printed as gain_min_ua and gain_max_ua, and the up and dn width at zero offset as reset_pulse_ps.
 
 track then rises, and each copy gives one tracking pulse at the next reference edge into vint, sensed by a second 0 V source. The copy at 0.35 V has early set by its last offset of -60 ps and sinks, the other two source. track_down_fc (sink at vint = 0.35 V) and track_up_fc (source at vint = vdd - 0.35 V) are the charges where each device has the least headroom, as magnitudes that turn negative for a pulse of the wrong sign, and track_up_mid_fc is the source at vdd/2.
 
 ## Results
 
-Pump bench on the schematic, `signoff sim signoff/jamclk.toml pump --corner C --samples 0 -j 1` (runs/pump.*.txt).
+Pump bench on the schematic, `signoff sim signoff/jamclk.toml pump --corner C --samples 0 -j 1` (runs/pump.*.txt), and at slow with `--at temp=-40` (ss, -40 C and low supplies).
 
-| figure | slow | tt | fast |
-|---|---|---|---|
-| zero-charge offset at vctrl = 0.35 V, ps | -6.2 | -13.9 | -23.6 |
-| zero-charge offset at vctrl = vdd/2, ps | 10.7 | -1.8 | -10.0 |
-| zero-charge offset at vctrl = vdd - 0.35 V, ps | 25.0 | 9.0 | -1.9 |
-| phase_error_ps (limit 40) | 25.0 | 13.9 | 23.6 |
-| up and dn overlap, ps | 200 | 146 | 102 |
-| charge slope against offset, uA | 29.1 to 30.8 | 25.7 to 34.1 | 30.1 to 37.0 |
-| tracking charge, fC (sink at 0.35 V, source at vdd - 0.35 V) | 5.52, 5.78 | 3.98, 4.47 | 3.39, 3.97 |
-| CPU time, s | 40 | 42 | 51 |
+| figure | slow | slow, -40 C | tt | fast |
+|---|---|---|---|---|
+| zero-charge offset at vctrl = 0.35 V, ps | -7.5 | -29.7 | -15.8 | -25.9 |
+| zero-charge offset at vctrl = vdd/2, ps | 9.9 | -8.2 | -4.4 | -15.4 |
+| zero-charge offset at vctrl = vdd - 0.35 V, ps | 26.0 | 12.7 | 6.7 | -6.9 |
+| up and dn overlap, ps | 200 | 203 | 150 | 107 |
+| charge slope against offset, uA | 26.7 to 32.0 | 10.9 to 14.8 | 27.6 to 30.6 | 30.2 to 34.4 |
+| phase_error_ps (limit 40) | 26.0 | 29.7 | 15.8 | 25.9 |
+| tracking charge, fC (sink at 0.35 V, source at vdd - 0.35 V) | 5.54, 5.74 | 2.04, 2.53 | 3.98, 4.48 | 3.42, 4.06 |
 
-The new bench read its charges more accurately than the earlier one, which used meas integ on fixed 20 ps steps and offsets of -60, -20, 20 and 60 ps (pump-bench-charge.md). With the earlier xccomp of 2.3 um square it put the offsets 1 to 7 ps lower than the earlier bench had (22.3 ps at tt, 29.6 ps at fast), about 1.7 ps of it from the larger tracking pair, and its 20 mismatch samples at tt reached -41.5 ps at vctrl = 0.35 V, over the 40 ps of phase_error_mismatch, with +25.0 ps on the other side. xccomp was then raised to 2.5 um square, which moved every offset by about +8 ps and centres the samples.
+The bench runs with `.options rshunt=1e12`, without which gmin stepping ends in a NaN at ss, -40 C and low supplies. At that crossing ib_cp falls to 11.8 uA (bias-crossings.md), so the tracking charges sit just above 2 fC.
 
-With `--samples 20 -j 1` at tt and the present xccomp, phase_error_ps ranged from 5.1 to 34.0 ps over the 20 fixed-seed mismatch samples, the worst at vctrl = vdd - 0.35 V (sample 17, +34.0 ps, with -23.6 ps at 0.35 V), and the tracking charge from 4.014 to 5.01 fC (source) and 3.459 to 4.268 fC (sink) (runs/pump.samples20.tt.txt).
+With `--samples 20` at tt, phase_error_ps ranged from 3.1 to 30.6 ps over the 20 fixed-seed mismatch samples, the worst at vctrl = vdd/2 (sample 6, -30.6 ps), and the tracking charge from 4.18 to 5.05 fC (source) and 3.50 to 4.29 fC (sink) (runs/pump.samples20.tt.txt).
 
-The planted fault pump_no_compensation (xccomp left out) gives phase_error_ps = 72.7 ps at tt, applied with `patch -p1` to a copy of the working tree and run with the command of runs/pump.fault.tt.txt. The patch must remove the present xccomp line (2.5 um square), so its context was refreshed for that run.
+The planted fault pump_no_compensation (xccomp left out) gives phase_error_ps = 77.0 ps at tt, applied with `patch -p1` to a copy of the working tree and run with the command of runs/pump.fault.tt.txt.
 
 DC currents of the cell with 25 uA into ib_cp and the switches held on:
 
@@ -58,4 +57,4 @@ vlo switches at 0.365 V and vhi at 0.845 V at tt. The charge of the tracking pai
 
 ## Crossings
 
-At the crossings of the ranges (runs/crossing.txt) the bench met phase_error and both tracking rows at ff, 125 C and low supplies, at ss with bcs passives and at ff with wcs passives. At ss, -40 C and low supplies its operating point did not converge (dynamic and true gmin stepping and source stepping failed, ending in NaN), with the earlier pump and detector as well. An operating point of one copy converged with `.options rshunt=1e12` or `gmin=1e-11`, and a private copy of the bench with `rshunt=1e12` (1 pA at 1 V, under 0.01 fC a cycle) gave a phase error of 24.3 ps and tracking charges of 2.54 fC (source) and 2.03 fC (sink) there, just above 2 fC because ib_cp falls to 11.8 uA at that crossing (bias-crossings.md). The committed bench has no rshunt, because its corner runs and the mismatch run were made without it.
+At the crossings of the ranges (runs/crossing.txt) the earlier bench, with div from an sg13g2_buf_2 and neither net loaded as in the top level, met phase_error and both tracking rows at ff, 125 C and low supplies, at ss with bcs passives and at ff with wcs passives. At ss, -40 C and low supplies, which is the slow corner at -40 C, the present bench meets phase_error_slow_cold with 29.7 ps, as in the Results table.

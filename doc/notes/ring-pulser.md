@@ -12,7 +12,7 @@ The injection bench takes every kit cell from its extracted layout (doc/notes/in
 | slow | 0.60 V | 31 ps | 11.1 ps | -13.0, 9.2 ps | 0.114 % | 29.1, 26.8 ps |
 | fast | 0.55 V | never crosses | 1.2 ps | -1.2, 1.3 ps | 0.014 % | 21.4, 21.2 ps |
 
-The model, loop and polarity benches still run the kit cells' schematics, where the runt is higher and the pull reaches 0.49 % at typical, so their rows do not show the fault. The logic bench takes the slow corner's alpha from the model bench's slow map (0.88). At the injection bench's slow alpha with extracted cells (0.279), its alpha_slow_corner case misses with 8 failed checks, as calibration then runs 55.7 us (runs/logic.txt).
+The model, loop and polarity benches still run the kit cells' schematics, where the runt is higher and the pull reaches 0.49 % at typical, so their rows do not show the fault. The logic bench runs its alpha_slow_corner case at the injection bench's slow alpha (0.279). It meets the case, but with the pump record before the repair of doc/notes/pfd-div-edge.md it missed with 8 failed checks, as calibration then ran 55.7 us (runs/logic.txt).
 
 A stronger final driver does not help, because the narrow pulse dies earlier in the heavier chain. The pulse must be wider, or the switch must see whole edges.
 
